@@ -1,0 +1,45 @@
+# shamod: netlists, simulation, tests and sign-off.
+#   make netlist   write cells/*.spice from cells/*.sch with xschem (committed, generated files)
+#   make sim       the main job: the modulator at tt on a DC input (bench mod_dc)
+#   make test      fresh netlists for the rebuilt check, then signoff run, then the pending list
+#   make signoff   signoff run alone
+PDKX   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem
+XSCHEM ?= xschem
+CELLS  := ota tgate comparator clkgen dacsel bias
+SCH    := $(CELLS:%=cells/%.sch)
+CONFIG := signoff/shamod.toml
+
+.PHONY: netlist netlist-fresh sim test signoff clean
+
+# xschem writes the netlist, then the absolute sch_path line is replaced by a fixed header, so
+# that a netlist written in any clone equals the committed one.
+define xnetlist
+	@mkdir -p $(2) "$$HOME/.xschem"
+	@set -e; for c in $(CELLS); do \
+	  rm -f $(2)/$$c.spice.raw; \
+	  $(XSCHEM) -n -s -q -x --rcfile $(PDKX)/xschemrc \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(2)/tmp cells/$$c.sch >/dev/null 2>&1 || true; \
+	  test -s $(2)/tmp/$$c.spice || { echo "xschem wrote no netlist for cells/$$c.sch" >&2; exit 1; }; \
+	  { echo "** Generated file: written by xschem from cells/$$c.sch (make netlist). Do not edit."; \
+	    grep -v '^\*\* sch_path:' $(2)/tmp/$$c.spice; } > $(2)/$$c.spice; \
+	  rm -f $(2)/tmp/$$c.spice; \
+	done; rmdir $(2)/tmp 2>/dev/null || true
+endef
+
+netlist:
+	$(call xnetlist,$(CELLS),cells)
+
+netlist-fresh:
+	$(call xnetlist,$(CELLS),build/netlist)
+
+sim:
+	signoff sim $(CONFIG) mod_dc --corner tt
+
+signoff:
+	signoff run $(CONFIG)
+
+test: netlist-fresh
+	signoff run $(CONFIG); rc=$$?; echo "---- signoff/pending ----"; cat signoff/pending; exit $$rc
+
+clean:
+	rm -rf build
