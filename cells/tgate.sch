@@ -10,3 +10,23 @@ C {devices/iopin.sym} -400 40 0 0 {name=p3 lab=EN}
 C {devices/iopin.sym} -400 60 0 0 {name=p4 lab=ENB}
 C {devices/iopin.sym} -400 80 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 100 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN W=5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=A}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=EN}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=B}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+T {MN: lvt for on-resistance at VDD/2 with 1.62 V, ss, -40 C (R5); minimum L. One unit is about
+2 kOhm at VDD/2, ss_cold; int1 arrays four (m=4) for 490 Ohm (bench sw_ron)} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MP W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l5 lab=A}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=ENB}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=B}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l8 lab=VDD}
+T {MP: lvt, whose shortest modelled length is 0.35 um; twice MN's width, so that it carries
+the gate near the rails where MN is weak} 60 180 0 0 0.2 0.2 {}
