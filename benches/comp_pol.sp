@@ -1,0 +1,76 @@
+* comp_pol: comparator polarity (R4), decision delay at 1 mV, and power
+* VDD ramps from 0 in 100 ns with the inputs riding on VDD/2; CLK (P1) then runs at 12.8 MHz for ten
+* decisions on +-1 mV differential (pattern below; the input changes in the middle of each reset phase).
+* comp_pol_ok = 1 only if Q is above 0.9 VDD at the end of every +1 mV evaluation and below 0.1 VDD at the
+* end of every -1 mV one. comp_delay_ns: CLK rising 50 % to Q's 50 % crossing, the worse over every
+* decision that flips Q (both signs; +1 mV alone is the row's minimum). comp_power_uw: mean VDD current
+* times VDD over the last eight clocks (CLK is driven by the bench; its gate load is clkgen's power).
+.csparam vddc = {vdd}
+vdd vdd 0 PWL(0 0 100n {vdd})
+vclk clk 0 PULSE(0 {vdd} 200n 0.1n 0.1n 38.9625n 78.125n)
+* differential input, held by int2 in the design: +1 +1 -1 -1 +1 -1 +1 -1 +1 -1 mV
+vd vd 0 PWL(0 -1m 180.469n -1m 180.569n 1m 336.719n 1m 336.819n -1m 492.969n -1m 493.069n 1m
++ 571.094n 1m 571.194n -1m 649.219n -1m 649.319n 1m 727.344n 1m 727.444n -1m 805.469n -1m 805.569n 1m
++ 883.594n 1m 883.694n -1m)
+binp inp 0 V = v(vdd)/2 + v(vd)/2
+binn inn 0 V = v(vdd)/2 - v(vd)/2
+bmid mid 0 V = v(vdd)/2
+xc vdd 0 inp inn clk q qb comparator
+* loads: DOUT/DOUTB pad buffer 50 fF each, plus dacsel's gate input on Q (~10 fF)
+cq q 0 60f
+cqb qb 0 60f
+.control
+set num_threads=1
+save v(q) v(clk) v(mid) v(vdd) i(vdd)
+tran 20p 983n
+* 1 for a +1 mV decision, 0 for -1 mV
+compose pat values 1 1 0 0 1 0 1 0 1 0
+let ok = 1
+let dly = 0
+let nd = 0
+let k = 0
+while k < 10
+  let tk = 200e-9 + k*78.125e-9
+  let tr = tk + 39.0625e-9 - 1e-9
+  let qv = -1
+  meas tran qv find v(q) at=$&tr
+  if pat[k] > 0.5
+    if qv < 0.9*vddc
+      let ok = 0
+    end
+  else
+    if (qv < 0) or (qv > 0.1*vddc)
+      let ok = 0
+    end
+  end
+  if k > 1
+    if pat[k] <> pat[k-1]
+      let tq = 0
+      meas tran tq when v(q)=v(mid) td=$&tk cross=1
+      let d = tq - tk - 0.05e-9
+      if (d <= 0) or (d > 39e-9)
+        let ok = 0
+        let d = 39e-9
+      end
+      if d > dly
+        let dly = d
+      end
+      let nd = nd + 1
+    end
+  end
+  let k = k + 1
+end
+if nd < 7
+  let ok = 0
+end
+let t1 = 200e-9 + 2*78.125e-9
+let t2 = 200e-9 + 10*78.125e-9
+let pw = 0
+meas tran iav avg i(vdd) from=$&t1 to=$&t2
+let pw = -iav*vddc*1e6
+let dns = dly*1e9
+echo "comp_pol_ok = $&ok"
+echo "comp_delay_ns = $&dns"
+echo "comp_power_uw = $&pw"
+.endc
+.end

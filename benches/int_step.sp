@@ -1,0 +1,99 @@
+* int_step: one-clock sign and size of each integrator's step, and of the resonator's y2-to-y1 step
+* (R4; second design review, case 1). Transistor integrators, clkgen and dacsel with D forced; ideal VCMI,
+* VCMO and reference currents, so that only the integrators' polarity and ratios are judged here.
+* Each integrator first rests: its input cancels its DAC charge (u - v = 0) for 47 warm-up clocks; the input
+* steps in the middle of clock 47's P2 (when the bottom plates are on the reference), so clock 48 samples it
+* and the step is read from P1 of clock 48 to P1 of clock 49.
+*   A: int1, u 0.8 -> 0.1 V, D = 1: dy1 = a1 (0.1 - 0.8) = -0.175 V     B: u -0.8 -> 0.1 V, D = 0: +0.225 V
+*   C: int2, y1 0.4 -> 0.1 V, D = 1: dy2 = a2 0.1 - (Cd2/Ci2) 0.8 = -0.075 V   D: y1 -0.4 -> 0.1, D = 0: +0.125 V
+*   E/F: int1 at rest (u = 0.8 V, D = 1) with the resonator fed y2 = +0.4 / -0.4 V: over 16 clocks
+*        dy1(E) - dy1(F) = -g 0.8 V 16 with g = Cg/Ci1 = 13 fF/4 pF: -41.6 mV. A positive ratio is the -g sign.
+.include src/shamod.spice
+.param tclk = 78.125n
+.param t0 = '16*tclk'
+.param tstep = 't0 + 47.75*tclk'
+
+vdd   vdd 0 pwl(0 0 1u {vdd})
+bramp ramp 0 v = 'min(max(v(vdd)/{vdd}, 0), 1)'
+bcmi  vcmi 0 v = '0.2778*v(vdd)'
+bcmo  vcmo 0 v = '0.5*v(vdd)'
+brefp refp 0 v = 'v(vdd)/2 + 0.4*v(ramp)'
+brefn refn 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
+vclk  clk 0 pulse(0 {vdd} {t0} 0.2n 0.2n '0.5*tclk-0.2n' {tclk})
+xclk  vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkgen
+vd1   d1 0 pwl(0 0 1u {vdd})
+vd0   d0 0 0
+xdac1 vdd 0 d1 p2d sp1 spb1 sn1 snb1 dacsel
+xdac0 vdd 0 d0 p2d sp0 spb0 sn0 snb0 dacsel
+* differential steps (half on each side) about VDD/2
+vua   ua 0 pwl(0 0.8 {tstep} 0.8 '{tstep}+0.2n' 0.1)
+vub   ub 0 pwl(0 -0.8 {tstep} -0.8 '{tstep}+0.2n' 0.1)
+vuc   uc 0 pwl(0 0.4 {tstep} 0.4 '{tstep}+0.2n' 0.1)
+vud   ud 0 pwl(0 -0.4 {tstep} -0.4 '{tstep}+0.2n' 0.1)
+bap   ap 0 v = 'v(vdd)/2 + v(ramp)*v(ua)/2'
+ban   an 0 v = 'v(vdd)/2 - v(ramp)*v(ua)/2'
+bbp   bp 0 v = 'v(vdd)/2 + v(ramp)*v(ub)/2'
+bbn   bn 0 v = 'v(vdd)/2 - v(ramp)*v(ub)/2'
+bcp   cp 0 v = 'v(vdd)/2 + v(ramp)*v(uc)/2'
+bcn   cn 0 v = 'v(vdd)/2 - v(ramp)*v(uc)/2'
+bdp   dp 0 v = 'v(vdd)/2 + v(ramp)*v(ud)/2'
+bdn   dn 0 v = 'v(vdd)/2 - v(ramp)*v(ud)/2'
+bep   ep 0 v = 'v(vdd)/2 + 0.4*v(ramp)'
+ben   en 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
+by2p  y2p 0 v = 'v(vdd)/2 + 0.2*v(ramp)'
+by2n  y2n 0 v = 'v(vdd)/2 - 0.2*v(ramp)'
+iba   vdd iba 20u
+ibb   vdd ibb 20u
+ibc   vdd ibc 10u
+ibd   vdd ibd 10u
+ibe   vdd ibe 20u
+ibf   vdd ibf 20u
+xa vdd 0 ap an yap yan xap xan refp refn vcmi vcmo iba sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32 SW=4
+xb vdd 0 bp bn ybp ybn xbp xbn refp refn vcmi vcmo ibb sp0 spb0 sn0 snb0 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32 SW=4
+xc vdd 0 cp cn ycp ycn xcp xcn refp refn vcmi vcmo ibc sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_split CS=2 CI=8 CD=1 SW=2
+xd vdd 0 dp dn ydp ydn xdp xdn refp refn vcmi vcmo ibd sp0 spb0 sn0 snb0 p1 p1b p1d p1db p2 p2b p2d p2db int_split CS=2 CI=8 CD=1 SW=2
+xe vdd 0 ep en yep yen xep xen refp refn vcmi vcmo ibe sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32 SW=4
+xre vdd 0 y2p y2n xep xen vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db resonator
+xf vdd 0 ep en yfp yfn xfp xfn refp refn vcmi vcmo ibf sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32 SW=4
+xrf vdd 0 y2n y2p xfp xfn vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db resonator
+
+.control
+set num_threads=1
+save v(yap) v(yan) v(ybp) v(ybn) v(ycp) v(ycn) v(ydp) v(ydn) v(yep) v(yen) v(yfp) v(yfn)
+let tclk = 78.125e-9
+let t0 = 16*tclk
+let tstopv = t0 + 65*tclk
+tran 0.1n $&tstopv 0 0.5n
+let ya = v(yap) - v(yan)
+let yb = v(ybp) - v(ybn)
+let yc = v(ycp) - v(ycn)
+let yd = v(ydp) - v(ydn)
+let ye = v(yep) - v(yen)
+let yf = v(yfp) - v(yfn)
+let ta = t0 + 48*tclk + 0.25*tclk
+let tb = t0 + 49*tclk + 0.25*tclk
+let tc = t0 + 64*tclk + 0.25*tclk
+meas tran a0 find ya at=$&ta
+meas tran a1 find ya at=$&tb
+meas tran b0 find yb at=$&ta
+meas tran b1 find yb at=$&tb
+meas tran c0 find yc at=$&ta
+meas tran c1 find yc at=$&tb
+meas tran d0 find yd at=$&ta
+meas tran d1 find yd at=$&tb
+meas tran e0 find ye at=$&ta
+meas tran e1 find ye at=$&tc
+meas tran f0 find yf at=$&ta
+meas tran f1 find yf at=$&tc
+let r_a = (a1 - a0)/(-0.175)
+let r_b = (b1 - b0)/0.225
+let r_c = (c1 - c0)/(-0.075)
+let r_d = (d1 - d0)/0.125
+let r_res = ((e1 - e0) - (f1 - f0))/(-0.0416)
+echo "int1_ratio_d1 = $&r_a"
+echo "int1_ratio_d0 = $&r_b"
+echo "int2_ratio_d1 = $&r_c"
+echo "int2_ratio_d0 = $&r_d"
+echo "res_ratio = $&r_res"
+.endc
+.end
