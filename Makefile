@@ -16,14 +16,14 @@ CONFIG := signoff/shamod.toml
 define xnetlist
 	@mkdir -p $(2) "$$HOME/.xschem"
 	@set -e; for c in $(CELLS); do \
-	  rm -f $(2)/$$c.spice.raw; \
+	  rm -rf $(2)/.tmp.$$c; \
 	  $(XSCHEM) -n -s -q -x --rcfile $(PDKX)/xschemrc \
-	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(2)/tmp cells/$$c.sch >/dev/null 2>&1 || true; \
-	  test -s $(2)/tmp/$$c.spice || { echo "xschem wrote no netlist for cells/$$c.sch" >&2; exit 1; }; \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(2)/.tmp.$$c cells/$$c.sch >/dev/null 2>&1 || true; \
+	  test -s $(2)/.tmp.$$c/$$c.spice || { echo "xschem wrote no netlist for cells/$$c.sch" >&2; exit 1; }; \
 	  { echo "** Generated file: written by xschem from cells/$$c.sch (make netlist). Do not edit."; \
-	    grep -v '^\*\* sch_path:' $(2)/tmp/$$c.spice; } > $(2)/$$c.spice; \
-	  rm -f $(2)/tmp/$$c.spice; \
-	done; rmdir $(2)/tmp 2>/dev/null || true
+	    grep -v '^\*\* sch_path:' $(2)/.tmp.$$c/$$c.spice; } > $(2)/$$c.spice; \
+	  rm -rf $(2)/.tmp.$$c; \
+	done
 endef
 
 netlist:

@@ -6,9 +6,9 @@
 * output hold test, run 2 (1.04 ms, max step 1 us) holds (b).
 * settle = from VDD at 99 % of its final value to the last time IB1 is outside 1 % of its final value
 * (its value at the run's end); a start whose final IB1 is dead (under 2 uA, or under half the largest of
-* the three) prints the run's length after VDD instead. branch = start-up current at the end (injection
-* into NB, taken by KCL at NB as id(MN1) - id(MP1), plus the weak pull-up's current) over the core branch
-* current id(MN2), in %.
+* the three) prints the run's length after VDD instead. branch = the start-up's current at the end (the
+* injector MS3's pull on PB, taken by KCL at PB as id(MP2) - id(MN2) so that it reads 0 when MS3 is removed,
+* plus the weak pull-up's current id(MS1a)) over the core branch current id(MN2), in %.
 
 * ---- (a) 1 us ramp, with the amplifiers' input diodes as loads
 vdda vdda 0 pwl 0 0 1u {vdd}
@@ -66,13 +66,16 @@ let vcmo_f = 0
 let pw_f = 1e6
 let hold1 = 1e6
 let hold2 = 1e6
+let gmr = 0
+let vf = 1
 let ok1 = 0
 let ok2 = 0
 
-save time v(vdda) v(vddc) i(vdda) i(vsa1) i(vsa2) i(vsc1) v(vcmia) v(vcmoa) i(vh1) i(vh2)
-+ @m.xa.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xa.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
+save time v(vdda) v(vddc) i(vdda) i(vsa1) i(vsa2) i(vsc1) v(vcmia) v(vcmoa) i(vh1) i(vh2) v(xa.nr)
++ @m.xa.xmn1.msky130_fd_pr__nfet_01v8[gm]
++ @m.xa.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xa.xmn2.msky130_fd_pr__nfet_01v8[id] @m.xa.xms1a.msky130_fd_pr__pfet_01v8[id]
-+ @m.xc.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xc.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xc.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xc.xmn2.msky130_fd_pr__nfet_01v8[id] @m.xc.xms1a.msky130_fd_pr__pfet_01v8[id]
 tran 5n 40u 0 20n uic
 let n = length(time)
@@ -85,6 +88,8 @@ if time[n-1] > 39.9u
   let vcmi_f = v(vcmia)[n-1]
   let vcmo_f = v(vcmoa)[n-1]
   let pw_f = -i(vdda)[n-1] * vf
+  * constant gm: gm(MN1) times RS (RS = V(NR) / id(MN2)); 1 for K = 4 in the square law
+  let gmr = @m.xa.xmn1.msky130_fd_pr__nfet_01v8[gm][n-1] * v(xa.nr)[n-1] / @m.xa.xmn2.msky130_fd_pr__nfet_01v8[id][n-1]
   * settle of (a): VDD reaches 99 % at 0.99 us
   let ib = i(vsa1)
   let k = n - 1
@@ -109,9 +114,9 @@ if time[n-1] > 39.9u
   end
   let settle_c = time[k]
   * release: start-up current over the core branch current
-  let inj = @m.xa.xmn1.msky130_fd_pr__nfet_01v8[id][n-1] - abs(@m.xa.xmp1.msky130_fd_pr__pfet_01v8_lvt[id][n-1])
+  let inj = abs(@m.xa.xmp2.msky130_fd_pr__pfet_01v8_lvt[id][n-1]) - abs(@m.xa.xmn2.msky130_fd_pr__nfet_01v8[id][n-1])
   let br_a = 100 * (abs(inj) + abs(@m.xa.xms1a.msky130_fd_pr__pfet_01v8[id][n-1])) / abs(@m.xa.xmn2.msky130_fd_pr__nfet_01v8[id][n-1])
-  let inj = @m.xc.xmn1.msky130_fd_pr__nfet_01v8[id][n-1] - abs(@m.xc.xmp1.msky130_fd_pr__pfet_01v8_lvt[id][n-1])
+  let inj = abs(@m.xc.xmp2.msky130_fd_pr__pfet_01v8_lvt[id][n-1]) - abs(@m.xc.xmn2.msky130_fd_pr__nfet_01v8[id][n-1])
   let br_c = 100 * (abs(inj) + abs(@m.xc.xms1a.msky130_fd_pr__pfet_01v8[id][n-1])) / abs(@m.xc.xmn2.msky130_fd_pr__nfet_01v8[id][n-1])
   * output hold: the current at pin 0.4 V (20 us) against 0.9 V (36 us), over the mean
   meas tran h1lo find i(vh1) at=20u
@@ -124,7 +129,7 @@ end
 
 destroy all
 save time v(vddb) i(vsb1)
-+ @m.xb.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xb.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xb.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xb.xmn2.msky130_fd_pr__nfet_01v8[id] @m.xb.xms1a.msky130_fd_pr__pfet_01v8[id]
 tran 1u 1.04m 0 1u uic
 let n = length(time)
@@ -143,7 +148,7 @@ if time[n-1] > 1.0399m
   if settle_b < 0
     let settle_b = 0
   end
-  let inj = @m.xb.xmn1.msky130_fd_pr__nfet_01v8[id][n-1] - abs(@m.xb.xmp1.msky130_fd_pr__pfet_01v8_lvt[id][n-1])
+  let inj = abs(@m.xb.xmp2.msky130_fd_pr__pfet_01v8_lvt[id][n-1]) - abs(@m.xb.xmn2.msky130_fd_pr__nfet_01v8[id][n-1])
   let br_b = 100 * (abs(inj) + abs(@m.xb.xms1a.msky130_fd_pr__pfet_01v8[id][n-1])) / abs(@m.xb.xmn2.msky130_fd_pr__nfet_01v8[id][n-1])
 end
 
@@ -189,5 +194,10 @@ echo "vcmo = $&vcmo_f"
 echo "bias_power_uw = $&bias_power_uw"
 echo "ib1_hold_pct = $&hold1"
 echo "ib2_hold_pct = $&hold2"
+echo "core_gm_r = $&gmr"
+let vcmi_ratio = vcmi_f / vf
+let vcmo_ratio = vcmo_f / vf
+echo "vcmi_ratio = $&vcmi_ratio"
+echo "vcmo_ratio = $&vcmo_ratio"
 .endc
 .end

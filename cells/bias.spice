@@ -11,6 +11,7 @@ XMP1 NB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=2 ad='int((nf+1)/2) *
 XMP2 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XCP PB VDD sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+XCN NB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 XMP3 IB1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMP4 IB2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
