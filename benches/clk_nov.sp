@@ -12,7 +12,7 @@
 .csparam vddc = {vdd}
 vdd vdd 0 PWL(0 0 100n {vdd})
 vclk clk 0 PULSE(0 {vdd} 200n 0.2n 0.2n 38.8625n 78.125n)
-bmid mid 0 V = v(vdd)/2
+emid mid 0 vdd 0 0.5
 xg vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkgen
 * estimated loads: EN-type phases 0.3 pF, complements (PMOS gates) 0.6 pF
 cp1 p1 0 0.3p
@@ -26,7 +26,7 @@ cp2db p2db 0 0.6p
 .control
 set num_threads=1
 save v(clk) v(mid) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) i(vdd)
-tran 10p 600n
+tran 10p 690n
 let nmin = 1
 let nmax = 0
 let tdtb = 1
@@ -98,11 +98,11 @@ while k < 6
   if t1 < tdtb
     let tdtb = t1
   end
-* ---- levels in the middle of each phase
+* ---- levels in the middle of each phase: in P1, P1 P1D P2B P2DB high and P1B P1DB P2 P2D low; in P2 the reverse
   let tm1 = tf - 19.5e-9
   let tm2 = tf + 19.5e-9
   let lv = -1
-  foreach s p1 p1db p2b p2d
+  foreach s p1 p1d p2b p2db
     meas tran lv find v($s) at=$&tm1
     if (lv < 0.9*vddc) or (lv > 1.1*vddc)
       let logic = 0
@@ -112,25 +112,14 @@ while k < 6
       let logic = 0
     end
   end
-  foreach s p1b p1d p2 p2db
+  foreach s p1b p1db p2 p2d
     meas tran lv find v($s) at=$&tm1
-    if ($s eq p1d) and ((lv < 0.9*vddc) or (lv > 1.1*vddc))
+    if (lv > 0.1*vddc) or (lv < -0.1*vddc)
       let logic = 0
     end
-  end
-  let k = k + 1
-end
-* levels: P1 P1D high and P1B P1DB low in P1; P2 P2D high and P2B P2DB low in P2 (checked above for P1, P1DB,
-* P2B, P2D; the rest here)
-let k = 2
-while k < 6
-  let tm1 = 200e-9 + k*78.125e-9 + 19.6e-9
-  let tm2 = tm1 + 39.0625e-9
-  foreach s p1d p2b p2db
-    meas tran lv find v($s) at=$&tm1
-    let hi = vddc*0.9
-    if ($s eq p2db)
-      let hi = vddc*0.9
+    meas tran lv find v($s) at=$&tm2
+    if (lv < 0.9*vddc) or (lv > 1.1*vddc)
+      let logic = 0
     end
   end
   let k = k + 1

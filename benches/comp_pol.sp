@@ -3,7 +3,7 @@
 * decisions on +-1 mV differential (pattern below; the input changes in the middle of each reset phase).
 * comp_pol_ok = 1 only if Q is above 0.9 VDD at the end of every +1 mV evaluation and below 0.1 VDD at the
 * end of every -1 mV one. comp_delay_ns: CLK rising 50 % to Q's 50 % crossing, the worse over every
-* decision that flips Q (both signs; +1 mV alone is the row's minimum). comp_power_uw: mean VDD current
+* decision that flips Q (the +1 mV ones the row names, and the -1 mV ones too). comp_power_uw: mean VDD current
 * times VDD over the last eight clocks (CLK is driven by the bench; its gate load is clkgen's power).
 .csparam vddc = {vdd}
 vdd vdd 0 PWL(0 0 100n {vdd})
@@ -12,9 +12,10 @@ vclk clk 0 PULSE(0 {vdd} 200n 0.1n 0.1n 38.9625n 78.125n)
 vd vd 0 PWL(0 -1m 180.469n -1m 180.569n 1m 336.719n 1m 336.819n -1m 492.969n -1m 493.069n 1m
 + 571.094n 1m 571.194n -1m 649.219n -1m 649.319n 1m 727.344n 1m 727.444n -1m 805.469n -1m 805.569n 1m
 + 883.594n 1m 883.694n -1m)
-binp inp 0 V = v(vdd)/2 + v(vd)/2
-binn inn 0 V = v(vdd)/2 - v(vd)/2
-bmid mid 0 V = v(vdd)/2
+* inputs about VDD/2 from linear controlled sources
+emid mid 0 vdd 0 0.5
+einp inp mid vd 0 0.5
+einn inn mid vd 0 -0.5
 xc vdd 0 inp inn clk q qb comparator
 * loads: DOUT/DOUTB pad buffer 50 fF each, plus dacsel's gate input on Q (~10 fF)
 cq q 0 60f
@@ -22,7 +23,7 @@ cqb qb 0 60f
 .control
 set num_threads=1
 save v(q) v(clk) v(mid) v(vdd) i(vdd)
-tran 20p 983n
+tran 20p 985n
 * 1 for a +1 mV decision, 0 for -1 mV
 compose pat values 1 1 0 0 1 0 1 0 1 0
 let ok = 1

@@ -31,7 +31,7 @@ save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.x1p) v(xdut.
 let tclk = 78.125e-9
 let t0 = 16*tclk
 let tstopv = t0 + 1184*tclk
-tran 9.765625e-9 $&tstopv 0 0.5n
+tran 9.765625e-9 $&tstopv
 let tA = t0 + 128*tclk
 let tB = t0 + 672*tclk
 * power: mean supply current over each 512-clock window only

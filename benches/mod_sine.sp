@@ -27,7 +27,7 @@ save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.x1p) v(xdut.
 let tclk = 78.125e-9
 let t0 = 16*tclk
 let tstopv = t0 + 1152*tclk
-tran 9.765625e-9 $&tstopv 0 0.5n
+tran 9.765625e-9 $&tstopv
 linearize v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmi) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(inp) v(inn) v(vdd)
 set wr_singlescale
 set wr_vecnames

@@ -85,7 +85,7 @@ XI1P1DBBP P1DB P1DB_PRE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=30.0 nf=10 ad='
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XI1P1DBBN P1DB P1DB_PRE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.0 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XR1 F1R P1DB VSS sky130_fd_pr__res_high_po_0p35 L=8 mult=1 m=1
+XR1 F1R P1DB VSS sky130_fd_pr__res_high_po_0p35 L=12 mult=1 m=1
 XC1 F1R VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 m=1
 XI1F1P F1X F1R VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -175,7 +175,7 @@ XI2P2DBBP P2DB P2DB_PRE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=30.0 nf=10 ad='
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XI2P2DBBN P2DB P2DB_PRE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12.0 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XR2 F2R P2DB VSS sky130_fd_pr__res_high_po_0p35 L=8 mult=1 m=1
+XR2 F2R P2DB VSS sky130_fd_pr__res_high_po_0p35 L=12 mult=1 m=1
 XC2 F2R VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 m=1
 XI2F1P F2X F2R VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

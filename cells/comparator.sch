@@ -13,7 +13,7 @@ C {devices/iopin.sym} -400 100 0 0 {name=p6 lab=Q}
 C {devices/iopin.sym} -400 120 0 0 {name=p7 lab=QB}
 T {comparator: StrongARM latch clocked by CLK (P1): reset while CLK is low, evaluates on its rising edge;
 XP falls when INP > INN, so the NAND SR latch sets Q = 1 (R4) and holds it through the reset phase.} -400 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 W=6 L=0.15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -21,8 +21,8 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=TAIL}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=CLK}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {M0: clocked tail; 4 um (2 fingers) pulls TAIL near VSS within ~0.2 ns so the pair starts with its full VGS} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M1 W=6 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {M0: clocked tail; 6 um (3 fingers) pulls TAIL near VSS within ~0.2 ns so the pair starts with its full VGS} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M1 W=12 L=0.3 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,9 +30,9 @@ C {devices/lab_pin.sym} 20 -330 0 1 {name=l5 lab=DP}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l6 lab=INP}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l8 lab=VSS}
-T {M1, M2: input pair, standard VT (Avt 3.4 mV um, lower than lvt): 6/0.3 um gives sigma(dVT1 - dVT2) = 3.5 mV;
+T {M1, M2: input pair, standard VT (Avt 3.4 mV um, lower than lvt): 12/0.3 um gives sigma(dVT1 - dVT2) = 2.5 mV;
 L = 0.3 keeps the pair fast at VGS = VDD/2 = 0.81 V, ss, -40 C} 60 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=M2 W=6 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=M2 W=12 L=0.3 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 620 -330 0 1 {name=l9 lab=DN}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l10 lab=INN}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=l11 lab=TAIL}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=M3 W=4 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -48,8 +48,9 @@ C {devices/lab_pin.sym} 20 -630 0 1 {name=l13 lab=XP}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l14 lab=XN}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l15 lab=DP}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l16 lab=VSS}
-T {M3, M4: cross-coupled NMOS of the latch, minimum L for regeneration speed (tau ~ C/gm)} 60 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -600 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {M3, M4: cross-coupled NMOS of the latch; 4/0.3 um (sigma dVT 4.3 mV, divided by the pair's gain) for offset;
+regeneration stays well inside 5 ns at ss, -40 C} 60 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -600 0 0 {name=M4 W=4 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -57,7 +58,7 @@ C {devices/lab_pin.sym} 620 -630 0 1 {name=l17 lab=XN}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l18 lab=XP}
 C {devices/lab_pin.sym} 620 -570 0 1 {name=l19 lab=DN}
 C {devices/lab_pin.sym} 620 -600 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=M5 W=4 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -65,8 +66,9 @@ C {devices/lab_pin.sym} 20 -870 0 1 {name=l21 lab=XP}
 C {devices/lab_pin.sym} -20 -900 0 0 {name=l22 lab=XN}
 C {devices/lab_pin.sym} 20 -930 0 1 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 20 -900 0 1 {name=l24 lab=VDD}
-T {M5, M6: cross-coupled PMOS; they restore the winning node to VDD; 2 um, equal to M3/M4} 60 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -900 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {M5, M6: cross-coupled PMOS; they restore the winning node to VDD; 4/0.3 um, since PMOS Avt (5.9 mV um)
+is the largest in the latch (2/0.15 um measured 5.3 mV input offset sigma, 25 samples)} 60 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -900 0 0 {name=M6 W=4 L=0.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -74,7 +76,7 @@ C {devices/lab_pin.sym} 620 -870 0 1 {name=l25 lab=XN}
 C {devices/lab_pin.sym} 580 -900 0 0 {name=l26 lab=XP}
 C {devices/lab_pin.sym} 620 -930 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 620 -900 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -900 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -900 0 0 {name=M7 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -82,9 +84,9 @@ C {devices/lab_pin.sym} 1220 -870 0 1 {name=l29 lab=XP}
 C {devices/lab_pin.sym} 1180 -900 0 0 {name=l30 lab=CLK}
 C {devices/lab_pin.sym} 1220 -930 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 1220 -900 0 1 {name=l32 lab=VDD}
-T {M7 to M10: reset switches to VDD while CLK is low; 1 um resets every node within ~1 ns,
+T {M7 to M10: reset switches to VDD while CLK is low; 1.5 um resets every node within ~1 ns,
 reset of DP/DN removes the memory of the last decision} 1260 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -900 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -900 0 0 {name=M8 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -92,7 +94,7 @@ C {devices/lab_pin.sym} 1620 -870 0 1 {name=l33 lab=XN}
 C {devices/lab_pin.sym} 1580 -900 0 0 {name=l34 lab=CLK}
 C {devices/lab_pin.sym} 1620 -930 0 1 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 1620 -900 0 1 {name=l36 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=M9 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -100,7 +102,7 @@ C {devices/lab_pin.sym} 1220 -570 0 1 {name=l37 lab=DP}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l38 lab=CLK}
 C {devices/lab_pin.sym} 1220 -630 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=M10 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -1,0 +1,319 @@
+amp_loop: int1 amplifier (ota) with its integrator load in both phases, AC on a DC-only bias (R8)
+* Differential loop: broken at each amplifier input pin with a Tian probe (series source VT*, shunt
+* current IT*), driven antisymmetrically; the return side holds Ci, and in P2 Cs1 and Cg.
+* From the two probe runs: T = -(vf1 + i2) vf1 / (vf1^2 + vf2 i1) (vf = pin voltage, i = current
+* from the return side into the pin; run 1 voltage, run 2 current), exact for this break; and the
+* open-loop gain with the load, A = vod/vid of the combination of the runs that carries no current
+* through the break (return node floating on its capacitors: the integrator's load).
+* CM loop: the cell's control node xdut.VCTRL is driven through 1 F (AC only); the return it would
+* take is formed from the outputs' AC voltages over the admittances that meet there (sense caps,
+* refresh caps in P2, the refresh resistor R = 1/(fs Cr), and 20 fF of gate and switch parasitics).
+* Switches in their on state are the tgate cell with EN fixed (tgate m=4 for Cs1, m=2 for Cs2).
+* DC: inputs at VCMI through 1 GH from a differential servo (ideal, 0.2 nHz low-pass) that holds
+* the outputs; the control node through the refresh resistors with their (VCMO - VBC) sources.
+.param vcmi_v = {0.2778*vdd} vcmo_v = {vdd/2}
+* refresh resistor R = 1/(fs Cr), fs = 12.8 MHz, Cr = 100 fF (the cell's CRA/CRB)
+.param req = 781.25k
+* ---- supplies: the amplifier alone on vdd; the bench switches and IB on vdde
+vdd vdd 0 {vdd}
+vdde vdde 0 {vdd}
+iib vdde ib 20u
+vcmo vcmo 0 {vcmo_v}
+vcmi vcmi 0 {vcmi_v}
+vrefp vrefp 0 {vdd/2+0.4}
+vrefn vrefn 0 {vdd/2-0.4}
+vincm vincm 0 {vdd/2}
+vy2 y2 0 {vdd/2}
+* phases (start in P2; the control section alters them for P1)
+vp1 p1 0 0
+vp1b p1b 0 {vdd}
+vp2 p2 0 {vdd}
+vp2b p2b 0 0
+xdut vdd 0 inp inn outp outn vcmo ib p1 p1b p2 p2b ota
+* ---- DC-only input bias and differential servo (ideal, bench only)
+lbp inp sbp 1e9
+lbn inn sbn 1e9
+eod od 0 outp outn 1
+rlp od odl 1e9
+clp odl 0 1
+esp sbp vcmi odl 0 -50
+esn sbn vcmi odl 0 50
+* CM-only hold of the inputs: the Cs1 charge transfer returns the virtual grounds' common mode
+* to VCMI once a clock, an equivalent 1/(fs Cs1) = 78 kOhm per side acting on the CM alone
+* (it takes no differential signal; it is what keeps the input pair's CM path out of the CMFB
+* loop at low frequency, as in the switched circuit)
+gcmp inp 0 value = {12.8e6*1e-12*((v(inp) + v(inn))/2 - v(vcmi))}
+gcmn inn 0 value = {12.8e6*1e-12*((v(inp) + v(inn))/2 - v(vcmi))}
+* ---- Tian probes (return node xp/xn, pin inn/inp)
+vtp inn xp dc 0 ac 0
+itp 0 inn dc 0 ac 0
+vtn inp xn dc 0 ac 0
+itn 0 inp dc 0 ac 0
+* ---- integrator load, + side (Cs+, Ci+ at INN; Ci+ to OUTP)
+cip outp xp 4p
+cs1p cs1tp cs1bp 1p
+xs1tp2 cs1tp xp p2 p2b vdde 0 tgate m=4
+xs1bp2 cs1bp vrefp p2 p2b vdde 0 tgate m=4
+xs1tp1 cs1tp vcmi p1 p1b vdde 0 tgate m=4
+xs1bp1 cs1bp vincm p1 p1b vdde 0 tgate m=4
+cgp cgtp y2 13f
+xsgp2 cgtp xp p2 p2b vdde 0 tgate m=1
+xsgp1 cgtp vcmi p1 p1b vdde 0 tgate m=1
+cs2p cs2bp cs2tp 0.25p
+xs2bp1 outp cs2bp p1 p1b vdde 0 tgate m=2
+xs2tp1 cs2tp vcmi p1 p1b vdde 0 tgate m=2
+xs2tp2 cs2tp vcmi p2 p2b vdde 0 tgate m=2
+xs2bb2 cs2bp cs2bn p2 p2b vdde 0 tgate m=2
+* ---- integrator load, - side (Cs-, Ci- at INP; Ci- to OUTN)
+cin outn xn 4p
+cs1n cs1tn cs1bn 1p
+xs1tn2 cs1tn xn p2 p2b vdde 0 tgate m=4
+xs1bn2 cs1bn vrefn p2 p2b vdde 0 tgate m=4
+xs1tn1 cs1tn vcmi p1 p1b vdde 0 tgate m=4
+xs1bn1 cs1bn vincm p1 p1b vdde 0 tgate m=4
+cgn cgtn y2 13f
+xsgn2 cgtn xn p2 p2b vdde 0 tgate m=1
+xsgn1 cgtn vcmi p1 p1b vdde 0 tgate m=1
+cs2n cs2bn cs2tn 0.25p
+xs2bn1 outn cs2bn p1 p1b vdde 0 tgate m=2
+xs2tn1 cs2tn vcmi p1 p1b vdde 0 tgate m=2
+xs2tn2 cs2tn vcmi p2 p2b vdde 0 tgate m=2
+* ---- CM loop: refresh resistors with their sources, and the AC drive of the control node
+ercp outp rcp vcmo xdut.vbc 1
+rrp rcp xdut.vctrl {req}
+ercn outn rcn vcmo xdut.vbc 1
+rrn rcn xdut.vctrl {req}
+vcmt cmt 0 dc 0 ac 0
+ccmt cmt xdut.vctrl 1
+* ---- threshold replicas (constant current 100 nA x W/L) and the output-NMOS replica for Iq
+ithn35 vdde gn35 2.2857u
+xthn35 gn35 gn35 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.35 nf=2
+ithn50 vdde gn50 1.6u
+xthn50 gn50 gn50 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2
+ithp35 gp35 0 2.2857u
+xthp35 gp35 gp35 vdde vdde sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2
+ithp50 gp50 0 1.6u
+xthp50 gp50 gp50 vdde vdde sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2
+ithp100 gp100 0 0.8u
+xthp100 gp100 gp100 vdde vdde sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2
+eqga qga 0 xdut.b1 0 1
+vqda qda 0 dc 0
+eqdb qdb qda outp 0 1
+xqa qdb qga 0 0 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=20
+eqgb qgb 0 xdut.b2 0 1
+vqdb2 qdb2 0 dc 0
+eqdc qdc qdb2 outn 0 1
+xqb qdc qgb 0 0 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=20
+
+.control
+set num_threads=1
+let ph = 2
+while ph > 0
+  if ph = 1
+    alter @vp1[dc] = $vddval
+    alter @vp1b[dc] = 0
+    alter @vp2[dc] = 0
+    alter @vp2b[dc] = $vddval
+  end
+  op
+  let vv = v(vdd)
+  set vddval = $&vv
+  let vtt = 0.1
+  let vthn35 = v(gn35)
+  let vthn50 = v(gn50)
+  let vthp35 = vv - v(gp35)
+  let vthp50 = vv - v(gp50)
+  let vthp100 = vv - v(gp100)
+  * margins vds - vdsat, vdsat ~ max(vgs - vth, 0) + 0.1 V (about 4 kT/q), in mV
+  let m_tail = 1e3*((vv - v(xdut.ts)) - (max(vv - v(xdut.vbp) - vthp100, 0) + vtt))
+  let a = (v(xdut.ts) - v(xdut.f1)) - (max(v(xdut.ts) - v(inp) - vthp35, 0) + vtt)
+  let b = (v(xdut.ts) - v(xdut.f2)) - (max(v(xdut.ts) - v(inn) - vthp35, 0) + vtt)
+  let m_pair = 1e3*min(a, b)
+  let a = v(xdut.f1) - (max(v(xdut.br) - vthn50, 0) + vtt)
+  let b = v(xdut.f2) - (max(v(xdut.br) - vthn50, 0) + vtt)
+  let c = v(xdut.f1) - (max(v(xdut.vcm) - vthn50, 0) + vtt)
+  let d = v(xdut.f2) - (max(v(xdut.vcm) - vthn50, 0) + vtt)
+  let e = (v(xdut.b1) - v(xdut.f1)) - (max(v(xdut.vcn) - v(xdut.f1) - vthn35, 0) + vtt)
+  let f = (v(xdut.b2) - v(xdut.f2)) - (max(v(xdut.vcn) - v(xdut.f2) - vthn35, 0) + vtt)
+  let m_fold = 1e3*min(min(min(a, b), min(c, d)), min(e, f))
+  let a = (vv - v(xdut.t1)) - (max(vv - v(xdut.vbp) - vthp100, 0) + vtt)
+  let b = (vv - v(xdut.t2)) - (max(vv - v(xdut.vbp) - vthp100, 0) + vtt)
+  let c = (vv - v(xdut.tr)) - (max(vv - v(xdut.vbp) - vthp100, 0) + vtt)
+  let m_top = 1e3*min(min(a, b), c)
+  let a = (v(xdut.t1) - v(xdut.b1)) - (max(v(xdut.t1) - v(xdut.vabp) - vthp50, 0) + vtt)
+  let b = (v(xdut.t2) - v(xdut.b2)) - (max(v(xdut.t2) - v(xdut.vabp) - vthp50, 0) + vtt)
+  let c = (v(xdut.t1) - v(xdut.b1)) - (max(v(xdut.vabn) - v(xdut.b1) - vthn50, 0) + vtt)
+  let d = (v(xdut.t2) - v(xdut.b2)) - (max(v(xdut.vabn) - v(xdut.b2) - vthn50, 0) + vtt)
+  let e = (vv - v(outp)) - (max(vv - v(xdut.t1) - vthp50, 0) + vtt)
+  let f = (vv - v(outn)) - (max(vv - v(xdut.t2) - vthp50, 0) + vtt)
+  let g = v(outp) - (max(v(xdut.b1) - vthn50, 0) + vtt)
+  let h = v(outn) - (max(v(xdut.b2) - vthn50, 0) + vtt)
+  let m_out = 1e3*min(min(min(a, b), min(c, d)), min(min(e, f), min(g, h)))
+  let a = v(xdut.vabp) - (max(v(ib) - vthn50, 0) + vtt)
+  let b = (vv - v(xdut.vabn)) - (max(vv - v(xdut.vbp) - vthp100, 0) + vtt)
+  let c = (vv - v(xdut.vcm)) - (max(vv - v(xdut.vctrl) - vthp50, 0) + vtt)
+  let m_bias = 1e3*min(min(a, b), c)
+  let vcm_out = (v(outp) + v(outn))/2
+  let vcm_in = (v(inp) + v(inn))/2
+  let vcmi_v = v(vcmi)
+  let vcmo_v = v(vcmo)
+  let iq = 1e6*(-i(vqda) - i(vqdb2))/2
+  let pw = 1e6*vv*(-i(vdd) + 20e-6)
+  let mm = min(min(min(m_tail, m_pair), min(m_fold, m_top)), min(m_out, m_bias))
+  let vctrl = v(xdut.vctrl)
+  let vbc = v(xdut.vbc)
+  let vod = v(outp) - v(outn)
+  set mtail$&ph = $&m_tail
+  set mpair$&ph = $&m_pair
+  set mfold$&ph = $&m_fold
+  set mtop$&ph = $&m_top
+  set mout$&ph = $&m_out
+  set mbias$&ph = $&m_bias
+  set cmo$&ph = $&vcm_out
+  set cmi$&ph = $&vcm_in
+  set iq$&ph = $&iq
+  set pw$&ph = $&pw
+  set vctrl$&ph = $&vctrl
+  set vbc$&ph = $&vbc
+  set vod$&ph = $&vod
+  set vcmov = $&vcmo_v
+  set vcmiv = $&vcmi_v
+  * ---- DM run 1: voltage injection
+  alter @vtp[acmag] = 1
+  alter @vtn[acmag] = 1
+  alter @vtn[acphase] = 180
+  ac dec 20 10 10g
+  let vf1 = v(inn)
+  let ii1 = -i(vtp)
+  let vod1x = v(outp) - v(outn)
+  let vid1x = v(inp) - v(inn)
+  set pr1 = $curplot
+  alter @vtp[acmag] = 0
+  alter @vtn[acmag] = 0
+  * ---- DM run 2: current injection
+  alter @itp[acmag] = 1
+  alter @itn[acmag] = 1
+  alter @itn[acphase] = 180
+  ac dec 20 10 10g
+  let vf2 = v(inn)
+  let ii2 = -i(vtp)
+  let vod2x = v(outp) - v(outn)
+  let vid2x = v(inp) - v(inn)
+  set pr2 = $curplot
+  alter @itp[acmag] = 0
+  alter @itn[acmag] = 0
+  * ---- CM run: control node driven
+  alter @vcmt[acmag] = 1
+  ac dec 20 10 10g
+  alter @vcmt[acmag] = 0
+  * sense 200 fF, refresh 100 fF (joined in P2), R = 1/(fs Cr) = 781 kOhm, 20 fF parasitic
+  let s = 2*pi*frequency*j(1)
+  if ph = 2
+    let ycap = s*300e-15
+  else
+    let ycap = s*200e-15
+  end
+  let yb = ycap + 12.8e6*100e-15
+  let vret = yb*(v(outp) + v(outn))/(2*yb + s*20e-15)
+  let tcm = -vret/v(xdut.vctrl)
+  let tcmdb = db(tcm)
+  let tcmph = 180/pi*cph(tcm)
+  meas ac fcm when tcmdb=0 fall=1
+  meas ac phcm find tcmph at=fcm
+  let cmdc = tcmdb[0]
+  let cmneg = 0
+  if real(vret[0]/v(xdut.vctrl)[0]) < 0
+    let cmneg = 1
+  end
+  * ---- DM loop gain and open-loop gain, from the probe runs
+  let vf1 = {$pr1}.vf1
+  let ii1 = {$pr1}.ii1
+  let vod1x = {$pr1}.vod1x
+  let vid1x = {$pr1}.vid1x
+  let vf2 = {$pr2}.vf2
+  let ii2 = {$pr2}.ii2
+  let vod2x = {$pr2}.vod2x
+  let vid2x = {$pr2}.vid2x
+  let t = -(vf1 + ii2)*vf1/(vf1*vf1 + vf2*ii1)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let lam = -ii1/ii2
+  let aol = (vod1x + lam*vod2x)/(vid1x + lam*vid2x)
+  let aoldb = db(aol)
+  meas ac fc when tdb=0 fall=1
+  meas ac phc find tph at=fc
+  meas ac fu when aoldb=0 fall=1
+  let a0 = aoldb[0]
+  * a loop's phase at its crossover lies in (-360, 0] deg: fold it there
+  let pmx = 180 + phc - 360*ceil(phc/360)
+  let cmpmx = 180 + phcm - 360*ceil(phcm/360)
+  let ugfx = fu/1e6
+  let fcx = fc/1e6
+  let fcmx = fcm/1e6
+  set pm$&ph = $&pmx
+  set cmpm$&ph = $&cmpmx
+  set ugf$&ph = $&ugfx
+  set gain$&ph = $&a0
+  set fc$&ph = $&fcx
+  set cmdc$&ph = $&cmdc
+  set cmneg$&ph = $&cmneg
+  set fcm$&ph = $&fcmx
+  let ph = ph - 1
+end
+* ---- figures (a failed measure above leaves its variable unset and voids the run)
+let gain_db = min($gain1, $gain2)
+let ugf_mhz = $ugf2
+let pm_deg = min($pm1, $pm2)
+let pm_p1_deg = $pm1
+let pm_p2_deg = $pm2
+let cm_pm_deg = min($cmpm1, $cmpm2)
+let cm_dc_gain_db = min($cmdc1, $cmdc2)
+let cm_loop_negative = $cmneg1*$cmneg2
+let margin_tail_mv = min($mtail1, $mtail2)
+let margin_pair_mv = min($mpair1, $mpair2)
+let margin_fold_mv = min($mfold1, $mfold2)
+let margin_top_mv = min($mtop1, $mtop2)
+let margin_out_mv = min($mout1, $mout2)
+let margin_bias_mv = min($mbias1, $mbias2)
+let iq_out_ua = $iq2
+let vcm_in = $cmi2
+let vcm_out = $cmo2
+let power_uw = $pw2
+let okm = min(min(min(margin_tail_mv, margin_pair_mv), min(margin_fold_mv, margin_top_mv)), min(margin_out_mv, margin_bias_mv))
+let op_ok = 0
+let e1 = max(abs($cmo2 - $vcmov), abs($cmo1 - $vcmov))
+let e2 = max(abs($cmi2 - $vcmiv), abs($cmi1 - $vcmiv))
+let e3 = max(abs($vod2), abs($vod1))
+if okm > 0
+  if e1 < 0.02
+    if e2 < 0.02
+      if e3 < 0.01
+        let op_ok = 1
+      end
+    end
+  end
+end
+echo "gain_db = $&gain_db"
+echo "ugf_mhz = $&ugf_mhz"
+echo "pm_deg = $&pm_deg"
+echo "pm_p1_deg = $&pm_p1_deg"
+echo "pm_p2_deg = $&pm_p2_deg"
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "cm_dc_gain_db = $&cm_dc_gain_db"
+echo "cm_loop_negative = $&cm_loop_negative"
+echo "margin_tail_mv = $&margin_tail_mv"
+echo "margin_pair_mv = $&margin_pair_mv"
+echo "margin_fold_mv = $&margin_fold_mv"
+echo "margin_top_mv = $&margin_top_mv"
+echo "margin_out_mv = $&margin_out_mv"
+echo "margin_bias_mv = $&margin_bias_mv"
+echo "iq_out_ua = $&iq_out_ua"
+echo "vcm_in = $&vcm_in"
+echo "vcm_out = $&vcm_out"
+echo "power_uw = $&power_uw"
+echo "op_ok = $&op_ok"
+echo "info: gain P1 $gain1 dB, P2 $gain2 dB; CM loop negative P1 $cmneg1, P2 $cmneg2; loop crossover $fc1 MHz; P2 loop crossover $fc2 MHz"
+echo "info: CM crossover P1 $fcm1 MHz, P2 $fcm2 MHz; CM DC loop gain P1 $cmdc1 dB, P2 $cmdc2 dB"
+echo "info: VCTRL $vctrl2 V, VBC $vbc2 V, vod P2 $vod2 V, P1 $vod1 V, vcm_out P1 $cmo1 V"
+.endc
+.end

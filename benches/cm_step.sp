@@ -1,0 +1,77 @@
+cm_step: int1 amplifier, clocked SC CMFB recovery from a 0.3 V common-mode step (R3)
+* The amplifier holds Ci1 (4 pF) across it on each side; Cs1 (1 pF) is switched as in the
+* integrator (P1: top plate to VCMI, bottom to VDD/2; P2: top plate to the amplifier input,
+* bottom to VDD/2), so the virtual grounds' common mode returns to VCMI by charge transfer and
+* no differential input is applied. Ideal P1/P2 pulses, 12.8 MHz, 1.5 ns non-overlap, scaled
+* with VDD, which ramps in 1 us. After 40 clocks a charge of 120 fC is put on the CMFB control
+* node (xdut.vctrl) in P1: the continuous loop then holds the outputs' common mode about
+* 0.3 V low (120 fC over the two 200 fF sense caps) until the refresh caps remove it.
+* The bench samples vcm_out at the end of each P2 and counts the clocks from the step until
+* |vcm_out - VCMO| stays within 5 mV to the end of the run (60 clocks); 200 if it never does.
+.param tclk = 78.125n
+vdd vdd 0 pwl(0 0 1u {vdd})
+vdde vdde 0 pwl(0 0 1u {vdd})
+iib vdde ib pwl(0 0 1u 20u)
+evcmo vcmo 0 vdde 0 0.5
+evcmi vcmi 0 vdde 0 0.2778
+vp1u p1u 0 pulse(0 1 0 0.2n 0.2n 37.36n {tclk})
+vp2u p2u 0 pulse(0 1 39.26n 0.2n 0.2n 37.36n {tclk})
+bp1 p1 0 v = v(vdde)*v(p1u)
+bp1b p1b 0 v = v(vdde)*(1 - v(p1u))
+bp2 p2 0 v = v(vdde)*v(p2u)
+bp2b p2b 0 v = v(vdde)*(1 - v(p2u))
+xdut vdd 0 inp inn outp outn vcmo ib p1 p1b p2 p2b ota
+* integrator in hold: Ci+ from INN to OUTP, Ci- from INP to OUTN
+cip outp inn 4p
+cin outn inp 4p
+* Cs1 per side with its top-plate and bottom-plate switches (tgate m=4)
+cs1p cs1tp cs1bp 1p
+xs1tp2 cs1tp inn p2 p2b vdde 0 tgate m=4
+xs1tp1 cs1tp vcmi p1 p1b vdde 0 tgate m=4
+xs1bp cs1bp vcmo vdde 0 vdde 0 tgate m=4
+cs1n cs1tn cs1bn 1p
+xs1tn2 cs1tn inp p2 p2b vdde 0 tgate m=4
+xs1tn1 cs1tn vcmi p1 p1b vdde 0 tgate m=4
+xs1bn cs1bn vcmo vdde 0 vdde 0 tgate m=4
+* the common-mode charge step: 120 fC into the control node, in P1 of clock 40
+istep 0 xdut.vctrl pulse(0 12u {40*tclk + 10n} 0.5n 0.5n 9.5n 1)
+.control
+set num_threads=1
+tran 0.2n 7.8125u 0 0.5n
+let vcm = (v(outp) + v(outn))/2
+let verr = vcm - v(vcmo)
+* samples at the end of each P2, from clock 40 (the step) to clock 99
+let nclk = 60
+let errs = vector(nclk)
+let k = 0
+while k < nclk
+  let ts = (40 + k)*78.125e-9 + 76e-9
+  meas tran ek find verr at=$&ts
+  let errs[k] = ek
+  let k = k + 1
+end
+let prestep = errs[0]
+meas tran pre find verr at=3.07e-6
+meas tran vmin min vcm from=3.13e-6 to=3.4e-6
+let kick = vmin - (pre + v(vcmo)[length(v(vcmo)) - 1])
+let last = -1
+let k = 0
+while k < nclk
+  if abs(errs[k]) >= 5e-3
+    let last = k
+  end
+  let k = k + 1
+end
+let cm_recover_clocks = 200
+if last < nclk - 1
+  let cm_recover_clocks = last + 1
+end
+let final_err_mv = 1e3*errs[nclk - 1]
+let pre_err_mv = 1e3*pre
+let kick_mv = 1e3*kick
+echo "cm_recover_clocks = $&cm_recover_clocks"
+echo "cm_final_err_mv = $&final_err_mv"
+echo "cm_pre_err_mv = $&pre_err_mv"
+echo "cm_kick_mv = $&kick_mv"
+.endc
+.end
