@@ -7,7 +7,8 @@ amp_loop: int1 amplifier (ota) with its integrator load in both phases, AC on a 
 * through the break (return node floating on its capacitors: the integrator's load).
 * CM loop: the cell's control node xdut.VCTRL is driven through 1 F (AC only); the return it would
 * take is formed from the outputs' AC voltages over the admittances that meet there (sense caps,
-* refresh caps in P2, the refresh resistor R = 1/(fs Cr), and 20 fF of gate and switch parasitics).
+* refresh caps in P2, the refresh resistor R = 1/(fs Cr)) and the node's own admittance to ground,
+* measured from the drive current.
 * Switches in their on state are the tgate cell with EN fixed (tgate m=4 for Cs1, m=2 for Cs2).
 * DC: inputs at VCMI through 1 GH from a differential servo (ideal, 0.2 nHz low-pass) that holds
 * the outputs; the control node through the refresh resistors with their (VCMO - VBC) sources.
@@ -95,15 +96,17 @@ xthp35 gp35 gp35 vdde vdde sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2
 ithp50 gp50 0 1.6u
 xthp50 gp50 gp50 vdde vdde sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2
 ithp100 gp100 0 0.8u
+ithp200 gp200 0 0.8u
+xthp200 gp200 gp200 vdde vdde sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=2
 xthp100 gp100 gp100 vdde vdde sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2
 eqga qga 0 xdut.b1 0 1
 vqda qda 0 dc 0
 eqdb qdb qda outp 0 1
-xqa qdb qga 0 0 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=20
+xqa qdb qga 0 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=12
 eqgb qgb 0 xdut.b2 0 1
 vqdb2 qdb2 0 dc 0
 eqdc qdc qdb2 outn 0 1
-xqb qdc qgb 0 0 sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=20
+xqb qdc qgb 0 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=12
 
 .control
 set num_threads=1
@@ -118,40 +121,42 @@ while ph > 0
   op
   let vv = v(vdd)
   set vddval = $&vv
-  let vtt = 0.1
+  let vtt = 0.05
   let vthn35 = v(gn35)
   let vthn50 = v(gn50)
   let vthp35 = vv - v(gp35)
   let vthp50 = vv - v(gp50)
   let vthp100 = vv - v(gp100)
-  * margins vds - vdsat, vdsat ~ max(vgs - vth, 0) + 0.1 V (about 4 kT/q), in mV
-  let m_tail = 1e3*((vv - v(xdut.ts)) - (max(vv - v(xdut.vbp) - vthp100, 0) + vtt))
-  let a = (v(xdut.ts) - v(xdut.f1)) - (max(v(xdut.ts) - v(inp) - vthp35, 0) + vtt)
-  let b = (v(xdut.ts) - v(xdut.f2)) - (max(v(xdut.ts) - v(inn) - vthp35, 0) + vtt)
+  let vthp200 = vv - v(gp200)
+  * margins vds - vdsat, vdsat ~ max(vgs - vth, 30 mV) + 50 mV (vth at 100 nA x W/L; checked
+  * against the model's vdsat at tt, ss_cold and ff_hot, to which it adds 15 to 60 mV), in mV
+  let m_tail = 1e3*((vv - v(xdut.ts)) - (max(vv - v(xdut.vbp) - vthp200, 0.03) + vtt))
+  let a = (v(xdut.ts) - v(xdut.f1)) - (max(v(xdut.ts) - v(inp) - vthp35, 0.03) + vtt)
+  let b = (v(xdut.ts) - v(xdut.f2)) - (max(v(xdut.ts) - v(inn) - vthp35, 0.03) + vtt)
   let m_pair = 1e3*min(a, b)
-  let a = v(xdut.f1) - (max(v(xdut.br) - vthn50, 0) + vtt)
-  let b = v(xdut.f2) - (max(v(xdut.br) - vthn50, 0) + vtt)
-  let c = v(xdut.f1) - (max(v(xdut.vcm) - vthn50, 0) + vtt)
-  let d = v(xdut.f2) - (max(v(xdut.vcm) - vthn50, 0) + vtt)
-  let e = (v(xdut.b1) - v(xdut.f1)) - (max(v(xdut.vcn) - v(xdut.f1) - vthn35, 0) + vtt)
-  let f = (v(xdut.b2) - v(xdut.f2)) - (max(v(xdut.vcn) - v(xdut.f2) - vthn35, 0) + vtt)
+  let a = v(xdut.f1) - (max(v(xdut.br) - vthn50, 0.03) + vtt)
+  let b = v(xdut.f2) - (max(v(xdut.br) - vthn50, 0.03) + vtt)
+  let c = v(xdut.f1) - (max(v(xdut.vcm) - vthn50, 0.03) + vtt)
+  let d = v(xdut.f2) - (max(v(xdut.vcm) - vthn50, 0.03) + vtt)
+  let e = (v(xdut.b1) - v(xdut.f1)) - (max(v(xdut.vcn) - v(xdut.f1) - vthn35, 0.03) + vtt)
+  let f = (v(xdut.b2) - v(xdut.f2)) - (max(v(xdut.vcn) - v(xdut.f2) - vthn35, 0.03) + vtt)
   let m_fold = 1e3*min(min(min(a, b), min(c, d)), min(e, f))
-  let a = (vv - v(xdut.t1)) - (max(vv - v(xdut.vbp) - vthp100, 0) + vtt)
-  let b = (vv - v(xdut.t2)) - (max(vv - v(xdut.vbp) - vthp100, 0) + vtt)
-  let c = (vv - v(xdut.tr)) - (max(vv - v(xdut.vbp) - vthp100, 0) + vtt)
+  let a = (vv - v(xdut.t1)) - (max(vv - v(xdut.vbp) - vthp200, 0.03) + vtt)
+  let b = (vv - v(xdut.t2)) - (max(vv - v(xdut.vbp) - vthp200, 0.03) + vtt)
+  let c = (vv - v(xdut.tr)) - (max(vv - v(xdut.vbp) - vthp200, 0.03) + vtt)
   let m_top = 1e3*min(min(a, b), c)
-  let a = (v(xdut.t1) - v(xdut.b1)) - (max(v(xdut.t1) - v(xdut.vabp) - vthp50, 0) + vtt)
-  let b = (v(xdut.t2) - v(xdut.b2)) - (max(v(xdut.t2) - v(xdut.vabp) - vthp50, 0) + vtt)
-  let c = (v(xdut.t1) - v(xdut.b1)) - (max(v(xdut.vabn) - v(xdut.b1) - vthn50, 0) + vtt)
-  let d = (v(xdut.t2) - v(xdut.b2)) - (max(v(xdut.vabn) - v(xdut.b2) - vthn50, 0) + vtt)
-  let e = (vv - v(outp)) - (max(vv - v(xdut.t1) - vthp50, 0) + vtt)
-  let f = (vv - v(outn)) - (max(vv - v(xdut.t2) - vthp50, 0) + vtt)
-  let g = v(outp) - (max(v(xdut.b1) - vthn50, 0) + vtt)
-  let h = v(outn) - (max(v(xdut.b2) - vthn50, 0) + vtt)
+  let a = (v(xdut.t1) - v(xdut.b1)) - (max(v(xdut.t1) - v(xdut.vabp) - vthp50, 0.03) + vtt)
+  let b = (v(xdut.t2) - v(xdut.b2)) - (max(v(xdut.t2) - v(xdut.vabp) - vthp50, 0.03) + vtt)
+  let c = (v(xdut.t1) - v(xdut.b1)) - (max(v(xdut.vabn) - v(xdut.b1) - vthn50, 0.03) + vtt)
+  let d = (v(xdut.t2) - v(xdut.b2)) - (max(v(xdut.vabn) - v(xdut.b2) - vthn50, 0.03) + vtt)
+  let e = (vv - v(outp)) - (max(vv - v(xdut.t1) - vthp50, 0.03) + vtt)
+  let f = (vv - v(outn)) - (max(vv - v(xdut.t2) - vthp50, 0.03) + vtt)
+  let g = v(outp) - (max(v(xdut.b1) - vthn50, 0.03) + vtt)
+  let h = v(outn) - (max(v(xdut.b2) - vthn50, 0.03) + vtt)
   let m_out = 1e3*min(min(min(a, b), min(c, d)), min(min(e, f), min(g, h)))
-  let a = v(xdut.vabp) - (max(v(ib) - vthn50, 0) + vtt)
-  let b = (vv - v(xdut.vabn)) - (max(vv - v(xdut.vbp) - vthp100, 0) + vtt)
-  let c = (vv - v(xdut.vcm)) - (max(vv - v(xdut.vctrl) - vthp50, 0) + vtt)
+  let a = v(xdut.vabp) - (max(v(ib) - vthn50, 0.03) + vtt)
+  let b = (vv - v(xdut.vabn)) - (max(vv - v(xdut.vbp) - vthp200, 0.03) + vtt)
+  let c = (vv - v(xdut.vcm)) - (max(vv - v(xdut.vctrl) - vthp100, 0.03) + vtt)
   let m_bias = 1e3*min(min(a, b), c)
   let vcm_out = (v(outp) + v(outn))/2
   let vcm_in = (v(inp) + v(inn))/2
@@ -206,15 +211,24 @@ while ph > 0
   alter @vcmt[acmag] = 1
   ac dec 20 10 10g
   alter @vcmt[acmag] = 0
-  * sense 200 fF, refresh 100 fF (joined in P2), R = 1/(fs Cr) = 781 kOhm, 20 fF parasitic
+  * return of the CM loop: the voltage the control node would take if released,
+  * vret = sum(Yk vk)/(sum(Yk) + Yg), over its couplings to the outputs (sense 200 fF,
+  * refresh 100 fF joined in P2, refresh resistor fs Cr = 1.28 uS) and its admittance to
+  * ground Yg (gates, parasitics and the cell's CVA), which is measured here from the current
+  * the drive puts in: Yg = (iin - sum(Yk (vc - vk)))/vc
   let s = 2*pi*frequency*j(1)
   if ph = 2
     let ycap = s*300e-15
   else
     let ycap = s*200e-15
   end
-  let yb = ycap + 12.8e6*100e-15
-  let vret = yb*(v(outp) + v(outn))/(2*yb + s*20e-15)
+  let gr = 1.28e-6
+  let vc = v(xdut.vctrl)
+  let iin = -i(vcmt)
+  let sumyv = ycap*(v(outp) + v(outn)) + gr*(v(rcp) + v(rcn))
+  let sumy = 2*ycap + 2*gr
+  let yg = (iin - (sumy*vc - sumyv))/vc
+  let vret = sumyv/(sumy + yg)
   let tcm = -vret/v(xdut.vctrl)
   let tcmdb = db(tcm)
   let tcmph = 180/pi*cph(tcm)

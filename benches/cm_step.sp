@@ -3,9 +3,10 @@ cm_step: int1 amplifier, clocked SC CMFB recovery from a 0.3 V common-mode step 
 * integrator (P1: top plate to VCMI, bottom to VDD/2; P2: top plate to the amplifier input,
 * bottom to VDD/2), so the virtual grounds' common mode returns to VCMI by charge transfer and
 * no differential input is applied. Ideal P1/P2 pulses, 12.8 MHz, 1.5 ns non-overlap, scaled
-* with VDD, which ramps in 1 us. After 40 clocks a charge of 120 fC is put on the CMFB control
+* with VDD, which ramps in 1 us. After 40 clocks a charge of 150 fC is put on the CMFB control
 * node (xdut.vctrl) in P1: the continuous loop then holds the outputs' common mode about
-* 0.3 V low (120 fC over the two 200 fF sense caps) until the refresh caps remove it.
+* 0.3 to 0.45 V low (150 fC over the two 200 fF sense caps, which move +-11 % with the corner)
+* until the refresh caps remove it (cm_kick_mv prints the step seen).
 * The bench samples vcm_out at the end of each P2 and counts the clocks from the step until
 * |vcm_out - VCMO| stays within 5 mV to the end of the run (60 clocks); 200 if it never does.
 .param tclk = 78.125n
@@ -33,8 +34,8 @@ cs1n cs1tn cs1bn 1p
 xs1tn2 cs1tn inp p2 p2b vdde 0 tgate m=4
 xs1tn1 cs1tn vcmi p1 p1b vdde 0 tgate m=4
 xs1bn cs1bn vcmo vdde 0 vdde 0 tgate m=4
-* the common-mode charge step: 120 fC into the control node, in P1 of clock 40
-istep 0 xdut.vctrl pulse(0 12u {40*tclk + 10n} 0.5n 0.5n 9.5n 1)
+* the common-mode charge step: 150 fC into the control node, in P1 of clock 40
+istep 0 xdut.vctrl pulse(0 15u {40*tclk + 10n} 0.5n 0.5n 9.5n 1)
 .control
 set num_threads=1
 tran 0.2n 7.8125u 0 0.5n

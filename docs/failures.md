@@ -1,0 +1,104 @@
+# Design failures
+
+Each design failure met while building shamod, with its cause and its fix, a few lines each. The run named is
+the one that showed it.
+
+## tgate: no model for the first PMOS, then 2.5 kOhm at ss_cold (bench sw_ron)
+Cause: the first unit had a pfet_01v8_lvt at L = 0.15 um, which the kit does not model (its shortest length is
+0.35 um). With PMOS 6/0.35 um and NMOS 2/0.15 um, two units gave 2520 Ohm at VDD/2 at ss_cold (528 at tt): at
+1.62 V and -40 C the lvt NMOS has about 0.2 V of overdrive at mid-rail and the PMOS little more.
+Fix: unit NMOS 5/0.15 um, PMOS 10/0.35 um, and int1 arrays four (m = 4): 492 Ohm at ss_cold against the 500 Ohm
+budget of R5 (115 Ohm at tt).
+
+## mod_dc: the deck's stop time was not a control-section variable
+Cause: `tran ... $&tstop` read a `.param`, which the control section does not see: the transient aborted and the
+measures failed (the deck printed no figure, so nothing false was judged).
+Fix: the stop time is computed with `let` in the control section.
+
+## mod_dc: a 0.5 ns maximum step doubled the run time
+Cause: the maximum step forced about 190,000 points over the 1,200 clocks where the clock edges already set the
+step; with the ideal stand-ins for the cells not yet drawn, the run took 2 min 13 s, and with the real amplifier
+and dacsel still a stand-in, more than 9 minutes against 7 min 48 s without it.
+Fix: no maximum step: the truncation-error control follows the edges. The sinc2 error at tt was 0.143 % with it
+and 0.137 % without (the same bitstream within a bit or two; signoff sim mod_dc --corner tt).
+
+## mod_sine: the input compared at the wrong instant
+Cause: the post script first read the input a quarter clock into P1, while the bottom plates take it where P1D
+opens, at the end of P1; on the 25 kHz, 0.4 V tone that is about 1.2 mV of error (0.15 % of full scale) and the
+comparison read 0.13 % rms with ideal stand-in cells.
+Fix: the input is read at the end of P1 (0.088 % rms with the same stand-ins), and the loop's two-clock delay is
+fixed by analysis, not searched.
+
+## bias: start-up too slow at ss_cold with the injector into NB (bias_start, ss_cold: settle 10.7 us > 5 us)
+- Cause: the first start-up injected from PB into NB (MS3 W/L = 1/1, source on NB) and its weak pull-up stack had its
+  gates on NB. A VDD step couples NB up to 0.47 V through the stack's gate capacitance; that cut MS3's Vgs (SU - NB)
+  to about its threshold at -40 C, and MS2 (gate NB) held SU part-way down, so PB crept down for 10 us.
+- Fix: MS3 pulls PB to VSS (W/L = 2/1, Vgs = SU, not SU - NB), and CN (0.8 pF MIM, NB to VSS) holds NB near 0 when
+  VDD steps. Zero-state settle at ss_cold: 2.0 us.
+
+## bias: a long weak pull-up is slow to charge (bias_start, ss_cold: settle 6.4 us > 5 us)
+- Cause: to keep the start-up's own current under 1 % of the core at ff_hot without gating, the pull-up was made
+  12 x 0.42/20 um in series with gates on VSS (70 nA at ff_hot). From the zero state (every node at 0) its 240 um
+  channel must fill through its own resistance: the transit time 2 L^2 / (mu Vov) is tens of microseconds, and SU
+  stayed near 0.15 V for 5 us.
+- Fix: 4 x 0.42/20 (L = 80 um, transit about 1 us) with gates on NB: with the core dead (NB = 0) it gives about
+  80 nA at ss_cold; with the core running its Vsg falls by NB, so its current is 40 nA at ff_hot, 0.27 % of the core
+  branch (injection 0). Needed CN (above) against the coupling from these gates.
+
+## comparator: input offset sigma 5.3 mV with a minimum-size latch
+Cause: the first cut had a 6/0.3 um input pair but 2/0.15 um cross-coupled devices; PMOS Avt (5.9 mV um) on
+2/0.15 um gives 15 mV of latch mismatch, and 25 mismatch samples at ss_cold (1.62 V, -40 C; 0.5 mV-per-clock
+input ramp) gave 5.3 mV input-referred sigma, above the ~5 mV target.
+Fix: input pair 12/0.3 um, cross-coupled NMOS and PMOS 4/0.3 um, tail 6 um, reset switches 1.5 um:
+40 samples give 3.3 mV sigma (worst 7.0 mV); the 1 mV decision at ss_cold takes 1.69 ns (limit 5 ns).
+
+## comp_pol: decision pattern read wrongly by ngspice
+Cause: `compose pat values 1 1 -1 -1 ...` parses "1 -1" as a subtraction, so the vector was shorter than the
+ten decisions and indexing past it warned rather than failed.
+Fix: the pattern is coded 1/0 (1 = +1 mV), checked against a run with INP and INN swapped (comp_pol_ok = 0).
+
+## comp_pol: transient stopped at its end time at ss_cold ("timestep too small")
+Cause: with tstop at 990 ns (or 1000 ns) ngspice's last step collapsed to 2.5e-23 s at tstop itself, with CLK
+high and the latch long settled; the same with B sources or linear E sources for the inputs. A numerical
+end-of-run effect, not the circuit: 983, 985 and 1100 ns run clean at every corner.
+Fix: tstop 985 ns (the power window ends at 981.25 ns); the inputs use linear E sources about VDD/2.
+
+## clk_nov: measurements past the end of the run
+Cause: the last measured rising CLK edge (668.75 ns) lay beyond a 600 ns run; every `meas` after it failed.
+Fix: tstop 690 ns; a failed `meas` voids the run, so no stale figure can be printed.
+
+## clkgen: 0.11 ns of non-overlap margin at ff_cold
+Cause: first cut with an 8 um feedback resistor (7.4 kOhm): nov_min 1.11 ns at ff_cold against the 1 ns row,
+while the worst nov_max was 3.39 ns against 4 ns.
+Fix: 12 um (11 kOhm): nov_min 1.27 ns (ff_cold), nov_max 3.72 ns (ss_hot), so both margins are near 0.28 ns.
+
+## ota: Mirror ratios off by 10 to 33 % from the kit's lvt binning
+One 4 um finger against ten, or 2 x 2 um against 20 x 2 um, gave 11 to 33 % more current per finger in the large device. Cause: for fingers under 4 um, or nf = 1, the lvt model takes another bin, so a device's current per finger depends on how many fingers it has. Some sizes have no valid bin at all: nfet_01v8_lvt with 1 to 1.5 um fingers at L = 0.35 or 0.5, or 2 um fingers at L = 1, stops with "Pclm not positive". Fix: every ratioed device is nf >= 2 fingers of >= 4 um, and its ratio is a finger count. Per-finger current was checked constant over nf = 2..20.
+
+## ota: Cascoded top of the summing circuit had no headroom
+The PMOS cascodes under the top sources sat in triode at tt (Vsd 30 mV). Cause: the top of each branch is the output PMOS gate, only Vsg(out) below VDD: 0.45 V at tt and about 0.4 V at ff_hot, room for one device. Fix: the top sources are single devices with L = 2 for output resistance. Stage-1 gain comes back from the NMOS cascodes and a wider input pair.
+
+## ota: PMOS class-AB stack did not fit 1.62 V at ss, -40 C
+VABP was 85 mV, so the stack's 10 uA sink MB4 fell into triode, the reference current dropped and Iq fell to 0.55 x tt. Cause: two lvt PMOS Vsg in series, each with body effect, plus a sink. Fix: M24 and the devices it matches in the loop (M19A/B, M29) have their bulk on their source, which lowers their Vsg. VABP is now 0.2 V at ss_cold.
+
+## ota: Cascode-bias diode sized for strong inversion
+VCN (a W/L = 0.5 diode at 10 uA) put the fold nodes at 0.34 V at ff_hot, which squeezed the cascodes and cut the gain to 59.8 dB. Fix: the VCN diode is W/L = 0.75, so the fold nodes sit 0.16 V (ss_cold) to 0.24 V (ff_hot) up. The tracking is still that of one diode; see open items.
+
+## ota: Phase margin at ss, -40 C (49 deg) and the RHP Miller zero
+Cause: UGF stays near 100 MHz when cold while Iq (gm2) drops, and the Miller zero gm2/CM sits only 3 to 5 times above crossover. Fix: a nulling resistor of about 970 Ohm (res_high_po, 1.41 x 3 um) in series with each output's Miller pair puts the zero in the left half-plane. PM is now 67 to 73 deg at every corner, with no second 0 dB crossing and |T| below -35 dB above 1 GHz. This also allowed Iq to drop to 77 uA (power 1.1 mW).
+
+## ota: P1 AC pass ran with every switch off
+In the P1 pass the deck altered the phase sources to v(vdd) read from an AC plot, which is 0. Fix: VDD is kept as a control variable from the first op.
+
+## ota: CM loop measured with the wrong sign, with a +360 deg wrap
+Driving the control node while the amplifier inputs floated on Ci closed a second, positive CM loop: output CM moves the inputs' CM through Ci, which moves the tail (CLM) and so the summing nodes. Its gain at low frequency was above 1, so the measured forward path changed sign and had a right-half-plane pole. Cause: the bench had no path that held the inputs' CM, although in the switched circuit the Cs1 charge transfer returns it to VCMI every clock. Fix: the bench holds the inputs' CM only, through an ideal CM-only conductance fs Cs1 (78 kOhm a side, no differential action). The phase at each crossover is folded into (-360, 0] deg.
+
+## ota: Output common-mode offset of the SC CMFB
+Offsets were 13 to 28 mV systematic and sigma 18 mV under mismatch, so cm_step read 200 clocks even though the 0.3 V step decays in about 9 clocks. Cause: the SC network forces Vocm - VCMO = VCTRL - VBC, and VCTRL has to sit where MCT carries the current that balances the summing branches. MCT was in moderate inversion (gm/Id about 8), so a few % of current imbalance cost 15 mV. The 10 uA replica devices, mirrored 10:1, added mismatch, and MCT's CLM against its diode MCB added corner drift. Fix:
+
+  - MCT/MCB 96/2 near weak inversion at 20 uA, with a 17:4 mirror into the controlled sinks (85 uA a side);
+  - replica branch at 20 uA (3:1 into the fixed sinks);
+  - L = 2 on MCT/MCB against CLM;
+  - CVA = 3 pF on VCTRL, which divides the CM loop gain at high frequency and leaves the SC balance alone.
+
+  Offset is now -2.6 to +5.4 mV over the corners (4.5 mV worst in the cm_step transient, ff_hot), sigma 5.6 mV at ss_cold. A cascode on MCT matched to a diode under MCB was tried and removed: it moved every corner by -16 mV and cost CM phase margin.
