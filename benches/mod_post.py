@@ -57,10 +57,18 @@ def sinc2_weights():
     return w / w.sum()
 
 
+def mean_over(d, n0, n1, k):
+    """Mean of every column over clocks n0 .. n1-1 at sample k: the clock-to-clock ripple that follows the
+    bit pattern (a few mV on VCMO and the virtual grounds) is not a drift, so settling is judged on means."""
+    rows = [at_clock(d, n, k) for n in range(n0, n1)]
+    return {key: float(np.mean([r[key] for r in rows])) for key in rows[0]}
+
+
 def settle(d, n, label):
-    """R10: at clock n (a window's start) every monitored node is settled and where it should be."""
-    now1, now2 = at_clock(d, n, 2), at_clock(d, n, 6)
-    was1, was2 = at_clock(d, n - 16, 2), at_clock(d, n - 16, 6)
+    """R10: at clock n (a window's start) every monitored node is settled and where it should be: the mean
+    of the 16 clocks before n against the mean of the 16 before those, and the levels against their targets."""
+    now1, now2 = mean_over(d, n - 16, n, 2), mean_over(d, n - 16, n, 6)
+    was1, was2 = mean_over(d, n - 32, n - 16, 2), mean_over(d, n - 32, n - 16, 6)
     vdd = now1["v(vdd)"]
     ok = True
     checks = []
