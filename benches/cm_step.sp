@@ -3,12 +3,17 @@ cm_step: int1 amplifier, clocked SC CMFB recovery from a 0.3 V common-mode step 
 * integrator (P1: top plate to VCMI, bottom to VDD/2; P2: top plate to the amplifier input,
 * bottom to VDD/2), so the virtual grounds' common mode returns to VCMI by charge transfer and
 * no differential input is applied. Ideal P1/P2 pulses, 12.8 MHz, 1.5 ns non-overlap, scaled
-* with VDD, which ramps in 1 us. After 40 clocks a charge of 150 fC is put on the CMFB control
+* with VDD, which ramps in 1 us. After 128 clocks (the modulator's warm-up: the SC CMFB's level, refreshed
+* through the 100 fF refresh caps against the control node's 3 pF, settles over tens of clocks) a charge of
+* 150 fC is put on the CMFB control
 * node (xdut.vctrl) in P1: the continuous loop then holds the outputs' common mode about
 * 0.3 to 0.45 V low (150 fC over the two 200 fF sense caps, which move +-11 % with the corner)
 * until the refresh caps remove it (cm_kick_mv prints the step seen).
-* The bench samples vcm_out at the end of each P2 and counts the clocks from the step until
-* |vcm_out - VCMO| stays within 5 mV to the end of the run (60 clocks); 200 if it never does.
+* The bench samples vcm_out at the end of each P2 and counts the clocks from the step until vcm_out stays
+* within 5 mV of its settled level before the step (the mean of the 16 clocks before it) to the end of the
+* run (60 clocks); 200 if it never does. The settled level's distance from VCMO, the CMFB's static offset,
+* is printed apart (cm_offset_mv); no recovery is counted (200) unless that level is within 20 mV of VCMO
+* and the step moved the outputs by at least 0.2 V.
 .param tclk = 78.125n
 vdd vdd 0 pwl(0 0 1u {vdd})
 vdde vdde 0 pwl(0 0 1u {vdd})
@@ -34,31 +39,38 @@ cs1n cs1tn cs1bn 1p
 xs1tn2 cs1tn inp p2 p2b vdde 0 tgate m=4
 xs1tn1 cs1tn vcmi p1 p1b vdde 0 tgate m=4
 xs1bn cs1bn vcmo vdde 0 vdde 0 tgate m=4
-* the common-mode charge step: 150 fC into the control node, in P1 of clock 40
-istep 0 xdut.vctrl pulse(0 15u {40*tclk + 10n} 0.5n 0.5n 9.5n 1)
+* the common-mode charge step: 150 fC into the control node, in P1 of clock 128
+istep 0 xdut.vctrl pulse(0 15u {128*tclk + 10n} 0.5n 0.5n 9.5n 1)
 .control
 set num_threads=1
-tran 0.2n 7.8125u 0 0.5n
+tran 0.2n 14.8438u 0 0.5n
 let vcm = (v(outp) + v(outn))/2
 let verr = vcm - v(vcmo)
-* samples at the end of each P2, from clock 40 (the step) to clock 99
+* the settled level: mean error at the end of P2 over clocks 112 to 127
+let pre = 0
+let k = 0
+while k < 16
+  let ts = (112 + k)*78.125e-9 + 76e-9
+  meas tran ep find verr at=$&ts
+  let pre = pre + ep/16
+  let k = k + 1
+end
+* samples at the end of each P2, from clock 128 (the step) to clock 187
 let nclk = 60
 let errs = vector(nclk)
 let k = 0
 while k < nclk
-  let ts = (40 + k)*78.125e-9 + 76e-9
+  let ts = (128 + k)*78.125e-9 + 76e-9
   meas tran ek find verr at=$&ts
   let errs[k] = ek
   let k = k + 1
 end
-let prestep = errs[0]
-meas tran pre find verr at=3.07e-6
-meas tran vmin min vcm from=3.13e-6 to=3.4e-6
+meas tran vmin min vcm from=10.0e-6 to=10.3e-6
 let kick = vmin - (pre + v(vcmo)[length(v(vcmo)) - 1])
 let last = -1
 let k = 0
 while k < nclk
-  if abs(errs[k]) >= 5e-3
+  if abs(errs[k] - pre) >= 5e-3
     let last = k
   end
   let k = k + 1
@@ -67,12 +79,20 @@ let cm_recover_clocks = 200
 if last < nclk - 1
   let cm_recover_clocks = last + 1
 end
+* no recovery is counted unless the loop held the outputs near VCMO before the step (within 20 mV, R8's
+* tolerance) and the step really moved them (at least 0.2 V): a railed or dead loop reads 200
+if abs(pre) > 20e-3
+  let cm_recover_clocks = 200
+end
+if abs(kick) < 0.2
+  let cm_recover_clocks = 200
+end
 let final_err_mv = 1e3*errs[nclk - 1]
 let pre_err_mv = 1e3*pre
 let kick_mv = 1e3*kick
 echo "cm_recover_clocks = $&cm_recover_clocks"
 echo "cm_final_err_mv = $&final_err_mv"
-echo "cm_pre_err_mv = $&pre_err_mv"
+echo "cm_offset_mv = $&pre_err_mv"
 echo "cm_kick_mv = $&kick_mv"
 .endc
 .end

@@ -29,6 +29,24 @@ comparison read 0.13 % rms with ideal stand-in cells.
 Fix: the input is read at the end of P1 (0.088 % rms with the same stand-ins), and the loop's two-clock delay is
 fixed by analysis, not searched.
 
+## mod_dc: the settle check judged the bit pattern's ripple (first CI run, ss_cold and ff_hot)
+Cause: the check compared single samples 16 clocks apart; VCMO (ff_hot) and int1's virtual-ground common mode
+(ss_cold) move a few mV from clock to clock with the bit pattern, so window B's start read as unsettled while
+the trajectories over clocks 100 to 700 showed no drift.
+Fix: settling is judged on the mean of the 16 clocks before the window's start against the mean of the 16
+before those, with the same limits. Checked against the same run: started at clock 64 the check fails (VCMI,
+VCMO and every common mode still move), at clock 96 and 128 it passes, at every corner.
+
+## cm_step: the push came before the common-mode level had settled (first CI run, ff_hot: 200 clocks)
+Cause: the 0.3 V push came at clock 40, while the SC CMFB's level, refreshed through 100 fF against the 3 pF
+on the control node, still moved (24 mV below VCMO at ff_hot before the push); the bench then counted the
+clocks to within 5 mV of VCMO, which at ff_hot the settled level (5.2 mV above) never reaches.
+Fix: the push comes after 128 clocks (the modulator's warm-up) and recovery is counted to within 5 mV of the
+settled level before the push (10 clocks at ff_hot); the static offset is printed apart (cm_offset_mv).
+The first version of that fix let a railed loop pass (0 clocks to its own rail, with the planted fault
+no_cmfb_inversion applied): no recovery is now counted unless the settled level lies within 20 mV of VCMO and
+the push moved the outputs by at least 0.2 V (the fault then reads 200 clocks at tt).
+
 ## bias: start-up too slow at ss_cold with the injector into NB (bias_start, ss_cold: settle 10.7 us > 5 us)
 - Cause: the first start-up injected from PB into NB (MS3 W/L = 1/1, source on NB) and its weak pull-up stack had its
   gates on NB. A VDD step couples NB up to 0.47 V through the stack's gate capacitance; that cut MS3's Vgs (SU - NB)

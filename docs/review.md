@@ -9,10 +9,10 @@ issue that brings it. Figures are in the README's results table, each with the r
 |---|---|---|---|---|
 | R1 | Quantization noise counted 6 dB low; resonator needed | the resonator is built (-g wiring), and bench int_step checks its sign and size; the ideal-loop SNDR test (69.7 / 73.5 dB) comes with the model | res_step; model_sndr (pending) | resonator here; SNDR test with the model issue |
 | R2 | Amplifier noise read from the in-band density | Miller capacitance >= 1 pF per output is in the ota cell; the noise bench (sampled and .noise) and the seeded transient-noise run come with the model issue | - | later (model issue) |
-| R3 | CM feedback loop positive | amp_loop prints the CM loop's DC gain sign; cm_step: recovery from 0.3 V off within 32 clocks; planted fault tests/faults/no_cmfb_inversion.patch must fail it | amp_cm_negative, cm_recovery | here |
+| R3 | CM feedback loop positive | amp_loop prints the CM loop's DC gain sign; cm_step: after 128 clocks a 0.3 V common-mode push, and the clocks until the output common mode is back within 5 mV of its settled level (which must lie within 20 mV of VCMO); planted fault tests/faults/no_cmfb_inversion.patch must fail it | amp_cm_negative, cm_recovery | here |
 | R4 | Integrator and comparator polarity | int_step: one-clock steps of int1 and int2 with D forced (sign and size); comp_pol: +1 mV gives Q = 1 | int1_step_*, int2_step_*, comp_polarity | here |
 | R5 | int1 settling does not fit its phase | sw_ron: int1's switch on-resistance at VDD/2; the settling bench (0.8 V step, ss_cold) comes with the corners issue | sw_ron | on-resistance here; settling later (corners issue) |
-| R6 | Mixed flavours in the translinear loops | one flavour and length per loop in the ota cell; amp_loop prints the output quiescent current; the 0.6-1.6 x tt row needs tt's figure beside each corner's and comes with the corners issue | - | printed here; row later (corners issue) |
+| R6 | Mixed flavours in the translinear loops | one flavour and length per loop in the ota cell; amp_loop prints the output quiescent current at every corner, held to 0.6 to 1.6 times tt's figure of this release's CI run | amp_iq | here |
 | R7 | UGF target not carried through R and C corners | amp_ugf at every corner | amp_ugf | here (figures in signoff/pending where unmet) |
 | R8 | The AC bench has no DC operating point | amp_loop biases its inputs at VCMI through DC-only paths, holds its outputs with a DC servo, breaks each phase's loop, prints its margins and fails when they are off | amp_op_ok | here; the 20 mV common-mode agreement with mod_dc is on the pending list |
 | R9 | Bias start-up proven only by a fast ramp | bias_start at every corner from a 1 us ramp, a 1 ms ramp and the zero state; planted fault tests/faults/no_startup.patch must fail it | bias_settle, bias_branch | here |
