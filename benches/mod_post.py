@@ -122,7 +122,7 @@ def sinc3(x):
 
 
 def sine(d):
-    n0, count = 128, 1024
+    n0, count = 128, 896        # 1024 clocks in all (R12)
     ok, _ = settle(d, n0, "s")
     b = bits(d, n0, count) * FS_V
     # the input is sampled where P1D opens (the end of P1: sample k = 4 of the clock); the bit of clock n

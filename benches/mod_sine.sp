@@ -1,7 +1,7 @@
 * mod_sine: the whole modulator on transistors with a slow sine at -6 dBFS (0.4 V peak differential,
-* fs/512 = 25 kHz, two periods in the 1024 counted clocks), at tt (R12: at most 1024 clocks). VDD ramps in
-* 1 us and the sources follow it about VDD/2; the clock starts at 16 T; 128 warm-up clocks, then 1024
-* counted. The post script (benches/mod_post.py sine) compares the sinc3-by-64 of the bitstream with the
+* fs/512 = 25 kHz, 1.75 periods in the 896 counted clocks), at tt (R12: at most 1024 clocks). VDD ramps in
+* 1 us and the sources follow it about VDD/2; the clock starts at 16 T; 128 warm-up clocks, then 896
+* counted: 1024 clocks in all. The post script (benches/mod_post.py sine) compares the sinc3-by-64 of the bitstream with the
 * same filter of the input and prints the error (row mod_sine_err, the project's own).
 .include src/shamod.spice
 .param tclk = 78.125n
@@ -26,7 +26,7 @@ save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.x1p) v(xdut.
 + v(xdut.vcmi) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(inp) v(inn) v(vdd)
 let tclk = 78.125e-9
 let t0 = 16*tclk
-let tstopv = t0 + 1152*tclk
+let tstopv = t0 + 1024*tclk
 tran 9.765625e-9 $&tstopv
 linearize v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmi) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(inp) v(inn) v(vdd)
 set wr_singlescale
