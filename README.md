@@ -42,10 +42,11 @@ g = Cg/Ci1 = 13 fF / 4 pF):
 ## Results
 
 All figures below come from one run: `bash .ci/run` (which runs `signoff run signoff/shamod.toml`) on a clean
-clone of commit 6f3992c, 2026-12-25, on 8 cores, verdict SIGNOFF OPEN: every row below is met except the
+clone of commit 54d4ff3, 2026-12-25, with an empty HOME, on 8 cores, verdict SIGNOFF OPEN: every row below is met except the
 project's 66 dB gain budget at ff_hot, and the model and decimator rows wait for parts not built yet (see
-signoff/pending). The amplifier rows are judged on the schematic (no layout yet). CI wall time: 995 s on
-8 cores (93 CPU-minutes, so about 50 minutes on 2 cores).
+signoff/pending). The amplifier rows are judged on the schematic (no layout yet). CI wall time: 1402 s on
+8 cores (120 CPU-minutes, so about an hour on 2 cores; the slowest single run, mod_dc at ff_cold, took about
+21 minutes).
 
 The modulator on transistors (benches mod_dc and mod_sine):
 
@@ -55,7 +56,7 @@ The modulator on transistors (benches mod_dc and mod_sine):
 | sinc2 average at +0.4 V / -0.4 V, V | - | 0.3990 / -0.3990 | 0.3994 / -0.3993 | 0.3992 / -0.3992 | 0.3989 / -0.3988 | 0.3992 / -0.3992 |
 | power while converting, mW | mod_power <= 3.4 (tt) | 1.81 | 0.99 | 1.46 | 2.21 | 3.05 |
 | settle check at both windows (R10) | mod_dc_settled = 1 | 1 | 1 | 1 | 1 | 1 |
-| -6 dBFS 25 kHz sine, sinc3 error, % rms of full scale | mod_sine_err <= 0.5 (tt) | 0.088 | - | - | - | - |
+| -6 dBFS 25 kHz sine, sinc3 error, % rms of full scale | mod_sine_err <= 0.5 (tt) | 0.091 | - | - | - | - |
 
 The first-integrator amplifier with its integrator load (bench amp_loop; mismatch: 40 samples at ss_cold):
 
