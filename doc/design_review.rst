@@ -11,7 +11,7 @@ The loop needs -g y2 from the resonator. Wired like Cs2 (int2's OUTP sampled, du
 where Ci+ sits) it adds +g y2: the NTF zeros become real and in-band noise rises by about 4.3 dB, while the
 DC and short sine runs and the model (which uses -g) stay blind to it.
 
-Held. The resonator (subcircuit ``resonator`` in the top-level SPICE) dumps the capacitor that samples
+Held; fixed. The resonator (subcircuit ``resonator`` in the top-level SPICE) dumps the capacitor that samples
 int2's OUTP into int1's INP side (where Cs1- and Ci1- meet) and the one from OUTN into the INN side. Bench
 int_step drives the resonator with y2 = +0.4 V and -0.4 V into an integrator at rest and reads the
 difference of the two y1 drifts over 16 clocks against -g 0.8 V 16 (row res_step: a positive ratio is the
@@ -23,7 +23,7 @@ With Cs2's bottom plates only shorted together in P2 and Cd2's bottom plates und
 of int2 carries common-mode charge, so int2's virtual ground follows its outputs at power-up and then drifts
 with strays and leakage; the PMOS pair can lose headroom while the short DC run passes.
 
-Held. int2's Cs2 bottom plates go to VCMO in P2 and Cd2's to VCMO in P1 (subcircuit ``int_split``), so
+Held; fixed. int2's Cs2 bottom plates go to VCMO in P2 and Cd2's to VCMO in P1 (subcircuit ``int_split``), so
 both phases carry the common-mode charge that sets the virtual ground at VCMI. mod_dc's settle check (R10)
 now also requires both amplifiers' input common modes, sampled late in P2, at VCMI and no longer moving at
 each window's start (row mod_dc_settled).
@@ -35,7 +35,7 @@ In P2 the refresh capacitors Cr sit across the sense capacitors, which raises th
 margin about 8 degrees high; the resistor to a fixed bias also gives the loop no DC gain from the outputs,
 so its sign check means nothing.
 
-Held. amp_loop's P2 CM analysis puts Cr across the sense capacitors and the equivalent resistor
+Held; fixed. amp_loop's P2 CM analysis puts Cr across the sense capacitors and the equivalent resistor
 1/(fs Cr) between the outputs and the control node in series with a source of (VCMO - control bias); P1 keeps
 only the resistor with its source. The worse phase is reported (amp_cm_pm), and the CM loop's DC gain, now
 defined, has its sign printed and judged (row amp_cm_negative).
