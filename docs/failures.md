@@ -90,6 +90,11 @@ Cause: first cut with an 8 um feedback resistor (7.4 kOhm): nov_min 1.11 ns at f
 while the worst nov_max was 3.39 ns against 4 ns.
 Fix: 12 um (11 kOhm): nov_min 1.27 ns (ff_cold), nov_max 3.72 ns (ss_hot), so both margins are near 0.28 ns.
 
+The ota notes below give figures from the benches amp_loop and cm_step (decks as committed, or their
+earlier versions) at the corners named, run while designing the cell with `signoff sim` at tt and with ngspice
+on the same decks and the kit's corner files at the other corners; the mismatch figures are 40 local seeds at
+ss_cold. The comparator's offset figures come from a scratch input-ramp run with mismatch on, not a bench.
+
 ## ota: Mirror ratios off by 10 to 33 % from the kit's lvt binning
 One 4 um finger against ten, or 2 x 2 um against 20 x 2 um, gave 11 to 33 % more current per finger in the large device. Cause: for fingers under 4 um, or nf = 1, the lvt model takes another bin, so a device's current per finger depends on how many fingers it has. Some sizes have no valid bin at all: nfet_01v8_lvt with 1 to 1.5 um fingers at L = 0.35 or 0.5, or 2 um fingers at L = 1, stops with "Pclm not positive". Fix: every ratioed device is nf >= 2 fingers of >= 4 um, and its ratio is a finger count. Per-finger current was checked constant over nf = 2..20.
 
