@@ -5,7 +5,7 @@
 #   make signoff   signoff run alone
 PDKX   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem
 XSCHEM ?= xschem
-CELLS  := ota tgate comparator clkgen dacsel bias
+CELLS  := ota tgate tgate_wide comparator clkgen dacsel bias
 SCH    := $(CELLS:%=cells/%.sch)
 CONFIG := signoff/shamod.toml
 

@@ -9,18 +9,19 @@ amp_loop: int1 amplifier (ota) with its integrator load in both phases, AC on a 
 * take is formed from the outputs' AC voltages over the admittances that meet there (sense caps,
 * refresh caps in P2, the refresh resistor R = 1/(fs Cr)) and the node's own admittance to ground,
 * measured from the drive current.
-* Switches in their on state are the tgate cell with EN fixed (tgate m=4 for Cs1, m=2 for Cs2).
+* Switches in their on state are the integrators' own cells with EN fixed (tgate_wide for Cs1, two tgate
+* for each of Cs2's, one for Cg's); the capacitors are the integrators' MIM arrays.
 * DC: inputs at VCMI through 1 GH from a differential servo (ideal, 0.2 nHz low-pass) that holds
 * the outputs; the control node through the refresh resistors with their (VCMO - VBC) sources.
-.param vcmi_v = {0.2778*vdd} vcmo_v = {vdd/2}
 * refresh resistor R = 1/(fs Cr), fs = 12.8 MHz, Cr = 100 fF (the cell's CRA/CRB)
 .param req = 781.25k
 * ---- supplies: the amplifier alone on vdd; the bench switches and IB on vdde
 vdd vdd 0 {vdd}
 vdde vdde 0 {vdd}
-iib vdde ib 20u
-vcmo vcmo 0 {vcmo_v}
-vcmi vcmi 0 {vcmi_v}
+* bias cell as in the modulator: IB1 into the amplifier through a 0 V sense source, IB2 into its diode load
+xbias vdde 0 ib1 ib2 vcmi vcmo bias
+vib ib1 ib 0
+xib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2
 vrefp vrefp 0 {vdd/2+0.4}
 vrefn vrefn 0 {vdd/2-0.4}
 vincm vincm 0 {vdd/2}
@@ -51,34 +52,41 @@ itp 0 inn dc 0 ac 0
 vtn inp xn dc 0 ac 0
 itn 0 inp dc 0 ac 0
 * ---- integrator load, + side (Cs+, Ci+ at INN; Ci+ to OUTP)
-cip outp xp 4p
-cs1p cs1tp cs1bp 1p
-xs1tp2 cs1tp xp p2 p2b vdde 0 tgate m=4
-xs1bp2 cs1bp vrefp p2 p2b vdde 0 tgate m=4
-xs1tp1 cs1tp vcmi p1 p1b vdde 0 tgate m=4
-xs1bp1 cs1bp vincm p1 p1b vdde 0 tgate m=4
-cgp cgtp y2 13f
-xsgp2 cgtp xp p2 p2b vdde 0 tgate m=1
-xsgp1 cgtp vcmi p1 p1b vdde 0 tgate m=1
-cs2p cs2bp cs2tp 0.25p
-xs2bp1 outp cs2bp p1 p1b vdde 0 tgate m=2
-xs2tp1 cs2tp vcmi p1 p1b vdde 0 tgate m=2
-xs2tp2 cs2tp vcmi p2 p2b vdde 0 tgate m=2
-xs2bb2 cs2bp cs2bn p2 p2b vdde 0 tgate m=2
+xcip xp outp sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=32 m=32
+xcs1p cs1tp cs1bp sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=8 m=8
+xs1tp2 cs1tp xp p2 p2b vdde 0 tgate_wide
+xs1bp2 cs1bp vrefp p2 p2b vdde 0 tgate_wide
+xs1tp1 cs1tp vcmi p1 p1b vdde 0 tgate_wide
+xs1bp1 cs1bp vincm p1 p1b vdde 0 tgate_wide
+xcgp cgtp y2 sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 mult=1
+xsgp2 cgtp xp p2 p2b vdde 0 tgate
+xsgp1 cgtp vcmi p1 p1b vdde 0 tgate
+xcs2p cs2tp cs2bp sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=2 m=2
+xs2bp1a outp cs2bp p1 p1b vdde 0 tgate
+xs2bp1b outp cs2bp p1 p1b vdde 0 tgate
+xs2tp1a cs2tp vcmi p1 p1b vdde 0 tgate
+xs2tp1b cs2tp vcmi p1 p1b vdde 0 tgate
+xs2tp2a cs2tp vcmi p2 p2b vdde 0 tgate
+xs2tp2b cs2tp vcmi p2 p2b vdde 0 tgate
+xs2bb2a cs2bp cs2bn p2 p2b vdde 0 tgate
+xs2bb2b cs2bp cs2bn p2 p2b vdde 0 tgate
 * ---- integrator load, - side (Cs-, Ci- at INP; Ci- to OUTN)
-cin outn xn 4p
-cs1n cs1tn cs1bn 1p
-xs1tn2 cs1tn xn p2 p2b vdde 0 tgate m=4
-xs1bn2 cs1bn vrefn p2 p2b vdde 0 tgate m=4
-xs1tn1 cs1tn vcmi p1 p1b vdde 0 tgate m=4
-xs1bn1 cs1bn vincm p1 p1b vdde 0 tgate m=4
-cgn cgtn y2 13f
-xsgn2 cgtn xn p2 p2b vdde 0 tgate m=1
-xsgn1 cgtn vcmi p1 p1b vdde 0 tgate m=1
-cs2n cs2bn cs2tn 0.25p
-xs2bn1 outn cs2bn p1 p1b vdde 0 tgate m=2
-xs2tn1 cs2tn vcmi p1 p1b vdde 0 tgate m=2
-xs2tn2 cs2tn vcmi p2 p2b vdde 0 tgate m=2
+xcin xn outn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=32 m=32
+xcs1n cs1tn cs1bn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=8 m=8
+xs1tn2 cs1tn xn p2 p2b vdde 0 tgate_wide
+xs1bn2 cs1bn vrefn p2 p2b vdde 0 tgate_wide
+xs1tn1 cs1tn vcmi p1 p1b vdde 0 tgate_wide
+xs1bn1 cs1bn vincm p1 p1b vdde 0 tgate_wide
+xcgn cgtn y2 sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 mult=1
+xsgn2 cgtn xn p2 p2b vdde 0 tgate
+xsgn1 cgtn vcmi p1 p1b vdde 0 tgate
+xcs2n cs2tn cs2bn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=2 m=2
+xs2bn1a outn cs2bn p1 p1b vdde 0 tgate
+xs2bn1b outn cs2bn p1 p1b vdde 0 tgate
+xs2tn1a cs2tn vcmi p1 p1b vdde 0 tgate
+xs2tn1b cs2tn vcmi p1 p1b vdde 0 tgate
+xs2tn2a cs2tn vcmi p2 p2b vdde 0 tgate
+xs2tn2b cs2tn vcmi p2 p2b vdde 0 tgate
 * ---- CM loop: refresh resistors with their sources, and the AC drive of the control node
 ercp outp rcp vcmo xdut.vbc 1
 rrp rcp xdut.vctrl {req}
@@ -163,7 +171,7 @@ while ph > 0
   let vcmi_v = v(vcmi)
   let vcmo_v = v(vcmo)
   let iq = 1e6*(-i(vqda) - i(vqdb2))/2
-  let pw = 1e6*vv*(-i(vdd) + 20e-6)
+  let pw = 1e6*vv*(-i(vdd) + i(vib))
   let mm = min(min(min(m_tail, m_pair), min(m_fold, m_top)), min(m_out, m_bias))
   let vctrl = v(xdut.vctrl)
   let vbc = v(xdut.vbc)

@@ -17,9 +17,8 @@ cm_step: int1 amplifier, clocked SC CMFB recovery from a 0.3 V common-mode step 
 .param tclk = 78.125n
 vdd vdd 0 pwl(0 0 1u {vdd})
 vdde vdde 0 pwl(0 0 1u {vdd})
-iib vdde ib pwl(0 0 1u 20u)
-evcmo vcmo 0 vdde 0 0.5
-evcmi vcmi 0 vdde 0 0.2778
+xbias vdde 0 ib ib2 vcmi vcmo bias
+xib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2
 vp1u p1u 0 pulse(0 1 0 0.2n 0.2n 37.36n {tclk})
 vp2u p2u 0 pulse(0 1 39.26n 0.2n 0.2n 37.36n {tclk})
 bp1 p1 0 v = v(vdde)*v(p1u)
@@ -28,17 +27,17 @@ bp2 p2 0 v = v(vdde)*v(p2u)
 bp2b p2b 0 v = v(vdde)*(1 - v(p2u))
 xdut vdd 0 inp inn outp outn vcmo ib p1 p1b p2 p2b ota
 * integrator in hold: Ci+ from INN to OUTP, Ci- from INP to OUTN
-cip outp inn 4p
-cin outn inp 4p
-* Cs1 per side with its top-plate and bottom-plate switches (tgate m=4)
-cs1p cs1tp cs1bp 1p
-xs1tp2 cs1tp inn p2 p2b vdde 0 tgate m=4
-xs1tp1 cs1tp vcmi p1 p1b vdde 0 tgate m=4
-xs1bp cs1bp vcmo vdde 0 vdde 0 tgate m=4
-cs1n cs1tn cs1bn 1p
-xs1tn2 cs1tn inp p2 p2b vdde 0 tgate m=4
-xs1tn1 cs1tn vcmi p1 p1b vdde 0 tgate m=4
-xs1bn cs1bn vcmo vdde 0 vdde 0 tgate m=4
+xcip inn outp sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=32 m=32
+xcin inp outn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=32 m=32
+* Cs1 per side with its top-plate and bottom-plate switches
+xcs1p cs1tp cs1bp sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=8 m=8
+xs1tp2 cs1tp inn p2 p2b vdde 0 tgate_wide
+xs1tp1 cs1tp vcmi p1 p1b vdde 0 tgate_wide
+xs1bp cs1bp vcmo vdde 0 vdde 0 tgate_wide
+xcs1n cs1tn cs1bn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=8 m=8
+xs1tn2 cs1tn inp p2 p2b vdde 0 tgate_wide
+xs1tn1 cs1tn vcmi p1 p1b vdde 0 tgate_wide
+xs1bn cs1bn vcmo vdde 0 vdde 0 tgate_wide
 * the common-mode charge step: 150 fC into the control node, in P1 of clock 128
 istep 0 xdut.vctrl pulse(0 15u {128*tclk + 10n} 0.5n 0.5n 9.5n 1)
 .control

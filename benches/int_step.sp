@@ -1,6 +1,6 @@
 * int_step: one-clock sign and size of each integrator's step, and of the resonator's y2-to-y1 step
-* (R4; second design review, case 1). Transistor integrators, clkgen and dacsel with D forced; ideal VCMI,
-* VCMO and reference currents, so that only the integrators' polarity and ratios are judged here.
+* (R4; design review C1). Transistor integrators, clkgen and dacsel with D forced; bias cells
+* as in the modulator (one per pair of amplifiers), so that the integrators run on their own currents.
 * Each integrator first rests: its input cancels its DAC charge (u - v = 0) for 47 warm-up clocks; the input
 * steps in the middle of clock 47's P2 (when the bottom plates are on the reference), so clock 48 samples it
 * and the step is read from P1 of clock 48 to P1 of clock 49.
@@ -15,8 +15,6 @@
 
 vdd   vdd 0 pwl(0 0 1u {vdd})
 bramp ramp 0 v = 'min(max(v(vdd)/{vdd}, 0), 1)'
-bcmi  vcmi 0 v = '0.2778*v(vdd)'
-bcmo  vcmo 0 v = '0.5*v(vdd)'
 brefp refp 0 v = 'v(vdd)/2 + 0.4*v(ramp)'
 brefn refn 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
 vclk  clk 0 pulse(0 {vdd} {t0} 0.2n 0.2n '0.5*tclk-0.2n' {tclk})
@@ -42,19 +40,19 @@ bep   ep 0 v = 'v(vdd)/2 + 0.4*v(ramp)'
 ben   en 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
 by2p  y2p 0 v = 'v(vdd)/2 + 0.2*v(ramp)'
 by2n  y2n 0 v = 'v(vdd)/2 - 0.2*v(ramp)'
-iba   vdd iba 20u
-ibb   vdd ibb 20u
-ibc   vdd ibc 10u
-ibd   vdd ibd 10u
-ibe   vdd ibe 20u
-ibf   vdd ibf 20u
-xa vdd 0 ap an yap yan xap xan refp refn vcmi vcmo iba sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32 SW=4
-xb vdd 0 bp bn ybp ybn xbp xbn refp refn vcmi vcmo ibb sp0 spb0 sn0 snb0 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32 SW=4
-xc vdd 0 cp cn ycp ycn xcp xcn refp refn vcmi vcmo ibc sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_split CS=2 CI=8 CD=1 SW=2
-xd vdd 0 dp dn ydp ydn xdp xdn refp refn vcmi vcmo ibd sp0 spb0 sn0 snb0 p1 p1b p1d p1db p2 p2b p2d p2db int_split CS=2 CI=8 CD=1 SW=2
-xe vdd 0 ep en yep yen xep xen refp refn vcmi vcmo ibe sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32 SW=4
+xbac  vdd 0 iba ibc vcmi vcmo bias
+xbbd  vdd 0 ibb ibd vcmi2 vcmo2 bias
+xbe   vdd 0 ibe ibe2 vcmi3 vcmo3 bias
+xbf   vdd 0 ibf ibf2 vcmi4 vcmo4 bias
+xle2  ibe2 ibe2 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2
+xlf2  ibf2 ibf2 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2
+xa vdd 0 ap an yap yan xap xan refp refn vcmi vcmo iba sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32
+xb vdd 0 bp bn ybp ybn xbp xbn refp refn vcmi vcmo ibb sp0 spb0 sn0 snb0 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32
+xc vdd 0 cp cn ycp ycn xcp xcn refp refn vcmi vcmo ibc sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_split CS=2 CI=8 CD=1
+xd vdd 0 dp dn ydp ydn xdp xdn refp refn vcmi vcmo ibd sp0 spb0 sn0 snb0 p1 p1b p1d p1db p2 p2b p2d p2db int_split CS=2 CI=8 CD=1
+xe vdd 0 ep en yep yen xep xen refp refn vcmi vcmo ibe sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32
 xre vdd 0 y2p y2n xep xen vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db resonator
-xf vdd 0 ep en yfp yfn xfp xfn refp refn vcmi vcmo ibf sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32 SW=4
+xf vdd 0 ep en yfp yfn xfp xfn refp refn vcmi vcmo ibf sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32
 xrf vdd 0 y2n y2p xfp xfn vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db resonator
 
 .control

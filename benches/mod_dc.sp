@@ -1,5 +1,5 @@
 * mod_dc: the whole modulator on transistors, DC inputs of +0.4 V and -0.4 V differential (rows mod_dc,
-* mod_power, mod_dc_typical, mod_dc_settled). Architecture: Benches and rows (R10).
+* mod_power, mod_dc_typical, mod_dc_settled; R10).
 * VDD ramps in 1 us and the input, the reference and the clock follow it about VDD/2; the clock starts at
 * 16 T. Then 128 warm-up clocks at +0.4 V, window A (512 counted clocks at +0.4 V), 32 clocks to re-settle
 * at -0.4 V, window B (512 counted clocks at -0.4 V). The post script (benches/mod_post.py dc) reads the

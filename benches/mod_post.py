@@ -87,7 +87,7 @@ def settle(d, n, label):
         c = 0.5 * (smp[p] + smp[m]); c0 = 0.5 * (was[p] + was[m])
         cm[tag] = c
         # outputs: settled, and near VCMO (the CMFB's static offset is the amplifier bench's business);
-        # virtual grounds: settled at VCMI (second design review, case 2)
+        # virtual grounds: settled at VCMI (design review C2)
         target = vcmo if tag.startswith("y") else vcmi
         lim = 0.15 if tag.startswith("y") else 0.05
         good = abs(c - target) < lim and abs(c - c0) < 3e-3
