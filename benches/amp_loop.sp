@@ -18,6 +18,7 @@ amp_loop: int1 amplifier (ota) with its integrator load in both phases, AC on a 
 * ---- supplies: the amplifier alone on vdd; the bench switches and IB on vdde
 vdd vdd 0 {vdd}
 vdde vdde 0 {vdd}
+.include cells/bias.spice
 * bias cell as in the modulator: IB1 into the amplifier through a 0 V sense source, IB2 into its diode load
 xbias vdde 0 ib1 ib2 vcmi vcmo bias
 vib ib1 ib 0
