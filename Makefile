@@ -3,13 +3,18 @@
 #   make sim       the main job: the modulator at tt on a DC input (bench mod_dc)
 #   make test      fresh netlists for the rebuilt check, then signoff run, then the pending list
 #   make signoff   signoff run alone
+#   make layout    draw the amplifier and its switch cells with Magic (build/layout/*.gds)
+#   make layout-png  the amplifier's layout as doc/ota_layout.png, with KLayout
 PDKX   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem
 XSCHEM ?= xschem
 CELLS  := ota tgate tgate_wide comparator clkgen dacsel bias
 SCH    := $(CELLS:%=cells/%.sch)
 CONFIG := signoff/shamod.toml
+MAGIC  ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT ?= klayout
 
-.PHONY: netlist netlist-fresh sim test signoff clean
+.PHONY: netlist netlist-fresh sim test signoff layout layout-png clean
 
 # xschem writes the netlist, then the absolute sch_path line is replaced by a fixed header, so
 # that a netlist written in any clone equals the committed one.
@@ -40,6 +45,17 @@ signoff:
 
 test: netlist-fresh
 	signoff run $(CONFIG); rc=$$?; echo "---- signoff/pending ----"; cat signoff/pending; exit $$rc
+
+# Magic runs in batch; a script that stops on an error leaves no GDS, so the file checks catch it.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/ota.gds build/layout/tgate.gds build/layout/tgate_wide.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/layout/ota.log 2>&1 </dev/null
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tgate.tcl > build/layout/tgate.log 2>&1 </dev/null
+	@for c in ota tgate tgate_wide; do test -s build/layout/$$c.gds || { echo "no build/layout/$$c.gds: see build/layout/*.log" >&2; exit 1; }; done
+
+layout-png: layout
+	$(KLAYOUT) -zz -rd gds=build/layout/ota.gds -rd png=doc/ota_layout.png -r layout/png.py
 
 clean:
 	rm -rf build
