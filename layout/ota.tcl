@@ -139,6 +139,100 @@ set x_cnm [expr {$x_col + [half_of M19 8] + 2.5 + 1.74 + $plate(CNM) / 2.0}]
 cap CNMA -$x_cnm $y_col $plate(CNM) $plate(CNM)
 cap CNMB $x_cnm $y_col $plate(CNM) $plate(CNM) 1
 
+# ---------------------------------------------------------------- BIAS AND CMFB
+# Under the core: the bias and CMFB NMOS (VSS rail above), the bias PMOS (VDD rail below), the
+# CMFB control pair MCB and MCT, then the switches with the sense and refresh capacitors. The
+# lanes that come down from the core (VCN at -8.4, VABP at 0, VABN at 8.4) land on the drain
+# strips of the diodes MB6, MB4 and M26, so those three are placed by their strips.
+# row: devices left to right from x, centred on y; an entry is {name key model target options}
+proc row {x y entries} {
+    global gap
+    foreach entry $entries {
+        lassign $entry name key model target options
+        set h [half_of $key $target]
+        set x [expr {$x + $h}]
+        dev $name $key $model $x $y $target {*}$options
+        set x [expr {$x + $h + $gap}]
+    }
+}
+proc row_width {entries} {
+    global gap
+    set total [expr {-$gap}]
+    foreach entry $entries {
+        lassign $entry name key model target
+        set total [expr {$total + 2 * [half_of $key $target] + $gap}]
+    }
+    return $total
+}
+
+set y_e1 [expr {$pin(M12A.bottom) - 5.2 - 4.785}]
+set x_mb6 [expr {-8.4 + 1.145}]
+dev MB6 MB6 $nfet $x_mb6 $y_e1 8 bottom d
+set left [list [list MCD MCD $nfet 8 {gext {0.8 0}}] [list MB10 MB10 $nfet 8 {bottom d gext {0.8 0}}] \
+    [list MB1 MB1 $nfet 8 {bottom d}] [list MB2 MB2 $nfet 8 {bottom d gext {0.8 0}}]]
+row [expr {$x_mb6 - [half_of MB6 8] - $gap - [row_width $left]}] $y_e1 $left
+dev MB4 MB4 $nfet 0.395 $y_e1 8 bottom d gext {0.8 0}
+dev M25 M25 $nfet [expr {0.395 + [half_of MB4 8] + $gap + [half_of M25 8]}] $y_e1 8 gext {0 0.8}
+dev M26 M26 $nfet [expr {8.4 + 0.79}] $y_e1 8 bottom d
+set right [list [list MR3 MR3 $nfet 8 {gext {0.8 0}}] [list MR4 MR4 $nfet 8 {bottom d gext {0 0.8}}] \
+    [list M30 M30 $nfet 8 {bottom d gext {0 0.8}}]]
+row [expr {[lindex $pin(M26.box) 2] + $gap}] $y_e1 $right
+
+set y_e2 [expr {$y_e1 - 4.785 - 10.0 - 8.83}]
+set e2 [list \
+    [list M23 M23 $pfet 8 {gext {0.8 0}}] [list M24 M24 $pfet 8 {bottom d gext {0.8 0}}] \
+    [list M29 M29 $pfet 8 {gext {0 0.8}}] [list MB8 MB8 $pfet 16 {}] [list MB5 MB5 $pfet 16 {}] \
+    [list MB3 MB3 $pfet 16 {}] [list MR1 MR1 $pfet 16 {}]]
+row [expr {-[row_width $e2] / 2.0}] $y_e2 $e2
+
+set y_e3 [expr {$y_e2 - 8.83 - 5.0 - 8.83}]
+set h [half_of MCB 16]
+dev MCB MCB $pfet [expr {-$gap / 2.0 - $h}] $y_e3 16 bottom d
+dev MCT MCT $pfet [expr {$gap / 2.0 + $h}] $y_e3 16 bottom d
+
+# CMFB switches, each an NMOS and a PMOS: from the centre out S1A, S1B, S2B, S2A on the left
+# and their mirror images S3A, S3B, S4B, S4A on the right. Strip v of each device goes up to
+# its node's track, strip u down to the refresh capacitor's track.
+set y_sw [expr {$pin(MCB.bottom) - 1.2 - 3 * 0.9 - 1.2 - 1.83}]
+foreach sgn {-1 1} names {{S1A S1B S2B S2A} {S3A S3B S4B S4A}} {
+    set x 1.25
+    foreach switch $names {
+        foreach kind {N P} model [list $nfet $pfet] key {SN SP} {
+            lassign $size($key) width length
+            lassign [fingers $width 8] w nf
+            set h [ring_half $length $nf]
+            if {$sgn < 0} {
+                set options {strips {v u} bottom u gext {0.8 0} bext {0 1.0}}
+            } else {
+                set options {strips {u v} bottom u gext {0 0.8} bext {1.0 0}}
+            }
+            fet $switch$kind $model [expr {$sgn * ($x + $h)}] $y_sw $w $length $nf {*}$options
+            set x [expr {$x + 2 * $h + $gap}]
+        }
+    }
+}
+
+# VCTRL capacitor as four units of a quarter of its area, two beside the bias rows on each side,
+# contact strips (VSS) outward to the supply trunks
+set unit [expr {$plate(CV) / 2.0}]
+set x_cv 42.5
+set y_cv1 [expr {$pin(MCD.bottom) - 1.2 - $unit / 2.0}]
+set y_cv2 [expr {$y_cv1 - $unit - 2.4}]
+cap CVA1 -$x_cv $y_cv1 $unit $unit 1
+cap CVA2 -$x_cv $y_cv2 $unit $unit 1
+cap CVA3 $x_cv $y_cv1 $unit $unit
+cap CVA4 $x_cv $y_cv2 $unit $unit
+
+# CM sense and refresh capacitors in a row under the switches' tracks
+set y_rtop [expr {$y_sw - 1.83 - 1.2 - 5 * 0.9 - 2.5 - 3.0}]
+set x_cr [expr {1.5 + $plate(CR) / 2.0 + 1.0}]
+set x_cc [expr {$x_cr + $plate(CR) / 2.0 + 3.0 + $plate(CC) / 2.0 + 1.74}]
+set y_cap_row [expr {$y_rtop - 0.2 - $plate(CC) / 2.0}]
+cap CRA -$x_cr $y_cap_row $plate(CR) $plate(CR)
+cap CRB $x_cr $y_cap_row $plate(CR) $plate(CR) 1
+cap CCA -$x_cc $y_cap_row $plate(CC) $plate(CC) 1
+cap CCB $x_cc $y_cap_row $plate(CC) $plate(CC)
+
 # ---------------------------------------------------------------- CORE WIRING
 # Tracks are m2 and risers m3. Each side is drawn from the left side's offsets (at), mirrored.
 set y_vdd [expr {$pin(M0A.top) + 2.0}]
@@ -224,8 +318,8 @@ foreach side {A B} sgn {-1 1} top {M9 M10} tail {M0A M0B} out_p {M27A M27B} ctl_
 
     # NMOS bodies and output NMOS source to the VSS track below the row
     tie_body $out_n.s $out_n.b [at 21.0]
-    net $y_vss3 $casc.b [at 4.3] $ctl_n.b [at 13.5] $out_n.b [at 20.0] $y_vss3 [at 5.5] $y_vss3 [at 11.0]
-    spine [at 5.5] $y_vss3 $sink.s $sink.b $y_vss4
+    net $y_vss3 $casc.b [at 4.3] $ctl_n.b [at 13.5] $out_n.b [at 20.0] $y_vss3 [at 5.0] $y_vss3 [at 11.0]
+    spine [at 5.0] $y_vss3 $sink.s $sink.b $y_vss4
     spine [at 11.0] $y_vss3 $cmfb.s $cmfb.b $y_vss4
 }
 
@@ -239,9 +333,240 @@ hwire m2 $y_vbp $x_left $x_right 0.4
 net $y_vabp M19A.gb -10.0 M19B.gb 10.0 $y_vabp 0.0
 net $y_vabn M20A.gb -11.0 M20B.gb 11.0 $y_vabn 8.4
 net $y_vcn M15.gb -2.2 M16.gb 2.2 $y_vcn -8.4
-net $y_vss4 $y_vss4 -11.0 $y_vss4 -5.5 $y_vss4 5.5 $y_vss4 11.0
-net $y_br M11A.gb -2.5 M11B.gb 2.5
-net $y_vcm M12A.gb -15.5 M12B.gb 15.5
+net $y_vss4 $y_vss4 -11.0 $y_vss4 -5.0 $y_vss4 5.0 $y_vss4 11.0
+net $y_vcm M12A.gb -16.0 M12B.gb 16.0
+
+# ---------------------------------------------------------------- BIAS AND CMFB WIRING
+set y_n25 [expr {$y_vcm - 0.9}]
+set y5 [expr {$pin(MCD.bottom) - 1.1}]
+foreach name {ib vbp vabp vcn vabn tr fr br n23} {
+    set y5_$name $y5
+    set y5 [expr {$y5 - 0.9}]
+}
+set y_vdd6 [expr {$pin(MB3.bottom) - 1.5}]
+set y_vbc [expr {$pin(MCB.bottom) - 1.2}]
+set y_vctrl [expr {$y_vbc - 0.9}]
+
+# NMOS sources and rings up to the VSS rail
+foreach device {MB10 MB1 MB2 MB6 MB4 MR4} {
+    spine [xs $device 1] $device.s $device.bt $y_vss4
+    net $y_vss4 $y_vss4 [xs $device 1]
+}
+foreach {device x} [list MCD [xs MCD 1] M25 [xs M25 1]] {
+    spine $x $device.s $device.bt $y_vss4
+    net $y_vss4 $y_vss4 $x
+}
+foreach {device x} [list M26 [xs M26 2] MR3 [xs MR3 2] M30 [xs M30 0]] {
+    spine $x $device.bt $y_vss4
+    net $y_vss4 $y_vss4 $x
+}
+hwire m2 $y_vss4 [expr {[xs MCD 1] - 0.2}] [expr {[xs M30 0] + 0.2}] 1.0
+
+# VCM: core sinks' gates, the CMFB mirror diode MCD, the lane down to MCT's drain
+set x_vcm [expr {[lindex $pin(M30.box) 2] + 2.6}]
+net $y_vcm MCD.d [xs MCD 0] MCD.g [expr {[x1 MCD.g] + 0.3}] $y_vcm $x_vcm
+spine $x_vcm $y_vcm MCT.d
+
+# N25 between the NMOS class-AB diodes; BR at the replica
+net $y_n25 M25.d [xs M25 0] M25.g [expr {[x2 M25.g] - 0.3}] M26.s [xs M26 1]
+net $y_br M11A.gb -2.5 M11B.gb 2.5 MR3.d [xs MR3 0] M30.s [xs M30 1] $y_br [expr {[x2 MR4.g] - 0.3}]
+spine [expr {[x2 MR4.g] - 0.3}] $y_br MR4.g $y5_br
+
+# lanes from the core onto the diodes' drains
+spine -8.4 $y_vcn MB6.d $y5_vcn
+spine 0.0 $y_vabp MB4.d $y5_vabp
+spine 8.4 $y_vabn M26.d $y5_vabn
+
+# channel under the NMOS: IB, VBP, VABP, VCN, VABN, TR, FR, BR, N23
+set x_ib_port [expr {[x1 MB10.gb] - 3.0}]
+net $y5_ib MB10.gb [expr {[x1 MB10.gb] + 0.3}] MB1.d [xs MB1 0] MB1.gb [expr {[x2 MB1.gb] - 0.15}] \
+    MB2.gb [expr {[x1 MB2.gb] + 0.3}] MB4.gb [expr {[x1 MB4.gb] + 0.3}] - $x_ib_port
+net $y5_vbp MB2.d [xs MB2 0] MB8.g [expr {[x2 MB8.g] - 0.15}] MB5.g [expr {[x2 MB5.g] - 0.15}] \
+    MB3.d [xs MB3 0] MB3.g [expr {[x2 MB3.g] - 0.15}] MR1.g [expr {[x2 MR1.g] - 0.15}]
+net $y5_vabp M24.d [xs M24 0] M24.g [expr {[x1 M24.g] + 0.3}] M29.g [expr {[x2 M29.g] - 0.3}] \
+    $y5_vabp 0.0
+net $y5_vcn $y5_vcn -8.4 MB6.gb [expr {[x2 MB6.gb] - 0.15}] MB8.d [xs MB8 0] \
+    MR3.gb [expr {[x1 MR3.gb] + 0.3}]
+net $y5_vabn $y5_vabn 8.4 M26.gb [expr {[x2 M26.gb] - 0.15}] MB5.d [xs MB5 0] \
+    M30.gb [expr {[x2 M30.gb] - 0.3}]
+spine [xs M29 1] M29.s M29.bt $y5_tr
+net $y5_tr $y5_tr [xs M29 1] MR1.d [xs MR1 0] M30.d [xs M30 2]
+net $y5_fr MR3.s [xs MR3 1] MR4.d [xs MR4 0]
+net $y5_br M29.d [xs M29 0] $y5_br [expr {[x2 MR4.g] - 0.3}]
+spine [xs M24 1] M24.s M24.bt $y5_n23
+net $y5_n23 M23.d [xs M23 0] M23.g [expr {[x1 M23.g] + 0.3}] $y5_n23 [xs M24 1]
+
+# PMOS sources and rings down to the VDD rail; MCB and MCT up to it
+foreach device {M23 MB8 MB5 MB3 MR1} {
+    spine [xs $device 1] $device.s $device.b $y_vdd6
+    net $y_vdd6 $y_vdd6 [xs $device 1]
+}
+foreach device {MCB MCT} {
+    foreach i {1 5 11} {
+        set x [xs $device [expr {$device eq "MCB" ? 12 - $i : $i}]]
+        spine $x $device.s $device.bt $y_vdd6
+        net $y_vdd6 $y_vdd6 $x
+    }
+}
+hwire m2 $y_vdd6 [lindex $pin(MCB.box) 0] [lindex $pin(MCT.box) 2] 1.0
+
+# VBC: MB10's drain down to the control-bias diode MCB and on to the switches; VCTRL from MCT
+set x_vbc [xs MB10 2]
+spine $x_vbc MB10.d MCB.d $y_vbc
+net $y_vbc $y_vbc $x_vbc MCB.gb [expr {[x2 MCB.gb] - 0.3}]
+net $y_vctrl MCT.gb [expr {[x1 MCT.gb] + 0.3}]
+
+# ---------------------------------------------------------------- CMFB SWITCHES AND CAPACITORS
+set y_vcmo [expr {$y_vctrl - 0.9}]
+set y_outsw [expr {$y_vcmo - 0.9}]
+set y_rat [expr {$pin(S1AP.bottom) - 1.2}]
+set y_rab [expr {$y_rat - 0.9}]
+set y_p1 [expr {$y_rab - 0.9}]
+set y_p2 [expr {$y_p1 - 0.9}]
+set y_p1b [expr {$y_p2 - 0.9}]
+set y_p2b [expr {$y_p1b - 0.9}]
+set y_vss_sw [expr {$y_p2b - 1.1}]
+set y_vdd_sw [expr {$y_vss_sw - 1.4}]
+set x_vctrl 34.0
+set x_out 57.5
+set x_vss 58.5
+set x_top 59.5
+
+# node (up), capacitor (down), gate and body (down) of every switch device
+array set node_track [list S1A $y_vcmo S1B $y_vbc S2B $y_vctrl S2A $y_outsw \
+    S3A $y_vcmo S3B $y_vbc S4B $y_vctrl S4A $y_outsw]
+array set cap_track [list S1A $y_rat S2A $y_rat S1B $y_rab S2B $y_rab \
+    S3A $y_rat S4A $y_rat S3B $y_rab S4B $y_rab]
+array set gate_track [list S1N $y_p1 S2N $y_p2 S3N $y_p1 S4N $y_p2 \
+    S1P $y_p1b S2P $y_p2b S3P $y_p1b S4P $y_p2b]
+foreach side {A B} names {{S1A S1B S2B S2A} {S3A S3B S4B S4A}} v_index {0 1} u_index {1 0} {
+    set nodes {}
+    foreach switch $names {
+        foreach kind {N P} {
+            set d $switch$kind
+            set phase [string range $switch 0 1]$kind
+            if {$side eq "A"} {
+                set xg [expr {[x1 $d.gb] + 0.3}]
+                set xb [expr {[x2 $d.b] - 0.3}]
+            } else {
+                set xg [expr {[x2 $d.gb] - 0.3}]
+                set xb [expr {[x1 $d.b] + 0.3}]
+            }
+            # the NMOS is 1 um wide: its node via sits above its strip, clear of the other one
+            set xv [xs $d $v_index]
+            if {$kind eq "N"} {
+                set yv [expr {[pin_y $d.v] + 0.55}]
+                vwire m2 $xv [pin_y $d.v] $yv 0.26
+                via2 $xv $yv
+                net $node_track($switch) $yv $xv
+            } else {
+                net $node_track($switch) $d.v $xv
+            }
+            net $cap_track($switch) $d.u [xs $d $u_index]
+            net $gate_track($phase) $d.gb $xg
+            net [expr {$kind eq "N" ? $y_vss_sw : $y_vdd_sw}] $d.b $xb
+        }
+    }
+}
+
+# long tracks of the switch block
+foreach y [list $y_vcmo $y_p1 $y_p2 $y_p1b $y_p2b] {
+    hwire m2 $y [expr {[x1 S2AP.gb] + 0.1}] [expr {[x2 S4AP.gb] - 0.1}]
+}
+hwire m2 $y_vbc [expr {[x1 S2AP.gb] + 0.1}] [expr {[x2 S4AP.gb] - 0.1}]
+hwire m2 $y_vctrl -$x_vctrl $x_vctrl
+hwire m2 $y_vss_sw -$x_vss $x_vss 1.0
+hwire m2 $y_vdd_sw [expr {[x1 S2AP.gb] + 0.1}] $x_top 1.0
+foreach y [list $y_rat $y_rab] {
+    hwire m2 $y [expr {[x1 S2AP.gb] + 0.1}] -0.5
+    hwire m2 $y 0.5 [expr {[x2 S4AP.gb] - 0.1}]
+}
+
+# refresh capacitors: top plate from the RAT track, bottom plate from the RAB track
+# the top plate's riser continues the PMOS switch's own, the bottom plate's runs between risers
+foreach cr {CRA CRB} sgn {-1 1} p {S1AP S3AP} u_index {1 0} {
+    lassign $pin($cr.box) - - - y_top
+    set x_t [xs $p $u_index]
+    set x_g [expr {$sgn < 0 ? [x1 $p.gb] + 0.3 : [x2 $p.gb] - 0.3}]
+    set x_b [expr {($x_t + $x_g) / 2.0}]
+    set y_via [expr {$y_top + 1.6}]
+    net $y_rat $y_via $x_t
+    plate_top $cr $x_t $y_via y
+    net $y_rab [expr {[pin_y $cr.t] + 1.0}] $x_b
+}
+
+# sense capacitors: bottom plate (strip) from VCTRL beside the switches, top plate from the output
+# trunk under the row; VCTRL also up to the VCTRL capacitor's top plates
+foreach cc {CCA CCB} cva {CVA1 CVA3} cvb {CVA2 CVA4} sgn {-1 1} {
+    set x [expr {$sgn * $x_vctrl}]
+    via2 $x $y_vctrl
+    vwire m3 $x $y_vctrl [pin_y $cc.t] 0.3
+    via3 $x [pin_y $cc.t]
+    via3 $x $y_vctrl
+    rect m3 [expr {$x - 0.3}] [expr {[pin_y $cc.t] - 0.3}] [expr {$x + 0.3}] [expr {[pin_y $cc.t] + 0.3}]
+    hwire m4 [pin_y $cc.t] $x $pin($cc.bx) 0.6
+    vwire m4 $x $y_vctrl [pin_y $cva.t] 0.6
+
+    set y_under [expr {[lindex $pin($cc.box) 1] - 1.6}]
+    set x_c $pin($cc.tx)
+    net $y_under $y_under [expr {$sgn * $x_out}] $y_under $x_c
+    plate_top $cc $x_c $y_under y
+    vwire m3 [expr {$sgn * $x_out}] $y_under $y_outsw 0.3
+
+    # VCTRL capacitor: bottom strips joined and to the VSS trunk, top plates joined
+    vwire m4 $pin($cva.bx) [pin_y $cva.t] [pin_y $cvb.t] 0.48
+    via3 [expr {$sgn * $x_vss}] [pin_y $cva.t]
+    rect m3 [expr {$sgn * $x_vss - 0.3}] [expr {[pin_y $cva.t] - 0.3}] [expr {$sgn * $x_vss + 0.3}] [expr {[pin_y $cva.t] + 0.3}]
+    hwire m4 [pin_y $cva.t] [expr {$sgn * $x_vss}] $pin($cva.bx) 0.6
+}
+
+# ---------------------------------------------------------------- TRUNKS AND PORTS
+# Left: outputs (OUTP), VSS and VBP; right: OUTN, VSS and VDD, each an m3 trunk
+foreach sgn {-1 1} rz {RZA RZB} {
+    set xo [expr {$sgn * $x_out}]
+    set xv [expr {$sgn * $x_vss}]
+    net $y_out - [expr {$sgn * 47.0}] $y_out $xo
+    net $y_outsw - [expr {$sgn * 27.0}] $y_outsw $xo
+    vwire m3 $xo $y_out $y_outsw 0.3
+    set y_rzb [expr {[pin_y $rz.b] - 1.0}]
+    net $y_rzb $rz.b [expr {[x2 $rz.b] - 0.25}] $y_rzb $xv
+    net $y_vss4 - [expr {$sgn * 30.0}] $y_vss4 $xv
+    net $y_vss_sw $y_vss_sw $xv
+    vwire m3 $xv $y_rzb $y_vss_sw 0.3
+}
+set xt [expr {-$x_top}]
+net $y_vbp - [lindex $pin(M9.box) 0] $y_vbp $xt
+net $y5_vbp - -13.0 $y5_vbp $xt
+vwire m3 $xt $y_vbp $y5_vbp 0.3
+net $y_vdd $y_vdd $x_top
+net $y_vdd6 - 29.0 $y_vdd6 $x_top
+net $y_vdd_sw $y_vdd_sw $x_top
+vwire m3 $x_top $y_vdd $y_vdd_sw 0.3
+hwire m2 $y_vdd [lindex $pin(M9.box) 0] $x_top 1.0
+
+port_label VDD m2 -2.0 [expr {$y_vdd - 0.5}] 2.0 [expr {$y_vdd + 0.5}]
+port_label VSS m2 -2.0 [expr {$y_vss4 - 0.5}] 2.0 [expr {$y_vss4 + 0.5}]
+port_label INN m2 -10.0 [expr {$y_inn - 0.2}] -8.0 [expr {$y_inn + 0.2}]
+port_label INP m2 8.0 [expr {$y_inp - 0.2}] 10.0 [expr {$y_inp + 0.2}]
+port_label OUTP m2 -52.0 [expr {$y_out - 0.2}] -50.0 [expr {$y_out + 0.2}]
+port_label OUTN m2 50.0 [expr {$y_out - 0.2}] 52.0 [expr {$y_out + 0.2}]
+port_label VCMO m2 -1.0 [expr {$y_vcmo - 0.2}] 1.0 [expr {$y_vcmo + 0.2}]
+port_label IB m2 [expr {$x_ib_port - 0.2}] [expr {$y5_ib - 0.2}] [expr {$x_ib_port + 1.0}] [expr {$y5_ib + 0.2}]
+port_label P1 m2 -1.0 [expr {$y_p1 - 0.2}] 1.0 [expr {$y_p1 + 0.2}]
+port_label P2 m2 -1.0 [expr {$y_p2 - 0.2}] 1.0 [expr {$y_p2 + 0.2}]
+port_label P1B m2 -1.0 [expr {$y_p1b - 0.2}] 1.0 [expr {$y_p1b + 0.2}]
+port_label P2B m2 -1.0 [expr {$y_p2b - 0.2}] 1.0 [expr {$y_p2b + 0.2}]
+
+# inner nets named on their tracks
+foreach {name layer x y} [list \
+    T1 m2 -20.0 $y_t T2 m2 20.0 $y_t B1 m2 -16.0 $y_b B2 m2 16.0 $y_b \
+    F1 m2 -2.0 $y_f1 F2 m2 2.0 $y_f2 TS m3 -5.3 [expr {$y_t + 1.0}] TS m3 5.3 [expr {$y_t + 1.0}] \
+    VBP m2 0.0 $y_vbp VABP m2 -5.0 $y_vabp VABN m2 -5.0 $y_vabn VCN m2 -5.0 $y_vcn \
+    BR m2 0.0 $y_br VCM m2 -20.0 $y_vcm N25 m2 6.0 $y_n25 TR m2 0.0 $y5_tr FR m2 16.0 $y5_fr \
+    N23 m2 -17.0 $y5_n23 VBC m2 -10.0 $y_vbc VCTRL m2 -20.0 $y_vctrl RAT m2 -12.0 $y_rat \
+    RAB m2 -12.0 $y_rab RBT m2 12.0 $y_rat RBB m2 12.0 $y_rab ZA m4 -43.0 $y_rz ZB m4 43.0 $y_rz] {
+    tag $name $layer $x $y
+}
 
 if {[info exists env(LAYOUT_PINS)]} {
     set f [open $env(LAYOUT_PINS) w]

@@ -69,7 +69,7 @@ proc place {cell x y {orient 0}} {
 # label's bar through its bottom contact.
 proc fet {name model x y w l nf args} {
     global pin
-    set options [dict merge [dict create strips {} gates {} bottom s gext {0 0}] $args]
+    set options [dict merge [dict create strips {} gates {} bottom s gext {0 0} bext {0 0}] $args]
     set strips [dict get $options strips]
     set gates [dict get $options gates]
     set bottom [dict get $options bottom]
@@ -101,8 +101,15 @@ proc fet {name model x y w l nf args} {
     set pad [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
     set alternate [expr {$nf > 1 && $l < 0.26}]
     lassign [dict get $options gext] ext_left ext_right
+    lassign [dict get $options bext] body_left body_right
     set pin($name.box) [list [expr {$x - $ring_x}] [expr {$y - $ring_y}] [expr {$x + $ring_x}] [expr {$y + $ring_y}]]
     set pin($name.b) [list m1 [expr {$y - $ring_y}] [expr {$x - $ring_x + 0.2}] [expr {$x + $ring_x - 0.2}]]
+    if {$body_left > 0 || $body_right > 0} {
+        set left [expr {$x - $ring_x - $body_left}]
+        set right [expr {$x + $ring_x + $body_right}]
+        hwire m1 [expr {$y - $ring_y}] $left $right 0.23
+        set pin($name.b) [list m1 [expr {$y - $ring_y}] $left $right]
+    }
     set pin($name.bt) [list m1 [expr {$y + $ring_y}] [expr {$x - $ring_x + 0.2}] [expr {$x + $ring_x - 0.2}]]
     set pin($name.top) [expr {$y + $ring_y}]
     set pin($name.bottom) [expr {$y - $ring_y}]
@@ -269,7 +276,7 @@ proc port_label {name layer x1 y1 x2 y2} {
 # ---------------------------------------------------------------- SIZING
 # Fingers for a total width W at no more than target per finger, each on the 10 nm grid
 proc fingers {width target} {
-    set nf [expr {int(ceil($width / $target - 1e-9))}]
+    set nf [expr {max(1, int(ceil(double($width) / $target - 1e-9)))}]
     while {abs(round($width * 100.0 / $nf) - $width * 100.0 / $nf) > 1e-6} {incr nf}
     return [list [expr {$width / double($nf)}] $nf]
 }
@@ -308,9 +315,31 @@ proc plate_top {name x y along} {
     }
 }
 
+# Strip i of a device
+proc xs {name i} {
+    global pin
+    return [lindex $pin($name.xs) $i]
+}
+
+# Ends of a pin's bar
+proc x1 {p} {
+    global pin
+    return [lindex $pin($p) 2]
+}
+proc x2 {p} {
+    global pin
+    return [lindex $pin($p) 3]
+}
+
 # Centre x of a device
 proc cx {name} {
     global pin
     lassign $pin($name.box) x1 - x2
     return [expr {($x1 + $x2) / 2.0}]
+}
+
+# Name an inner net at a point on its metal
+proc tag {name layer x y} {
+    box values [grid5 $x]um [grid5 $y]um [grid5 $x]um [grid5 $y]um
+    label $name FreeSans 0.2 0 0 0 c $layer
 }
