@@ -292,9 +292,12 @@ foreach side {A B} sgn {-1 1} top {M9 M10} tail {M0A M0B} out_p {M27A M27B} ctl_
     net $y_f Q2.$own [at -2.4] $y_f [at 3.2]
     net $y_fl $cmfb.d [at 12.5] $y_fl [at 3.2]
 
-    # input: gates in both quad rows, the port track, the negative Miller capacitor's top plate
+    # input: gates in both quad rows to the port track, which runs out to this side's negative
+    # Miller capacitor; the pair is cross-coupled, so side A takes INN onto B1 and B takes INP
+    # onto B2
+    net $y_in Q1.$gate [at -1.6] Q2.$gate [at 0.8] - [at 21.5]
     set y_cap [expr {[lindex $pin($cnm.box) 3] + 1.6}]
-    net $y_in Q1.$gate [at -1.6] Q2.$gate [at 0.8] $y_cap [at 21.5]
+    net $y_in $y_cap [at 21.5]
     plate_top $cnm [at 21.5] $y_cap y
 
     # B1: class-AB control, cascode drain, output NMOS gate, Miller and negative Miller plates
