@@ -571,12 +571,6 @@ foreach {name layer x y} [list \
     tag $name $layer $x $y
 }
 
-if {[info exists env(LAYOUT_PINS)]} {
-    set f [open $env(LAYOUT_PINS) w]
-    foreach key [lsort [array names pin]] {puts $f "$key $pin($key)"}
-    close $f
-}
-
 select top cell
 file mkdir $out
 gds write [file join $out ota.gds]
