@@ -122,9 +122,12 @@ pair M11A M11B M11 $nfet $x $y_c4 8
 set x [expr {$x + [half_of M11 8] + $gap + [half_of M12 8]}]
 pair M12A M12B M12 $nfet $x $y_c4 8
 
-# Miller capacitors and nulling resistors outside the core, the negative Miller pair beside
-# the column; each pair mirrored
-set x_cm 36.0
+# negative Miller pair beside the column; Miller capacitors and nulling resistors outside it;
+# each pair mirrored
+set x_cnm [expr {$x_col + [half_of M19 8] + 2.5 + 1.74 + $plate(CNM) / 2.0}]
+cap CNMA -$x_cnm $y_col $plate(CNM) $plate(CNM)
+cap CNMB $x_cnm $y_col $plate(CNM) $plate(CNM) 1
+set x_cm [expr {$x_cnm + $plate(CNM) / 2.0 + 0.2 + 1.5 + 1.66 + $plate(CM1) / 2.0}]
 set y_cm1 [expr {$y_c1 - 8.83 - 3.0 - $plate(CM1) / 2.0 - 0.2}]
 set y_cm2 [expr {$y_cm1 - $plate(CM1) / 2.0 - 3.0 - $plate(CM2) / 2.0}]
 cap CM1A -$x_cm $y_cm1 $plate(CM1) $plate(CM1)
@@ -135,9 +138,6 @@ set x_rz [expr {$x_cm + $plate(CM1) / 2.0 + 4.0}]
 set y_rz [expr {($y_cm1 + $y_cm2) / 2.0}]
 res RZA -$x_rz $y_rz $rz_length
 res RZB $x_rz $y_rz $rz_length
-set x_cnm [expr {$x_col + [half_of M19 8] + 2.5 + 1.74 + $plate(CNM) / 2.0}]
-cap CNMA -$x_cnm $y_col $plate(CNM) $plate(CNM)
-cap CNMB $x_cnm $y_col $plate(CNM) $plate(CNM) 1
 
 # ---------------------------------------------------------------- BIAS AND CMFB
 # Under the core: the bias and CMFB NMOS (VSS rail above), the bias PMOS (VDD rail below), the
@@ -295,22 +295,24 @@ foreach side {A B} sgn {-1 1} top {M9 M10} tail {M0A M0B} out_p {M27A M27B} ctl_
     # input: gates in both quad rows to the port track, which runs out to this side's negative
     # Miller capacitor; the pair is cross-coupled, so side A takes INN onto B1 and B takes INP
     # onto B2
-    net $y_in Q1.$gate [at -1.6] Q2.$gate [at 0.8] - [at 21.5]
+    set x_cnm_top [expr {$pin($cnm.tx) - $sgn * 0.665}]
+    set x_cnm_bottom [expr {$pin($cnm.tx) + $sgn * 1.335}]
+    net $y_in Q1.$gate [at -1.6] Q2.$gate [at 0.8] - $x_cnm_top
     set y_cap [expr {[lindex $pin($cnm.box) 3] + 1.6}]
-    net $y_in $y_cap [at 21.5]
-    plate_top $cnm [at 21.5] $y_cap y
+    net $y_in $y_cap $x_cnm_top
+    plate_top $cnm $x_cnm_top $y_cap y
 
     # B1: class-AB control, cascode drain, output NMOS gate, Miller and negative Miller plates
     set y_cnm [expr {[lindex $pin($cnm.box) 1] + 0.3}]
     net $y_b $ctl_p.d [at 14.0] $casc.d [at 4.4] $ctl_n.s [at 8.5] $out_n.g [at 19.5] \
-        $y_cnm [at 23.5] - [plate_bottom $cm2 $y_b]
+        $y_cnm $x_cnm_bottom - [plate_bottom $cm2 $y_b]
 
     # output: output PMOS and NMOS drains, nulling resistor
     set x_rz [cx $rz]
     net $y_out $out_p.d [at 13.0] $out_n.d [at 17.5] $rz.s $x_rz
 
     # ZA: Miller top plates joined in m4 between the capacitors, to the nulling resistor
-    set x_za [at 43.0]
+    set x_za [expr {$sgn < 0 ? [x1 $cm1.t] + 0.65 : [x2 $cm1.t] - 0.65}]
     set y_gap [expr {([lindex $pin($cm1.box) 1] + [lindex $pin($cm2.box) 3]) / 2.0}]
     vwire m4 $x_za [pin_y $cm1.t] [pin_y $cm2.t] 0.6
     hwire m4 $y_gap $x_za $x_rz 0.6
@@ -567,7 +569,7 @@ foreach {name layer x y} [list \
     VBP m2 0.0 $y_vbp VABP m2 -5.0 $y_vabp VABN m2 -5.0 $y_vabn VCN m2 -5.0 $y_vcn \
     BR m2 0.0 $y_br VCM m2 -20.0 $y_vcm N25 m2 6.0 $y_n25 TR m2 0.0 $y5_tr FR m2 16.0 $y5_fr \
     N23 m2 -17.0 $y5_n23 VBC m2 -10.0 $y_vbc VCTRL m2 -20.0 $y_vctrl RAT m2 -12.0 $y_rat \
-    RAB m2 -12.0 $y_rab RBT m2 12.0 $y_rat RBB m2 12.0 $y_rab ZA m4 -43.0 $y_rz ZB m4 43.0 $y_rz] {
+    RAB m2 -12.0 $y_rab RBT m2 12.0 $y_rat RBB m2 12.0 $y_rab ZA m4 [expr {[x1 CM1A.t] + 0.65}] $y_rz ZB m4 [expr {[x2 CM1B.t] - 0.65}] $y_rz] {
     tag $name $layer $x $y
 }
 

@@ -1,6 +1,3 @@
-# Placement and wiring procs shared by ota.tcl and tgate.tcl. Coordinates are in um on the
-# 5 nm grid; pins are kept in the array pin(DEVICE.LABEL) as {layer y x1 x2}.
-
 # ---------------------------------------------------------------- PAINT
 proc grid5 {value} {
     return [expr {round($value * 200.0) / 200.0}]
