@@ -25,6 +25,24 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l2 lab=IB}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l4 lab=VSS}
 T {MB1: IB (20 uA, 10 uA in int2) ends in this diode; its gate (net IB) biases every NMOS mirror, 5 uA a finger} 60 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MB2T W=16 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 70 0 1 {name=l901 lab=VBPT}
+C {devices/lab_pin.sym} 880 100 0 0 {name=l902 lab=IB}
+C {devices/lab_pin.sym} 920 130 0 1 {name=l903 lab=VSS}
+C {devices/lab_pin.sym} 920 100 0 1 {name=l904 lab=VSS}
+T {MB2T: 20 uA into the top sources' diode MB3T} 960 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 100 0 0 {name=MB3T W=64 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 130 0 1 {name=l905 lab=VBPT}
+C {devices/lab_pin.sym} 1780 100 0 0 {name=l906 lab=VBPT}
+C {devices/lab_pin.sym} 1820 70 0 1 {name=l907 lab=VDD}
+C {devices/lab_pin.sym} 1820 100 0 1 {name=l908 lab=VDD}
+T {MB3T: VBPT diode for M9, M10 and MR1, 2.5 uA a finger (half MB3's density)} 1860 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 400 0 0 {name=MB2 W=16 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -42,7 +60,7 @@ C {devices/lab_pin.sym} 1820 430 0 1 {name=l9 lab=VBP}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l10 lab=VBP}
 C {devices/lab_pin.sym} 1820 370 0 1 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=l12 lab=VDD}
-T {MB3: VBP diode, 5 uA a finger; tail, top sources, replica and stack feeds mirror it} 1860 380 0 0 0.2 0.2 {}
+T {MB3: VBP diode, 5 uA a finger; tail and stack feeds mirror it} 1860 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 400 0 0 {name=MB4 W=8 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -187,15 +205,16 @@ C {devices/lab_pin.sym} -20 1300 0 0 {name=l74 lab=VABN}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l75 lab=B1}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l76 lab=VSS}
 T {M20A: floating class-AB control, NMOS (35 uA): Vgs(M28A) + Vgs(M20A) = Vgs(M25) + Vgs(M26)} 60 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1300 0 0 {name=M9 W=112 L=2 nf=14 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1300 0 0 {name=M9 W=224 L=2 nf=28 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 1330 0 1 {name=l77 lab=T1}
-C {devices/lab_pin.sym} 880 1300 0 0 {name=l78 lab=VBP}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=l78 lab=VBPT}
 C {devices/lab_pin.sym} 920 1270 0 1 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} 920 1300 0 1 {name=l80 lab=VDD}
-T {M9: top source 70 uA, not cascoded: the output PMOS Vsg (0.4 V at ff_hot) leaves room for one device; L = 2 for gain} 960 1280 0 0 0.2 0.2 {}
+T {M9: top source 70 uA on VBPT, not cascoded: the output PMOS Vsg (0.43 V at ff_hot) leaves room for one device;
+L = 2 for gain, and half MB3's density so that its Vdsat stays under that Vsg at ff_hot (gds 21 uS at MB3's density)} 960 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1300 0 0 {name=M11B W=48 L=0.5 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -241,12 +260,12 @@ C {devices/lab_pin.sym} -20 1600 0 0 {name=l98 lab=VABN}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l99 lab=B2}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l100 lab=VSS}
 T {M20B: class-AB control, as M20A} 60 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1600 0 0 {name=M10 W=112 L=2 nf=14 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1600 0 0 {name=M10 W=224 L=2 nf=28 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 1630 0 1 {name=l101 lab=T2}
-C {devices/lab_pin.sym} 880 1600 0 0 {name=l102 lab=VBP}
+C {devices/lab_pin.sym} 880 1600 0 0 {name=l102 lab=VBPT}
 C {devices/lab_pin.sym} 920 1570 0 1 {name=l103 lab=VDD}
 C {devices/lab_pin.sym} 920 1600 0 1 {name=l104 lab=VDD}
 T {M10: top source, as M9} 960 1580 0 0 0.2 0.2 {}
@@ -320,15 +339,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2200 0 0 {name=CNMB model=cap_mim_m3_1 W=4
 C {devices/lab_pin.sym} 900 2170 0 1 {name=l137 lab=INP}
 C {devices/lab_pin.sym} 900 2230 0 1 {name=l138 lab=B2}
 T {CNMB: negative Miller, cross-coupled mate of CNMA} 960 2180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 2200 0 0 {name=MR1 W=32 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 2200 0 0 {name=MR1 W=64 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1820 2230 0 1 {name=l139 lab=TR}
-C {devices/lab_pin.sym} 1780 2200 0 0 {name=l140 lab=VBP}
+C {devices/lab_pin.sym} 1780 2200 0 0 {name=l140 lab=VBPT}
 C {devices/lab_pin.sym} 1820 2170 0 1 {name=l141 lab=VDD}
 C {devices/lab_pin.sym} 1820 2200 0 1 {name=l142 lab=VDD}
-T {MR1: replica top source, 2/7 of M9 (20 uA: the replica sets 200 uA of sinks, so it is kept large for matching)} 1860 2180 0 0 0.2 0.2 {}
+T {MR1: replica top source on VBPT, 2/7 of M9 (20 uA: the replica sets 200 uA of sinks, so it is kept large for matching)} 1860 2180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 2200 0 0 {name=M29 W=16 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
