@@ -305,11 +305,12 @@ C {devices/lab_pin.sym} 4480 1600 0 0 {name=l118 lab=B2}
 C {devices/lab_pin.sym} 4520 1630 0 1 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 4520 1600 0 1 {name=l120 lab=VSS}
 T {M28B: output NMOS of OUTN} 4560 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 1900 0 0 {name=RZA model=res_high_po_1p41 L=3 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1900 0 0 {name=RZA model=res_high_po_1p41 L=4 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1870 0 1 {name=l121 lab=OUTP}
 C {devices/lab_pin.sym} 0 1930 0 1 {name=l122 lab=ZA}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l123 lab=VSS}
-T {RZA: Miller nulling resistor, about 970 Ohm (1.41 wide poly, L = 3), well above 1/gm2 (about 450 Ohm at Iq = 77 uA): the Miller zero moves to the left half-plane and adds phase at crossover} 60 1880 0 0 0.2 0.2 {}
+T {RZA: Miller nulling resistor, about 1.2 kOhm (1.41 wide poly, L = 4), well above 1/gm2 (about 450 Ohm at Iq = 77 uA): the Miller zero
+moves to the left half-plane and adds phase at crossover. L = 3 left 54 deg with slow devices, low R and C, 1.62 V, -40 C} 60 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1900 0 0 {name=CM1A model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1870 0 1 {name=l124 lab=ZA}
 C {devices/lab_pin.sym} 900 1930 0 1 {name=l125 lab=T1}
@@ -318,7 +319,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1900 0 0 {name=CM2A model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1800 1870 0 1 {name=l126 lab=ZA}
 C {devices/lab_pin.sym} 1800 1930 0 1 {name=l127 lab=B1}
 T {CM2A: Miller 0.5 pF to the NMOS gate} 1860 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2700 1900 0 0 {name=RZB model=res_high_po_1p41 L=3 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2700 1900 0 0 {name=RZB model=res_high_po_1p41 L=4 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 1870 0 1 {name=l128 lab=OUTN}
 C {devices/lab_pin.sym} 2700 1930 0 1 {name=l129 lab=ZB}
 C {devices/lab_pin.sym} 2680 1900 0 0 {name=l130 lab=VSS}
@@ -428,10 +429,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2800 0 0 {name=CCB model=cap_mim_m3_1 W=9.85
 C {devices/lab_pin.sym} 0 2770 0 1 {name=l177 lab=OUTN}
 C {devices/lab_pin.sym} 0 2830 0 1 {name=l178 lab=VCTRL}
 T {CCB: CM sense, as CCA} 60 2780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2800 0 0 {name=CVA model=cap_mim_m3_1 W=38.6 L=38.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2800 0 0 {name=CVA model=cap_mim_m3_1 W=44.7 L=44.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 2770 0 1 {name=l179 lab=VCTRL}
 C {devices/lab_pin.sym} 900 2830 0 1 {name=l180 lab=VSS}
-T {CVA: 3 pF on VCTRL: divides the CM loop gain at high frequency (CM phase margin) without touching the SC balance that sets the output CM} 960 2780 0 0 0.2 0.2 {}
+T {CVA: 4 pF on VCTRL: divides the CM loop gain at high frequency (CM phase margin) without touching the SC balance that sets the output CM;
+3 pF left 44 deg of CM phase margin with slow devices, low R and C, 1.62 V, -40 C} 960 2780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2800 0 0 {name=CRA model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 2770 0 1 {name=l181 lab=RAT}
 C {devices/lab_pin.sym} 1800 2830 0 1 {name=l182 lab=RAB}

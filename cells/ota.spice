@@ -65,10 +65,10 @@ XM27B OUTN T2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=48 nf=12 ad='int((nf+1
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XM28B OUTN B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=48 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRZA ZA OUTP VSS sky130_fd_pr__res_high_po_1p41 L=3 mult=1 m=1
+XRZA ZA OUTP VSS sky130_fd_pr__res_high_po_1p41 L=4 mult=1 m=1
 XCM1A ZA T1 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
 XCM2A ZA B1 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
-XRZB ZB OUTN VSS sky130_fd_pr__res_high_po_1p41 L=3 mult=1 m=1
+XRZB ZB OUTN VSS sky130_fd_pr__res_high_po_1p41 L=4 mult=1 m=1
 XCM1B ZB T2 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
 XCM2B ZB B2 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
 XCNMA INN B1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
@@ -93,7 +93,7 @@ XMCD VCM VCM VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=4 ad='int((nf+1)/
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XCCA OUTP VCTRL sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
 XCCB OUTN VCTRL sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
-XCVA VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=38.6 L=38.6 MF=1 m=1
+XCVA VCTRL VSS sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7 MF=1 m=1
 XCRA RAT RAB sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
 XCRB RBT RBB sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
 XS1AN RAT P1 VCMO VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
