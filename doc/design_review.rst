@@ -1,51 +1,132 @@
-Second design review: cases on the plan
-=======================================
+Design review
+=============
 
-Cases found by reading the plan and the specification (second review of the plan). Each is entered here
-briefly, with what the design does about it and the run that shows it. The first review's findings, R1 to
-R12, are in the project's review table (Design review table, in the docs).
+The plan was reviewed twice before design: the R findings by three reviewers on the first plan, the C
+cases and the S findings on the plan for the second and third releases. S6 and S7 were found at the review
+of the first release by simulation. Each entry gives the failing case, its severity, what the design does
+about it and the run that covers it. A run marked "not built yet" is on the pending list.
 
-1. Resonator polarity
----------------------
-The loop needs -g y2 from the resonator. Wired like Cs2 (int2's OUTP sampled, dumped on int1's INN side,
-where Ci+ sits) it adds +g y2: the NTF zeros become real and in-band noise rises by about 4.3 dB, while the
-DC and short sine runs and the model (which uses -g) stay blind to it.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
 
-Held; fixed. The resonator (subcircuit ``resonator`` in the top-level SPICE) dumps the capacitor that samples
-int2's OUTP into int1's INP side (where Cs1- and Ci1- meet) and the one from OUTN into the INN side. Bench
-int_step drives the resonator with y2 = +0.4 V and -0.4 V into an integrator at rest and reads the
-difference of the two y1 drifts over 16 clocks against -g 0.8 V 16 (row res_step: a positive ratio is the
--g sign, its size is Cg/Ci1). Feeding the measured g to the model comes with the model.
-
-2. Int2's virtual-ground common mode
-------------------------------------
-With Cs2's bottom plates only shorted together in P2 and Cd2's bottom plates undefined in P1, no capacitor
-of int2 carries common-mode charge, so int2's virtual ground follows its outputs at power-up and then drifts
-with strays and leakage; the PMOS pair can lose headroom while the short DC run passes.
-
-Held; fixed. int2's Cs2 bottom plates go to VCMO in P2 and Cd2's to VCMO in P1 (subcircuit ``int_split``), so
-both phases carry the common-mode charge that sets the virtual ground at VCMI. mod_dc's settle check (R10)
-now also requires both amplifiers' input common modes, sampled late in P2, at VCMI and no longer moving at
-each window's start (row mod_dc_settled).
-
-3. The common-mode phase-margin bench leaves out the refresh capacitors in P2
-------------------------------------------------------------------------------
-In P2 the refresh capacitors Cr sit across the sense capacitors, which raises the CM loop's sense factor
-(0.5 to 0.75 in the example), so a bench that models Cr only as a resistor to the control bias reads the CM
-margin about 8 degrees high; the resistor to a fixed bias also gives the loop no DC gain from the outputs,
-so its sign check means nothing.
-
-Held; fixed. amp_loop's P2 CM analysis puts Cr across the sense capacitors and the equivalent resistor
-1/(fs Cr) between the outputs and the control node in series with a source of (VCMO - control bias); P1 keeps
-only the resistor with its source. The worse phase is reported (amp_cm_pm), and the CM loop's DC gain, now
-defined, has its sign printed and judged (row amp_cm_negative).
-
-4. Decimator output wraps at positive full scale
-------------------------------------------------
-Sinc3 by 64 has a gain of 64^3 = 262144; a run of ones (an input at +0.8 V, or overload) gives +262144,
-which a signed 19-bit word cannot hold: it reads -262144. A -6 dBFS test tone never reaches it.
-
-Held for the plan; not built yet. The decimator comes with its own issue, under this rule: dout is 20 bits,
-two's complement, with din 1/0 meaning +1/-1, and its compared bitstream includes runs of at least 192 ones
-and 192 zeros against a model with unbounded integers. The rule stands on the pending list under the
-decimator's key.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - The ideal loop gives 69.7 dB SQNR at -6 dBFS in 100 kHz, under the 70 dB row before any circuit noise.
+     - high
+     - Resonator from y2 into int1 puts the NTF zeros at +-fB/sqrt(3) (73.5 dB ideal).
+     - int_step (res_step); the model's ideal-loop test, not built yet
+   * - R2
+     - Wideband amplifier noise sampled at the end of P2 folds into the band, about 10 dB above the .noise density.
+     - medium
+     - Miller capacitance 1 pF per output. The model takes the sampled noise.
+     - noise bench and transient-noise cross-check, not built yet
+   * - R3
+     - The passive SC CMFB and two inverting stages make the CM loop positive; the outputs run to a rail.
+     - high
+     - The control reaches stage 1 through one added mirror.
+     - amp_loop (amp_cm_negative), cm_step (cm_recovery), fault no_cmfb_inversion
+   * - R4
+     - With Cs+ on the amplifier's INP both integrators invert and DOUT sticks.
+     - high
+     - Polarity fixed at the ports: Cs+ and Ci+ at INN, Ci+ to OUTP, comparator Q = 1 for INP > INN.
+     - int_step (int1_step_*, int2_step_*), comp_pol (comp_polarity)
+   * - R5
+     - 2 kOhm switches with Cs1 = 1 pF and 60 V/us of slew need about 35 ns of a 34 ns window.
+     - high
+     - lvt tgate_wide switches of 500 Ohm at ss_cold; slew at least 120 V/us.
+     - sw_ron, settle (settle_err)
+   * - R6
+     - lvt and standard devices mixed in a translinear loop move the output current by 0.2 to 2.4 times.
+     - medium
+     - One flavour and one length in every loop.
+     - amp_loop (amp_iq)
+   * - R7
+     - Constant-gm bias and MIM Miller capacitors make UGF go as 1/(RC): 58 MHz at ss_hot from 75 MHz at tt.
+     - medium
+     - UGF at least 100 MHz at tt and 75 MHz at every corner.
+     - amp_loop (amp_ugf, amp_ugf_tt, amp_ugf_budget)
+   * - R8
+     - The AC bench has no DC operating point; ngspice falls back silently and the pair's tail cuts off.
+     - high
+     - Inputs biased at VCMI through DC-only paths, a differential DC servo, refresh capacitors as 1/(fs Cr).
+     - amp_loop (amp_op_ok and its common-mode rows), mod_dc (its common-mode rows)
+   * - R9
+     - On a 1 ms ramp or from the zero state the beta multiplier stays off.
+     - high
+     - A start-up branch that senses the bias node and lets go.
+     - bias_start (startup, bias_branch), fault no_startup
+   * - R10
+     - Bias and CMFB settle inside the 512-clock windows; 31 wrong bits cost 1.5 % of full scale.
+     - high
+     - Sources ramp with VDD, 128 warm-up clocks and a settle check at each window's start.
+     - mod_dc (mod_dc_settled)
+   * - R11
+     - With stage 2 clipped, the negative Miller pair closes a positive loop around stage 1.
+     - medium
+     - C_NM well under A2 Ci in every instance.
+     - overload (overload_recovery, overload_cm)
+   * - R12
+     - mod_dc, a model comparison, a long sine run and 40 modulator transients need 2 to 10 hours.
+     - medium
+     - One mod_dc run serves the DC row and the model comparison; mod_sine at tt only; block runs for the yield.
+     - CI wall time in the README
+   * - C1
+     - The resonator wired like Cs2 adds +g y2: the NTF zeros turn real and in-band noise rises 4.3 dB.
+     - high
+     - Y2P's capacitor dumps into int1's INP side.
+     - int_step (res_step)
+   * - C2
+     - With Cs2's bottom plates only shorted in P2, int2's virtual-ground common mode floats.
+     - medium
+     - Cs2's bottom plates go to VCMO in P2 and Cd2's in P1.
+     - mod_dc (mod_dc_settled)
+   * - C3
+     - A CM bench with the refresh capacitors only as a resistor reads the CM margin 8 deg high.
+     - medium
+     - amp_loop puts Cr across the sense capacitors in P2 and reports the worse phase.
+     - amp_loop (amp_cm_pm)
+   * - C4
+     - Sinc3 by 64 reaches +262144, which a 19-bit word reads as -262144.
+     - high
+     - 20-bit two's complement output, tested with runs of ones and zeros.
+     - decimator bench, not built yet
+   * - S1
+     - A model that reads a1, a2, b and g from capacitor values cannot see a resonator wired like Cs2.
+     - high
+     - The model measures its coefficients from one-clock steps on transistors.
+     - model bench with a resonator-polarity fault, not built yet
+   * - S2
+     - No loop recovers from overload in 10 clocks: even an ideal clipped loop needs about 11.
+     - medium
+     - The bound is relative to the ideal loop with the clip levels measured in the same run.
+     - overload (overload_recovery)
+   * - S3
+     - A run of 192 ones reaches full scale in only 3 of 64 decimation phases, so a 19-bit output can pass.
+     - medium
+     - Runs of at least 256 ones and zeros, and counts of full-scale words compared.
+     - decimator bench, not built yet
+   * - S4
+     - Repeating four tgate instances in int1 adds 24 % of the transistors and 5 minutes to CI.
+     - low
+     - A wider switch cell, tgate_wide, for int1.
+     - CI wall time in the README
+   * - S5
+     - The second release does not fit one session in series.
+     - low
+     - The amplifier's sizes freeze first and the layout is drawn alongside the benches.
+     - none (planning)
+   * - S6
+     - An ideal 20 uA source in place of the bias cell hid 30 % of UGF and the output current's fall at ss_cold.
+     - high
+     - Every block bench takes its bias from the bias cell; the bias resistor is n+ diffusion, whose temperature coefficient flattens IB.
+     - amp_loop, amp2_loop, cm_step, int_step at every corner
+   * - S7
+     - Slow devices with low R and C at 1.62 V, -40 C: PM 53.4 deg and CM PM 43.4 deg.
+     - medium
+     - Nulling resistors 1.2 kOhm and a 4 pF CMFB control capacitor.
+     - crossings configuration (make crossings), recorded in doc/crossings.md

@@ -125,3 +125,44 @@ Offsets were 13 to 28 mV systematic and sigma 18 mV under mismatch, so cm_step r
   - CVA = 3 pF on VCTRL, which divides the CM loop gain at high frequency and leaves the SC balance alone.
 
   Offset is now -2.6 to +5.4 mV over the corners (4.5 mV worst in the cm_step transient, ff_hot), sigma 5.6 mV at ss_cold. A cascode on MCT matched to a diode under MCB was tried and removed: it moved every corner by -16 mV and cost CM phase margin.
+
+The notes below come from the second release. Unless a bench is named otherwise, the figures are amp_loop on
+the schematic with the bias cell feeding IB, VCMI and VCMO, run with ngspice on the bench's deck at the
+corners named.
+
+## ota: 30 % of UGF and half the output current lost at ss_cold when fed by the bias cell
+With an ideal 20 uA source the amplifier met every budget. Fed by the bias cell, ss_cold gave UGF 71.8 MHz
+(budget 75), PM 59.5 deg (budget 60) and an output current of 33.9 uA (R6 bound 45.3), and ff_hot 130.7 uA
+(bound 120.9). Cause: the beta multiplier's current goes as 1/(mu R^2), and with the high-po resistor
+(+0.5e-3/K) mobility's rise at -40 C took IB1 to 0.69 of tt, while ff_hot took it to 1.43.
+Fix: the resistor is n+ diffusion (1 x 62 um, +1.4e-3/K, +-10 % over process): IB1 is 0.82 to 1.18 of tt
+(bias_start), UGF 80.6 MHz and PM 60.8 deg at ss_cold, ff_hot's output current 109.8 uA.
+
+## ota: output quiescent current at ss_cold still under the R6 bound (three attempts)
+Cause: the class-AB loops give Iq near k (I_AB^2 + I_ABN^2)/I9, and at 1.62 V, -40 C the two reference
+stacks (two lvt Vsg in series) leave their feeds MB4 and MB5 only 0.25 V and 0.35 V, so I_AB falls to 0.44 of
+IB (0.53 at tt) and Iq to 2.5 times IB (3.8 at tt).
+- Attempt 1, the n+ diffusion bias resistor above: 33.9 to 38.3 uA.
+- Attempt 2, the IB mirrors (MB1, MB2, MB2T, MB4, MB10) at L = 1 with the same W/L: 38.9 uA. The feed's loss is
+  not channel-length modulation alone; reverted.
+- Attempt 3, the rail-side diodes M23, M25 and the output devices at twice the width (same loop ratio, less
+  Vsg): 20.2 uA at ss_cold against 39.6 at tt (0.51 of tt), and 62.4 dB at ff_hot; reverted.
+The row stays on the pending list at 38.3 uA against 45.3 uA.
+
+## ota: DC gain at ff_hot under the 66 dB budget (three attempts)
+Cause: the top sources M9 and M10 sit only the output PMOS's Vsg (0.43 V at ff_hot) below VDD; at MB3's
+density their Vdsat is 0.31 V there, so their gds rose from 5.6 uS (tt) to 21.5 uS and stage 1's output
+resistance fell by 3.3 times (63.3 dB).
+- Attempt 1, M9 and M10 at 168 um on VBP: their current rose with the mirror ratio; 56.2 dB at ff_hot and the
+  fold nodes out of saturation at three corners; reverted.
+- Attempt 2, the cascode-bias diode MB6 at 1.2 um: fold margin up, 63.0 dB at ff_hot; reverted, since the fold
+  was not the limit.
+- Attempt 3, a diode MB3T of its own (64/2 um, fed 20 uA by MB2T) at half MB3's density for M9, M10 (224/2 um)
+  and the replica source MR1 (64/2 um): 66.3 dB at ff_hot, every other corner 70.5 to 72.6 dB; kept.
+
+## ota: phase margins at the crossing of slow devices with low R and C (S7)
+At ss devices, low R and C, 1.62 V and -40 C the differential PM was 54.5 deg and the CM PM 43.6 deg.
+Cause: gm2 falls with the slow output devices while the nulling resistor (low R) and the Miller capacitors
+(low C) move the compensation zero and the CM crossover up.
+Fix: nulling resistors 1.2 kOhm (res_high_po 1.41 x 4 um) and a 4 pF CMFB control capacitor: 58.8 and
+49.9 deg at that crossing, and 66 to 75.6 deg (CM 59 to 75.8 deg) at the five corners.
