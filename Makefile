@@ -9,7 +9,7 @@ CELLS  := ota tgate tgate_wide comparator clkgen dacsel bias
 SCH    := $(CELLS:%=cells/%.sch)
 CONFIG := signoff/shamod.toml
 
-.PHONY: netlist netlist-fresh sim test signoff clean
+.PHONY: netlist netlist-fresh sim test signoff crossings clean
 
 # xschem writes the netlist, then the absolute sch_path line is replaced by a fixed header, so
 # that a netlist written in any clone equals the committed one.
@@ -43,3 +43,7 @@ test: netlist-fresh
 
 clean:
 	rm -rf build
+
+# Crossings of the ranges (outside CI): each block's shortest bench at each crossing
+crossings:
+	signoff run crossings/crossings.toml
