@@ -14,7 +14,7 @@ MAGIC  ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT ?= klayout
 
-.PHONY: netlist netlist-fresh sim test signoff layout layout-png clean
+.PHONY: netlist netlist-fresh sim test signoff crossings layout layout-png clean
 
 # xschem writes the netlist, then the absolute sch_path line is replaced by a fixed header, so
 # that a netlist written in any clone equals the committed one.
@@ -59,3 +59,7 @@ layout-png: layout
 
 clean:
 	rm -rf build
+
+# Crossings of the ranges (outside CI): each block's shortest bench at each crossing
+crossings:
+	signoff run crossings/crossings.toml
