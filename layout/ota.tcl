@@ -7,16 +7,16 @@ array set size {
     MB1 {16 0.5}   MB2 {16 0.5}   MB3 {32 2}     MB4 {8 0.5}    MB5 {16 2}
     MB6 {1.5 2}    MB8 {16 2}     M23 {8 0.5}    M24 {16 0.5}   M25 {8 0.5}
     M26 {16 0.5}   M0 {224 2}     M1 {64 0.35}   M2 {64 0.35}   M11 {48 0.5}
-    M12 {68 0.5}   M15 {32 0.35}  M19 {56 0.5}   M20 {56 0.5}   M9 {112 2}
-    M27 {48 0.5}   M28 {48 0.5}   MR1 {32 2}     M29 {16 0.5}   M30 {16 0.5}
+    M12 {68 0.5}   M15 {32 0.35}  M19 {56 0.5}   M20 {56 0.5}   M9 {224 2}
+    M27 {48 0.5}   M28 {48 0.5}   MR1 {64 2}     M29 {16 0.5}   M30 {16 0.5}
     MR3 {16 0.35}  MR4 {16 0.5}   MCB {192 2}    MB10 {16 0.5}  MCT {192 2}
-    MCD {16 0.5}   SN {1 0.15}    SP {2 0.35}
+    MCD {16 0.5}   MB2T {16 0.5}  MB3T {64 2}    SN {1 0.15}    SP {2 0.35}
 }
 # MIM capacitors (square, side in um) and the nulling resistor's length
 array set plate {
-    CM1 15.7  CM2 15.7  CNM 4.85  CC 9.85  CV 38.6  CR 6.9
+    CM1 15.7  CM2 15.7  CNM 4.85  CC 9.85  CV 44.7  CR 6.9
 }
-set rz_length 3
+set rz_length 4
 
 set nfet sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8_lvt
@@ -55,6 +55,15 @@ proc half_of {key target} {
     return [ring_half $length $nf]
 }
 
+# alternate: strip labels a b a b ... for a device's fingers
+proc alternate {a b key target} {
+    global size
+    lassign [fingers [lindex $size($key) 0] $target] w nf
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {lappend strips [expr {$i % 2 ? $b : $a}]}
+    return $strips
+}
+
 load ota
 
 # ---------------------------------------------------------------- CORE
@@ -65,14 +74,13 @@ set gap 2.5
 lassign $size(M0) width length
 set size(M0H) [list [expr {$width / 2.0}] $length]
 
-# top sources and tail
+# top sources and tail, sources up
 set y_c1 40.0
-set h [half_of M0H 16]
+set h [half_of M0H 24]
 set x_m0 [expr {$gap / 2.0 + $h}]
-set sd7 {s d s d s d s d}
-pair M0A M0B M0H $pfet $x_m0 $y_c1 16 strips $sd7 bottom d
-set x_m9 [expr {$x_m0 + $h + $gap + [half_of M9 16]}]
-pair M9 M10 M9 $pfet $x_m9 $y_c1 16 strips $sd7 bottom d
+pair M0A M0B M0H $pfet $x_m0 $y_c1 24 strips [alternate s d M0H 24] bottom d
+set x_m9 [expr {$x_m0 + $h + $gap + [half_of M9 24]}]
+pair M9 M10 M9 $pfet $x_m9 $y_c1 24 strips [alternate s d M9 24] bottom d
 
 # input quad: two rows, a dummy at each end; M1 left above and right below, each device eight
 # fingers a row with its sources outermost
@@ -90,7 +98,7 @@ foreach row {top bottom} sides {{1 2} {2 1}} {
 set h_quad [ring_half $length 18]
 set hy_quad [expr {$w_in / 2.0 + 0.83}]
 set hy_8 [expr {4.0 + 0.83}]
-set y_col [expr {$y_c1 - 8.83 - 6.0 - 2 * $hy_8 - 1.25}]
+set y_col [expr {$pin(M0A.bottom) - 6.0 - 2 * $hy_8 - 1.25}]
 set y_q1 [expr {$y_col + $hy_quad + 0.5}]
 set y_q2 [expr {$y_col - $hy_quad - 0.5}]
 fet Q1 $pfet 0 $y_q1 $w_in $length 18 strips $strips_top gates $gates_top bottom TS
@@ -104,7 +112,7 @@ set x_col [expr {$h_quad + $gap + [half_of M19 8]}]
 set y_27 [expr {$y_col + $hy_8 + 1.25}]
 set y_19 [expr {$y_col - $hy_8 - 1.25}]
 pair M27A M27B M27 $pfet $x_col $y_27 8 bottom d
-pair M19A M19B M19 $pfet $x_col $y_19 8 strips $sd7 bottom d
+pair M19A M19B M19 $pfet $x_col $y_19 8 strips [alternate s d M19 8] bottom d
 
 # NMOS cascodes, class-AB control and output NMOS
 set y_c3 [expr {$y_19 - $hy_8 - 8.0 - 4.785}]
@@ -128,7 +136,7 @@ set x_cnm [expr {$x_col + [half_of M19 8] + 2.5 + 1.74 + $plate(CNM) / 2.0}]
 cap CNMA -$x_cnm $y_col $plate(CNM) $plate(CNM)
 cap CNMB $x_cnm $y_col $plate(CNM) $plate(CNM) 1
 set x_cm [expr {$x_cnm + $plate(CNM) / 2.0 + 0.2 + 1.5 + 1.66 + $plate(CM1) / 2.0}]
-set y_cm1 [expr {$y_c1 - 8.83 - 3.0 - $plate(CM1) / 2.0 - 0.2}]
+set y_cm1 [expr {$pin(M0A.bottom) - 3.0 - $plate(CM1) / 2.0 - 0.2}]
 set y_cm2 [expr {$y_cm1 - $plate(CM1) / 2.0 - 3.0 - $plate(CM2) / 2.0}]
 cap CM1A -$x_cm $y_cm1 $plate(CM1) $plate(CM1)
 cap CM1B $x_cm $y_cm1 $plate(CM1) $plate(CM1) 1
@@ -172,20 +180,23 @@ set left [list [list MCD MCD $nfet 8 {gext {0.8 0}}] [list MB10 MB10 $nfet 8 {bo
     [list MB1 MB1 $nfet 8 {bottom d}] [list MB2 MB2 $nfet 8 {bottom d gext {0.8 0}}]]
 row [expr {$x_mb6 - [half_of MB6 8] - $gap - [row_width $left]}] $y_e1 $left
 dev MB4 MB4 $nfet 0.395 $y_e1 8 bottom d gext {0.8 0}
+# MB2T shares the gap between MB6 and MB4; its sources at both ends keep its VSS riser clear of BR
+set x_mb2t [expr {([lindex $pin(MB6.box) 2] + [lindex $pin(MB4.box) 0]) / 2.0}]
+dev MB2T MB2T $nfet $x_mb2t $y_e1 8 strips {s d s} bottom d gext {0.8 0}
 dev M25 M25 $nfet [expr {0.395 + [half_of MB4 8] + $gap + [half_of M25 8]}] $y_e1 8 gext {0 0.8}
 dev M26 M26 $nfet [expr {8.4 + 0.79}] $y_e1 8 bottom d
 set right [list [list MR3 MR3 $nfet 8 {gext {0.8 0}}] [list MR4 MR4 $nfet 8 {bottom d gext {0 0.8}}] \
     [list M30 M30 $nfet 8 {bottom d gext {0 0.8}}]]
 row [expr {[lindex $pin(M26.box) 2] + $gap}] $y_e1 $right
 
-set y_e2 [expr {$y_e1 - 4.785 - 10.0 - 8.83}]
+set y_e2 [expr {$y_e1 - 4.785 - 12.0 - 8.83}]
 set e2 [list \
     [list M23 M23 $pfet 8 {gext {0.8 0}}] [list M24 M24 $pfet 8 {bottom d gext {0.8 0}}] \
     [list M29 M29 $pfet 8 {gext {0 0.8}}] [list MB8 MB8 $pfet 16 {}] [list MB5 MB5 $pfet 16 {}] \
-    [list MB3 MB3 $pfet 16 {}] [list MR1 MR1 $pfet 16 {}]]
+    [list MB3 MB3 $pfet 16 {}] [list MB3T MB3T $pfet 16 {}] [list MR1 MR1 $pfet 16 {}]]
 row [expr {-[row_width $e2] / 2.0}] $y_e2 $e2
 
-set y_e3 [expr {$y_e2 - 8.83 - 5.0 - 8.83}]
+set y_e3 [expr {$y_e2 - 8.83 - 6.2 - 8.83}]
 set h [half_of MCB 16]
 dev MCB MCB $pfet [expr {-$gap / 2.0 - $h}] $y_e3 16 bottom d
 dev MCT MCT $pfet [expr {$gap / 2.0 + $h}] $y_e3 16 bottom d
@@ -215,7 +226,7 @@ foreach sgn {-1 1} names {{S1A S1B S2B S2A} {S3A S3B S4B S4A}} {
 # VCTRL capacitor as four units of a quarter of its area, two beside the bias rows on each side,
 # contact strips (VSS) outward to the supply trunks
 set unit [expr {$plate(CV) / 2.0}]
-set x_cv 42.5
+set x_cv [expr {32.3 + 0.2 + $unit / 2.0}]
 set y_cv1 [expr {$pin(MCD.bottom) - 1.2 - $unit / 2.0}]
 set y_cv2 [expr {$y_cv1 - $unit - 2.4}]
 cap CVA1 -$x_cv $y_cv1 $unit $unit 1
@@ -237,6 +248,7 @@ cap CCB $x_cc $y_cap_row $plate(CC) $plate(CC)
 # Tracks are m2 and risers m3. Each side is drawn from the left side's offsets (at), mirrored.
 set y_vdd [expr {$pin(M0A.top) + 2.0}]
 set y_vbp [expr {$y_vdd + 1.4}]
+set y_vbpt [expr {$y_vbp + 0.9}]
 set y_inn [expr {$pin(M27A.top) + 1.0}]
 set y_inp [expr {$y_inn + 0.9}]
 set y_t [expr {$y_inn + 2.4}]
@@ -263,14 +275,14 @@ foreach side {A B} sgn {-1 1} top {M9 M10} tail {M0A M0B} out_p {M27A M27B} ctl_
         cm1 {CM1A CM1B} cm2 {CM2A CM2B} cnm {CNMA CNMB} rz {RZA RZB} own {D1 D2} gate {G2 G1} \
         y_in [list $y_inn $y_inp] y_f [list $y_f1 $y_f2] {
 
-    # top sources and tail: VDD above, VBP on the gates, bodies on the sources
-    foreach device [list $tail $top] {
+    # top sources and tail: VDD above, VBPT and VBP on the gates, bodies on the sources
+    foreach device [list $tail $top] y_gate [list $y_vbp $y_vbpt] {
         lassign [lrange $pin($device.s) 2 3] x1 x2
         foreach x [list [expr {$x1 + 0.8}] [expr {$x2 - 0.8}]] {
             net $y_vdd $device.s $x
             tie_body $device.s $device.bt [expr {$x + ($x < [cx $device] ? 0.6 : -0.6)}]
         }
-        net $y_vbp $device.g [cx $device]
+        net $y_gate $device.g [cx $device]
     }
 
     # output PMOS source straight up to the tail's VDD bar; bodies on the sources
@@ -332,7 +344,8 @@ foreach side {A B} sgn {-1 1} top {M9 M10} tail {M0A M0B} out_p {M27A M27B} ctl_
 lassign $pin(M9.box) x_left
 lassign $pin(M10.box) - - x_right
 hwire m2 $y_vdd $x_left $x_right 1.0
-hwire m2 $y_vbp $x_left $x_right 0.4
+hwire m2 $y_vbp [lindex $pin(M0A.box) 0] [lindex $pin(M0B.box) 2] 0.4
+hwire m2 $y_vbpt $x_left $x_right 0.4
 
 # shared tracks: VABP (class-AB PMOS gates), VABN, VCN, BR, VCM, each with a lane down to the bias
 net $y_vabp M19A.gb -10.0 M19B.gb 10.0 $y_vabp 0.0
@@ -344,7 +357,7 @@ net $y_vcm M12A.gb -16.0 M12B.gb 16.0
 # ---------------------------------------------------------------- BIAS AND CMFB WIRING
 set y_n25 [expr {$y_vcm - 0.9}]
 set y5 [expr {$pin(MCD.bottom) - 1.1}]
-foreach name {ib vbp vabp vcn vabn tr fr br n23} {
+foreach name {ib vbp vbpt vabp vcn vabn tr fr br n23 vbc} {
     set y5_$name $y5
     set y5 [expr {$y5 - 0.9}]
 }
@@ -357,7 +370,7 @@ foreach device {MB10 MB1 MB2 MB6 MB4 MR4} {
     spine [xs $device 1] $device.s $device.bt $y_vss4
     net $y_vss4 $y_vss4 [xs $device 1]
 }
-foreach {device x} [list MCD [xs MCD 1] M25 [xs M25 1]] {
+foreach {device x} [list MCD [xs MCD 1] M25 [xs M25 1] MB2T [xs MB2T 0]] {
     spine $x $device.s $device.bt $y_vss4
     net $y_vss4 $y_vss4 $x
 }
@@ -368,9 +381,8 @@ foreach {device x} [list M26 [xs M26 2] MR3 [xs MR3 2] M30 [xs M30 0]] {
 hwire m2 $y_vss4 [expr {[xs MCD 1] - 0.2}] [expr {[xs M30 0] + 0.2}] 1.0
 
 # VCM: core sinks' gates, the CMFB mirror diode MCD, the lane down to MCT's drain
-set x_vcm [expr {[lindex $pin(M30.box) 2] + 2.6}]
+set x_vcm [expr {max([lindex $pin(M30.box) 2], [lindex $pin(MR1.box) 2]) + 1.75}]
 net $y_vcm MCD.d [xs MCD 0] MCD.g [expr {[x1 MCD.g] + 0.3}] $y_vcm $x_vcm
-spine $x_vcm $y_vcm MCT.d
 
 # N25 between the NMOS class-AB diodes; BR at the replica
 net $y_n25 M25.d [xs M25 0] M25.g [expr {[x2 M25.g] - 0.3}] M26.s [xs M26 1]
@@ -385,9 +397,12 @@ spine 8.4 $y_vabn M26.d $y5_vabn
 # channel under the NMOS: IB, VBP, VABP, VCN, VABN, TR, FR, BR, N23
 set x_ib_port [expr {[x1 MB10.gb] - 3.0}]
 net $y5_ib MB10.gb [expr {[x1 MB10.gb] + 0.3}] MB1.d [xs MB1 0] MB1.gb [expr {[x2 MB1.gb] - 0.15}] \
-    MB2.gb [expr {[x1 MB2.gb] + 0.3}] MB4.gb [expr {[x1 MB4.gb] + 0.3}] - $x_ib_port
+    MB2.gb [expr {[x1 MB2.gb] + 0.3}] MB2T.gb [expr {[x1 MB2T.gb] + 0.3}] \
+    MB4.gb [expr {[x1 MB4.gb] + 0.3}] - $x_ib_port
 net $y5_vbp MB2.d [xs MB2 0] MB8.g [expr {[x2 MB8.g] - 0.15}] MB5.g [expr {[x2 MB5.g] - 0.15}] \
-    MB3.d [xs MB3 0] MB3.g [expr {[x2 MB3.g] - 0.15}] MR1.g [expr {[x2 MR1.g] - 0.15}]
+    MB3.d [xs MB3 0] MB3.g [expr {[x2 MB3.g] - 0.15}]
+net $y5_vbpt MB2T.d [xs MB2T 1] MB3T.d [xs MB3T 0] MB3T.g [expr {[x2 MB3T.g] - 0.15}] \
+    MR1.g [expr {[x2 MR1.g] - 0.15}]
 net $y5_vabp M24.d [xs M24 0] M24.g [expr {[x1 M24.g] + 0.3}] M29.g [expr {[x2 M29.g] - 0.3}] \
     $y5_vabp 0.0
 net $y5_vcn $y5_vcn -8.4 MB6.gb [expr {[x2 MB6.gb] - 0.15}] MB8.d [xs MB8 0] \
@@ -401,25 +416,46 @@ net $y5_br M29.d [xs M29 0] $y5_br [expr {[x2 MR4.g] - 0.3}]
 spine [xs M24 1] M24.s M24.bt $y5_n23
 net $y5_n23 M23.d [xs M23 0] M23.g [expr {[x1 M23.g] + 0.3}] $y5_n23 [xs M24 1]
 
-# PMOS sources and rings down to the VDD rail; MCB and MCT up to it
-foreach device {M23 MB8 MB5 MB3 MR1} {
+# PMOS sources and rings down to the VDD rail
+foreach device {M23 MB8 MB5 MB3 MB3T MR1} {
     spine [xs $device 1] $device.s $device.b $y_vdd6
     net $y_vdd6 $y_vdd6 [xs $device 1]
 }
+hwire m2 $y_vdd6 [lindex $pin(MCB.box) 0] [lindex $pin(MCT.box) 2] 1.0
+
+# VBC from MB10's drain round the bias PMOS to the control-bias diode MCB and on to the
+# switches, VCM likewise round the other side to MCT's drain; VCTRL from MCT's gate
+set y_vbc6 [expr {$y_vdd6 - 1.2}]
+set x_vbc_side [expr {[lindex $pin(M23.box) 0] - 1.75}]
+set x_vbc [expr {[x1 MCB.d] + 5.4}]
+net $y5_vbc MB10.d [xs MB10 2] $y5_vbc $x_vbc_side
+spine $x_vbc_side $y5_vbc $y_vbc6
+net $y_vbc6 $y_vbc6 $x_vbc_side $y_vbc6 $x_vbc
+spine $x_vbc $y_vbc6 MCB.d $y_vbc
+set x_vcm_mct [expr {[x2 MCT.d] - 5.4}]
+spine $x_vcm $y_vcm $y_vbc6
+net $y_vbc6 $y_vbc6 $x_vcm $y_vbc6 $x_vcm_mct
+spine $x_vcm_mct $y_vbc6 MCT.d
+net $y_vbc $y_vbc $x_vbc MCB.gb [expr {[x2 MCB.gb] - 0.3}]
+net $y_vctrl MCT.gb [expr {[x1 MCT.gb] + 0.3}]
+
+# MCB and MCT take three source strips each, clear of the bias PMOS risers that end on the
+# same rail and of the VBC and VCM lanes
+set taken [list $x_vbc $x_vcm_mct]
+foreach device {M23 MB8 MB5 MB3 MB3T MR1} {lappend taken [xs $device 1]}
 foreach device {MCB MCT} {
-    foreach i {1 5 11} {
+    set picked {}
+    foreach i {1 5 9 3 7 11} {
         set x [xs $device [expr {$device eq "MCB" ? 12 - $i : $i}]]
+        set clear 1
+        foreach other $taken {if {abs($x - $other) < 1.0} {set clear 0}}
+        if {$clear && [llength $picked] < 3} {lappend picked $x}
+    }
+    foreach x $picked {
         spine $x $device.s $device.bt $y_vdd6
         net $y_vdd6 $y_vdd6 $x
     }
 }
-hwire m2 $y_vdd6 [lindex $pin(MCB.box) 0] [lindex $pin(MCT.box) 2] 1.0
-
-# VBC: MB10's drain down to the control-bias diode MCB and on to the switches; VCTRL from MCT
-set x_vbc [xs MB10 2]
-spine $x_vbc MB10.d MCB.d $y_vbc
-net $y_vbc $y_vbc $x_vbc MCB.gb [expr {[x2 MCB.gb] - 0.3}]
-net $y_vctrl MCT.gb [expr {[x1 MCT.gb] + 0.3}]
 
 # ---------------------------------------------------------------- CMFB SWITCHES AND CAPACITORS
 set y_vcmo [expr {$y_vctrl - 0.9}]
@@ -433,9 +469,10 @@ set y_p2b [expr {$y_p1b - 0.9}]
 set y_vss_sw [expr {$y_p2b - 1.1}]
 set y_vdd_sw [expr {$y_vss_sw - 1.4}]
 set x_vctrl 34.0
-set x_out 57.5
-set x_vss 58.5
-set x_top 59.5
+set x_out 58.0
+set x_vss 59.0
+set x_top 60.0
+set x_vbpt 61.0
 
 # node (up), capacitor (down), gate and body (down) of every switch device
 array set node_track [list S1A $y_vcmo S1B $y_vbc S2B $y_vctrl S2A $y_outsw \
@@ -540,9 +577,12 @@ foreach sgn {-1 1} rz {RZA RZB} {
     vwire m3 $xv $y_rzb $y_vss_sw 0.3
 }
 set xt [expr {-$x_top}]
-net $y_vbp - [lindex $pin(M9.box) 0] $y_vbp $xt
+net $y_vbp - [lindex $pin(M0A.box) 0] $y_vbp $xt
 net $y5_vbp - -13.0 $y5_vbp $xt
 vwire m3 $xt $y_vbp $y5_vbp 0.3
+net $y_vbpt - [lindex $pin(M10.box) 2] $y_vbpt $x_vbpt
+net $y5_vbpt - 0.0 $y5_vbpt $x_vbpt
+vwire m3 $x_vbpt $y_vbpt $y5_vbpt 0.3
 net $y_vdd $y_vdd $x_top
 net $y_vdd6 - 29.0 $y_vdd6 $x_top
 net $y_vdd_sw $y_vdd_sw $x_top
@@ -566,9 +606,9 @@ port_label P2B m2 -1.0 [expr {$y_p2b - 0.2}] 1.0 [expr {$y_p2b + 0.2}]
 foreach {name layer x y} [list \
     T1 m2 -20.0 $y_t T2 m2 20.0 $y_t B1 m2 -16.0 $y_b B2 m2 16.0 $y_b \
     F1 m2 -2.0 $y_f1 F2 m2 2.0 $y_f2 TS m3 -5.3 [expr {$y_t + 1.0}] TS m3 5.3 [expr {$y_t + 1.0}] \
-    VBP m2 0.0 $y_vbp VABP m2 -5.0 $y_vabp VABN m2 -5.0 $y_vabn VCN m2 -5.0 $y_vcn \
+    VBP m2 0.0 $y_vbp VBPT m2 0.0 $y_vbpt VABP m2 -5.0 $y_vabp VABN m2 -5.0 $y_vabn VCN m2 -5.0 $y_vcn \
     BR m2 0.0 $y_br VCM m2 -20.0 $y_vcm N25 m2 6.0 $y_n25 TR m2 0.0 $y5_tr FR m2 16.0 $y5_fr \
-    N23 m2 -17.0 $y5_n23 VBC m2 -10.0 $y_vbc VCTRL m2 -20.0 $y_vctrl RAT m2 -12.0 $y_rat \
+    N23 m2 [xs M24 1] $y5_n23 VBC m2 -10.0 $y_vbc VCTRL m2 -20.0 $y_vctrl RAT m2 -12.0 $y_rat \
     RAB m2 -12.0 $y_rab RBT m2 12.0 $y_rat RBB m2 12.0 $y_rab ZA m4 [expr {[x1 CM1A.t] + 0.65}] $y_rz ZB m4 [expr {[x2 CM1B.t] - 0.65}] $y_rz] {
     tag $name $layer $x $y
 }
