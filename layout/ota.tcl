@@ -2,15 +2,15 @@ source [file join [file dirname [info script]] wiring.tcl]
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 
 # ---------------------------------------------------------------- SIZES
-# W and L (um) of every device, as cells/ota.spice gives them
+# W, L (um) and fingers of every device, as cells/ota.spice gives them
 array set size {
-    MB1 {16 0.5}   MB2 {16 0.5}   MB3 {32 2}     MB4 {8 0.5}    MB5 {16 2}
-    MB6 {1.5 2}    MB8 {16 2}     M23 {8 0.5}    M24 {16 0.5}   M25 {8 0.5}
-    M26 {16 0.5}   M0 {224 2}     M1 {64 0.35}   M2 {64 0.35}   M11 {48 0.5}
-    M12 {68 0.5}   M15 {32 0.35}  M19 {56 0.5}   M20 {56 0.5}   M9 {224 2}
-    M27 {48 0.5}   M28 {48 0.5}   MR1 {64 2}     M29 {16 0.5}   M30 {16 0.5}
-    MR3 {16 0.35}  MR4 {16 0.5}   MCB {192 2}    MB10 {16 0.5}  MCT {192 2}
-    MCD {16 0.5}   MB2T {16 0.5}  MB3T {64 2}    SN {1 0.15}    SP {2 0.35}
+    MB1 {16 0.5 4}    MB2 {16 0.5 4}    MB3 {32 2 4}      MB4 {8 0.5 2}     MB5 {16 2 2}
+    MB6 {1.5 2 1}     MB8 {16 2 2}      M23 {8 0.5 2}     M24 {16 0.5 4}    M25 {8 0.5 2}
+    M26 {16 0.5 4}    M0 {224 2 28}     M1 {64 0.35 8}    M2 {64 0.35 8}    M11 {48 0.5 12}
+    M12 {68 0.5 17}   M15 {32 0.35 8}   M19 {56 0.5 14}   M20 {56 0.5 14}   M9 {224 2 28}
+    M27 {48 0.5 12}   M28 {48 0.5 12}   MR1 {64 2 8}      M29 {16 0.5 4}    M30 {16 0.5 4}
+    MR3 {16 0.35 4}   MR4 {16 0.5 4}    MCB {192 2 24}    MB10 {16 0.5 4}   MCT {192 2 24}
+    MCD {16 0.5 4}    MB2T {16 0.5 4}   MB3T {64 2 8}     SN {1 0.15 1}     SP {2 0.35 1}
 }
 # MIM capacitors (square, side in um) and the nulling resistor's length
 array set plate {
@@ -22,21 +22,37 @@ set nfet sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8_lvt
 
 # ---------------------------------------------------------------- PLACEMENT PROCS
-# dev: one device from its size entry, at most target um a finger
+# The devices at L = 0.35 and 0.5 keep the schematic's finger width, which the models see:
+# target 0 below, folded into rows. The L = 2 devices take wider fingers (target, um), all
+# within one bin of the kit's model.
+proc shape {key target rows} {
+    global size
+    lassign $size($key) width length nf
+    if {$target == 0} {
+        if {$nf % $rows} {error "$key: $nf fingers do not fold into $rows rows"}
+        return [list [expr {double($width) / $nf}] [expr {$nf / $rows}]]
+    }
+    return [fingers $width $target]
+}
+
+proc rows_of {options} {
+    return [expr {[dict exists $options rows] ? [dict get $options rows] : 1}]
+}
+
+# dev: one device from its size entry
 proc dev {name key model x y target args} {
     global size
-    lassign $size($key) width length
-    lassign [fingers $width $target] w nf
-    fet $name $model $x $y $w $length $nf {*}$args
+    lassign [shape $key $target [rows_of $args]] w nf
+    fet $name $model $x $y $w [lindex $size($key) 1] $nf {*}$args
 }
 
 # pair: two mates mirrored about x = 0, A on the left; strip and gate labels of B are mirrored
 proc pair {nameA nameB key model x y target args} {
     global size
-    lassign $size($key) width length
-    lassign [fingers $width $target] w nf
+    lassign [shape $key $target [rows_of $args]] w nf
+    set length [lindex $size($key) 1]
     set options [dict merge [dict create strips {} gates {}] $args]
-    fet $nameA $model [expr {-$x}] $y $w $length $nf {*}$options
+    fet $nameA $model [expr {-$x}] $y $w $length $nf {*}$options fold_at left
     foreach field {strips gates} {
         dict set options $field [lreverse [dict get $options $field]]
     }
@@ -45,20 +61,18 @@ proc pair {nameA nameB key model x y target args} {
         for {set i 0} {$i <= $nf} {incr i} {lappend strips [expr {$i % 2 ? "d" : "s"}]}
         dict set options strips $strips
     }
-    fet $nameB $model $x $y $w $length $nf {*}$options
+    fet $nameB $model $x $y $w $length $nf {*}$options fold_at right
 }
 
-proc half_of {key target} {
+proc half_of {key target {rows 1}} {
     global size
-    lassign $size($key) width length
-    lassign [fingers $width $target] w nf
-    return [ring_half $length $nf]
+    lassign [shape $key $target $rows] w nf
+    return [ring_half [lindex $size($key) 1] $nf]
 }
 
 # alternate: strip labels a b a b ... for a device's fingers
-proc alternate {a b key target} {
-    global size
-    lassign [fingers [lindex $size($key) 0] $target] w nf
+proc alternate {a b key target {rows 1}} {
+    lassign [shape $key $target $rows] w nf
     set strips {}
     for {set i 0} {$i <= $nf} {incr i} {lappend strips [expr {$i % 2 ? $b : $a}]}
     return $strips
@@ -71,8 +85,13 @@ load ota
 # and output PMOS, NMOS cascodes with the class-AB control and output NMOS, sinks. Mates are
 # mirrored about x = 0.
 set gap 2.5
-lassign $size(M0) width length
-set size(M0H) [list [expr {$width / 2.0}] $length]
+lassign $size(M0) width length nf
+set size(M0H) [list [expr {$width / 2.0}] $length [expr {$nf / 2}]]
+
+proc tall {key model target rows} {
+    lassign [shape $key $target $rows] w
+    return [ring_half_y $model $w $rows]
+}
 
 # top sources and tail, sources up
 set y_c1 40.0
@@ -82,57 +101,55 @@ pair M0A M0B M0H $pfet $x_m0 $y_c1 24 strips [alternate s d M0H 24] bottom d
 set x_m9 [expr {$x_m0 + $h + $gap + [half_of M9 24]}]
 pair M9 M10 M9 $pfet $x_m9 $y_c1 24 strips [alternate s d M9 24] bottom d
 
-# input quad: two rows, a dummy at each end; M1 left above and right below, each device eight
-# fingers a row with its sources outermost
-lassign $size(M1) width length
-lassign [fingers [expr {$width / 16.0}] 16] w_in
-set gates_top [concat TS [lrepeat 8 G1] [lrepeat 8 G2] TS]
-set gates_bottom [concat TS [lrepeat 8 G2] [lrepeat 8 G1] TS]
-foreach row {top bottom} sides {{1 2} {2 1}} {
-    set strips_$row [list TS]
-    foreach side $sides {
-        foreach k {0 1 2 3 4 5 6 7} {lappend strips_$row [expr {$k % 2 ? "D$side" : "TS"}]}
-    }
-    lappend strips_$row TS TS
-}
-set h_quad [ring_half $length 18]
-set hy_quad [expr {$w_in / 2.0 + 0.83}]
-set hy_8 [expr {4.0 + 0.83}]
-set y_col [expr {$pin(M0A.bottom) - 6.0 - 2 * $hy_8 - 1.25}]
+# output PMOS over the class-AB control PMOS (wells on T1, T2) in a column each side of the quad
+set h27 [tall M27 $pfet 0 2]
+set h19 [tall M19 $pfet 0 2]
+set y_27 [expr {$pin(M0A.bottom) - 6.0 - $h27}]
+set y_19 [expr {$y_27 - $h27 - $gap - $h19}]
+set y_col [expr {($y_27 + $y_19) / 2.0}]
+set h_quad [ring_half [lindex $size(M1) 1] 10]
+set x_col [expr {$h_quad + $gap + [half_of M19 0 2]}]
+pair M27A M27B M27 $pfet $x_col $y_27 0 rows 2 bottom d
+pair M19A M19B M19 $pfet $x_col $y_19 0 rows 2 strips [alternate s d M19 0 2] bottom d
+
+# input quad: two rows of four fingers of each device between two dummies, M1 left above and
+# right below; the upper row's drains and gates face up, the lower row's down, and the sources
+# meet in the middle
+lassign $size(M1) width length nf
+set w_in [expr {double($width) / $nf}]
+set gates_top [concat TS [lrepeat 4 G1] [lrepeat 4 G2] TS]
+set gates_bottom [concat TS [lrepeat 4 G2] [lrepeat 4 G1] TS]
+set strips_top {TS TS D1 TS D1 TS D2 TS D2 TS TS}
+set strips_bottom {TS TS D2 TS D2 TS D1 TS D1 TS TS}
+set hy_quad [ring_half_y $pfet $w_in 1]
 set y_q1 [expr {$y_col + $hy_quad + 0.5}]
 set y_q2 [expr {$y_col - $hy_quad - 0.5}]
-fet Q1 $pfet 0 $y_q1 $w_in $length 18 strips $strips_top gates $gates_top bottom TS
-fet Q2 $pfet 0 $y_q2 $w_in $length 18 strips $strips_bottom gates $gates_bottom bottom TS
+fet Q1 $pfet 0 $y_q1 $w_in $length 10 strips $strips_top gates $gates_top bottom TS
+fet Q2 $pfet 0 $y_q2 $w_in $length 10 strips $strips_bottom gates $gates_bottom bottom {D1 D2}
 lassign $pin(Q1.box) x1 - x2 y2
 lassign $pin(Q2.box) - y1
 rect nwell [expr {$x1 - 0.265}] [expr {$y1 - 0.265}] [expr {$x2 + 0.265}] [expr {$y2 + 0.265}]
 
-# output PMOS over the class-AB control PMOS (wells on T1, T2), beside the quad
-set x_col [expr {$h_quad + $gap + [half_of M19 8]}]
-set y_27 [expr {$y_col + $hy_8 + 1.25}]
-set y_19 [expr {$y_col - $hy_8 - 1.25}]
-pair M27A M27B M27 $pfet $x_col $y_27 8 bottom d
-pair M19A M19B M19 $pfet $x_col $y_19 8 strips [alternate s d M19 8] bottom d
-
 # NMOS cascodes, class-AB control and output NMOS
-set y_c3 [expr {$y_19 - $hy_8 - 8.0 - 4.785}]
-set x [expr {$gap / 2.0 + [half_of M15 8]}]
-pair M15 M16 M15 $nfet $x $y_c3 8
-set x [expr {$x + [half_of M15 8] + $gap + [half_of M20 8]}]
-pair M20A M20B M20 $nfet $x $y_c3 8
-set x [expr {$x + [half_of M20 8] + $gap + [half_of M28 8]}]
-pair M28A M28B M28 $nfet $x $y_c3 8
+set h_c3 [tall M20 $nfet 0 2]
+set y_c3 [expr {$pin(M19A.bottom) - 8.0 - $h_c3}]
+set x [expr {$gap / 2.0 + [half_of M15 0 2]}]
+pair M15 M16 M15 $nfet $x $y_c3 0 rows 2
+set x [expr {$x + [half_of M15 0 2] + $gap + [half_of M20 0 2]}]
+pair M20A M20B M20 $nfet $x $y_c3 0 rows 2
+set x [expr {$x + [half_of M20 0 2] + $gap + [half_of M28 0 2]}]
+pair M28A M28B M28 $nfet $x $y_c3 0 rows 2
 
-# sinks
-set y_c4 [expr {$y_c3 - 9.57 - 8.0}]
-set x [expr {$gap / 2.0 + [half_of M11 8]}]
-pair M11A M11B M11 $nfet $x $y_c4 8
-set x [expr {$x + [half_of M11 8] + $gap + [half_of M12 8]}]
-pair M12A M12B M12 $nfet $x $y_c4 8
+# sinks: M12's seventeen fingers stay in one row
+set y_c4 [expr {$y_c3 - $h_c3 - 7.75 - [tall M11 $nfet 0 2]}]
+set x [expr {$gap / 2.0 + [half_of M11 0 2]}]
+pair M11A M11B M11 $nfet $x $y_c4 0 rows 2
+set x [expr {$x + [half_of M11 0 2] + $gap + [half_of M12 0]}]
+pair M12A M12B M12 $nfet $x $y_c4 0
 
 # negative Miller pair beside the column; Miller capacitors and nulling resistors outside it;
 # each pair mirrored
-set x_cnm [expr {$x_col + [half_of M19 8] + 2.5 + 1.74 + $plate(CNM) / 2.0}]
+set x_cnm [expr {$x_col + [half_of M19 0 2] + 2.5 + 1.74 + $plate(CNM) / 2.0}]
 cap CNMA -$x_cnm $y_col $plate(CNM) $plate(CNM)
 cap CNMB $x_cnm $y_col $plate(CNM) $plate(CNM) 1
 set x_cm [expr {$x_cnm + $plate(CNM) / 2.0 + 0.2 + 1.5 + 1.66 + $plate(CM1) / 2.0}]
@@ -157,7 +174,7 @@ proc row {x y entries} {
     global gap
     foreach entry $entries {
         lassign $entry name key model target options
-        set h [half_of $key $target]
+        set h [half_of $key $target [rows_of $options]]
         set x [expr {$x + $h}]
         dev $name $key $model $x $y $target {*}$options
         set x [expr {$x + $h + $gap}]
@@ -167,32 +184,35 @@ proc row_width {entries} {
     global gap
     set total [expr {-$gap}]
     foreach entry $entries {
-        lassign $entry name key model target
-        set total [expr {$total + 2 * [half_of $key $target] + $gap}]
+        lassign $entry name key model target options
+        set total [expr {$total + 2 * [half_of $key $target [rows_of $options]] + $gap}]
     }
     return $total
 }
 
-set y_e1 [expr {$pin(M12A.bottom) - 5.2 - 4.785}]
+set h_e1 [tall MB1 $nfet 0 2]
+set y_e1 [expr {min($pin(M11A.bottom), $pin(M12A.bottom)) - 5.2 - $h_e1}]
 set x_mb6 [expr {-8.4 + 1.145}]
-dev MB6 MB6 $nfet $x_mb6 $y_e1 8 bottom d
-set left [list [list MCD MCD $nfet 8 {gext {0.8 0}}] [list MB10 MB10 $nfet 8 {bottom d gext {0.8 0}}] \
-    [list MB1 MB1 $nfet 8 {bottom d}] [list MB2 MB2 $nfet 8 {bottom d gext {0.8 0}}]]
-row [expr {$x_mb6 - [half_of MB6 8] - $gap - [row_width $left]}] $y_e1 $left
-dev MB4 MB4 $nfet 0.395 $y_e1 8 bottom d gext {0.8 0}
+dev MB6 MB6 $nfet $x_mb6 $y_e1 0 bottom d
+set left [list [list MCD MCD $nfet 0 {rows 2 gext {0.8 0}}] \
+    [list MB10 MB10 $nfet 0 {rows 2 bottom d gext {0.8 0}}] [list MB1 MB1 $nfet 0 {rows 2 bottom d gext {0 0.8}}] \
+    [list MB2 MB2 $nfet 0 {rows 2 bottom d gext {0.8 0}}]]
+row [expr {$x_mb6 - [half_of MB6 0] - $gap - [row_width $left]}] $y_e1 $left
+dev MB4 MB4 $nfet 0.395 $y_e1 0 rows 2 bottom d gext {0.8 0}
 # MB2T shares the gap between MB6 and MB4; its sources at both ends keep its VSS riser clear of BR
 set x_mb2t [expr {([lindex $pin(MB6.box) 2] + [lindex $pin(MB4.box) 0]) / 2.0}]
-dev MB2T MB2T $nfet $x_mb2t $y_e1 8 strips {s d s} bottom d gext {0.8 0}
-dev M25 M25 $nfet [expr {0.395 + [half_of MB4 8] + $gap + [half_of M25 8]}] $y_e1 8 gext {0 0.8}
-dev M26 M26 $nfet [expr {8.4 + 0.79}] $y_e1 8 bottom d
-set right [list [list MR3 MR3 $nfet 8 {gext {0.8 0}}] [list MR4 MR4 $nfet 8 {bottom d gext {0 0.8}}] \
-    [list M30 M30 $nfet 8 {bottom d gext {0 0.8}}]]
+dev MB2T MB2T $nfet $x_mb2t $y_e1 0 rows 2 strips {s d s} bottom d gext {0.8 0}
+dev M25 M25 $nfet [expr {0.395 + [half_of MB4 0 2] + $gap + [half_of M25 0 2]}] $y_e1 0 rows 2 gext {0 0.8}
+dev M26 M26 $nfet [expr {8.4 + 0.79}] $y_e1 0 rows 2 bottom d gext {0 0.8}
+set right [list [list MR3 MR3 $nfet 0 {gext {0.8 0}}] \
+    [list MR4 MR4 $nfet 0 {rows 2 bottom d gext {0 0.8}}] \
+    [list M30 M30 $nfet 0 {rows 2 bottom d gext {0 0.8}}]]
 row [expr {[lindex $pin(M26.box) 2] + $gap}] $y_e1 $right
 
-set y_e2 [expr {$y_e1 - 4.785 - 12.0 - 8.83}]
+set y_e2 [expr {$y_e1 - $h_e1 - 12.0 - 8.83}]
 set e2 [list \
-    [list M23 M23 $pfet 8 {gext {0.8 0}}] [list M24 M24 $pfet 8 {bottom d gext {0.8 0}}] \
-    [list M29 M29 $pfet 8 {gext {0 0.8}}] [list MB8 MB8 $pfet 16 {}] [list MB5 MB5 $pfet 16 {}] \
+    [list M23 M23 $pfet 0 {rows 2 gext {0.8 0}}] [list M24 M24 $pfet 0 {rows 2 bottom d gext {0.8 0}}] \
+    [list M29 M29 $pfet 0 {rows 2 gext {0 0.8}}] [list MB8 MB8 $pfet 16 {}] [list MB5 MB5 $pfet 16 {}] \
     [list MB3 MB3 $pfet 16 {}] [list MB3T MB3T $pfet 16 {}] [list MR1 MR1 $pfet 16 {}]]
 row [expr {-[row_width $e2] / 2.0}] $y_e2 $e2
 
@@ -245,35 +265,51 @@ cap CCA -$x_cc $y_cap_row $plate(CC) $plate(CC) 1
 cap CCB $x_cc $y_cap_row $plate(CC) $plate(CC)
 
 # ---------------------------------------------------------------- CORE WIRING
-# Tracks are m2 and risers m3. Each side is drawn from the left side's offsets (at), mirrored.
+# Tracks are m2 and risers m3. Each side is drawn from the left side's offsets (at: mirrored;
+# inner, outer: from the end of a bar nearer or farther from the axis).
 set y_vdd [expr {$pin(M0A.top) + 2.0}]
 set y_vbp [expr {$y_vdd + 1.4}]
 set y_vbpt [expr {$y_vbp + 0.9}]
-set y_inn [expr {$pin(M27A.top) + 1.0}]
+set y_fq [expr {$pin(M27A.top) + 1.0}]
+set y_inn [expr {$y_fq + 0.9}]
 set y_inp [expr {$y_inn + 0.9}]
-set y_t [expr {$y_inn + 2.4}]
-set y_vabp [expr {$pin(M19A.bottom) - 0.85}]
+set y_t [expr {$y_inp + 1.2}]
+set y_vabp [expr {min($pin(M19A.bottom), $pin(Q2.bottom)) - 0.9}]
 set y_f1 [expr {$y_vabp - 0.9}]
 set y_f2 [expr {$y_vabp - 1.8}]
-set y_b [expr {$y_vabp - 2.7}]
-set y_out [expr {$y_vabp - 3.6}]
+set y_in2 [expr {$y_vabp - 2.7}]
+set y_b [expr {$y_vabp - 3.6}]
+set y_out [expr {$y_vabp - 4.5}]
 set y_vcn [expr {$pin(M15.bottom) - 1.0}]
 set y_vabn [expr {$y_vcn - 0.9}]
 set y_fl [expr {$y_vcn - 1.8}]
 set y_vss3 [expr {$y_vcn - 3.2}]
-set y_vss4 [expr {$pin(M12A.bottom) - 1.5}]
+set y_vss4 [expr {min($pin(M11A.bottom), $pin(M12A.bottom)) - 1.5}]
 set y_br [expr {$y_vss4 - 1.3}]
 set y_vcm [expr {$y_br - 0.9}]
+set x_lane_f 4.6
+set x_lane_in 5.4
+set x_lane_vss 25.0
 
 proc at {offset} {
     global sgn
     return [expr {$sgn * $offset}]
 }
+proc inner {p offset} {
+    global sgn
+    return [expr {$sgn < 0 ? [x2 $p] - $offset : [x1 $p] + $offset}]
+}
+proc outer {p offset} {
+    global sgn
+    return [expr {$sgn < 0 ? [x1 $p] + $offset : [x2 $p] - $offset}]
+}
 
 foreach side {A B} sgn {-1 1} top {M9 M10} tail {M0A M0B} out_p {M27A M27B} ctl_p {M19A M19B} \
         casc {M15 M16} ctl_n {M20A M20B} out_n {M28A M28B} sink {M11A M11B} cmfb {M12A M12B} \
-        cm1 {CM1A CM1B} cm2 {CM2A CM2B} cnm {CNMA CNMB} rz {RZA RZB} own {D1 D2} gate {G2 G1} \
-        y_in [list $y_inn $y_inp] y_f [list $y_f1 $y_f2] {
+        cm1 {CM1A CM1B} cm2 {CM2A CM2B} cnm {CNMA CNMB} rz {RZA RZB} \
+        upper_d {D1 D2} upper_g {G1 G2} lower_d {D2 D1} lower_g {G2b G1b} \
+        y_upper_in [list $y_inp $y_inn] y_lower_in [list $y_inn $y_inp] \
+        y_f [list $y_f1 $y_f2] y_f_lower [list $y_f2 $y_f1] {
 
     # top sources and tail: VDD above, VBPT and VBP on the gates, bodies on the sources
     foreach device [list $tail $top] y_gate [list $y_vbp $y_vbpt] {
@@ -285,43 +321,57 @@ foreach side {A B} sgn {-1 1} top {M9 M10} tail {M0A M0B} out_p {M27A M27B} ctl_
         net $y_gate $device.g [cx $device]
     }
 
-    # output PMOS source straight up to the tail's VDD bar; bodies on the sources
-    spine [at 11.2] $out_p.s $tail.s
-    tie_body $out_p.s $out_p.bt [at 13.5]
-    tie_body $ctl_p.s $ctl_p.bt [at 14.6]
+    # output PMOS source straight up to the tail's VDD bar along its own fold riser; bodies on
+    # the sources
+    set x_vdd $pin($out_p.s:x)
+    spine $x_vdd $out_p.s $tail.s
+    tie_body $out_p.s $out_p.bt $x_vdd
+    tie_body $ctl_p.s $ctl_p.bt $pin($ctl_p.s:x)
 
     # T1: top source, class-AB control (source and well), output PMOS gate, Miller bottom plate
-    spine [at 12.0] $out_p.g $ctl_p.s $ctl_n.d $y_t
-    net $y_t $top.d [at 22.0] $y_t [at 12.0] - [plate_bottom $cm1 $y_t]
+    set x_t1 [expr {$x_vdd - [at 1.0]}]
+    spine $x_t1 $out_p.g $ctl_p.s $ctl_n.d $y_t
+    net $y_t $top.d [inner $top.d 0.8] $y_t $x_t1 - [plate_bottom $cm1 $y_t]
 
-    # tail to the sources of both quad rows; quad bodies on the sources
-    spine [at 5.3] $tail.d Q1.TS Q2.TS
-    tie_body Q1.TS Q1.b [at 4.0]
-    tie_body Q2.TS Q2.b [at 4.0]
+    # tail to the sources of both quad rows, which meet in the middle; quad bodies on them
+    set x_ts [expr {$sgn < 0 ? [xs Q1 0] + 0.32 : [xs Q1 10] - 0.32}]
+    spine $x_ts $tail.d Q1.TS Q2.TS
+    tie_body Q1.TS Q1.b [at 1.5]
+    tie_body Q2.TS Q2.bt [at 1.5]
 
-    # fold node: drains in both quad rows, cascode source, both sinks
-    spine [at 3.2] Q1.$own $casc.s $sink.d
-    net $y_f Q2.$own [at -2.4] $y_f [at 3.2]
-    net $y_fl $cmfb.d [at 12.5] $y_fl [at 3.2]
+    # quad: the upper row's drain and gate of this side up, the lower row's down; lanes beside
+    # the quad take this side's upper drain and the lower row's gate from one channel to the other
+    set x_lane [at $x_lane_f]
+    set x_in_lane [at $x_lane_in]
+    net $y_fq Q1.$upper_d [at 0.7] $y_fq $x_lane
+    net $y_upper_in Q1.$upper_g [at 1.9] - [at -$x_lane_in]
+    net $y_f $y_fq $x_lane
+    net $y_f_lower Q2.$lower_d [at 0.7] - [at -$x_lane_f]
+    net $y_in2 Q2.$lower_g [at 1.9] $y_lower_in $x_in_lane
 
-    # input: gates in both quad rows to the port track, which runs out to this side's negative
-    # Miller capacitor; the pair is cross-coupled, so side A takes INN onto B1 and B takes INP
-    # onto B2
+    # fold node: down from its channel track to the cascode source and the fixed sink; the
+    # CMFB sink joins below the row
+    spine [at 3.2] $y_f $casc.s $sink.d
+    net $y_f $y_f [at 3.2]
+    net $y_fl $cmfb.d [at 11.5] $y_fl [at 3.2]
+
+    # input: this side's negative Miller capacitor, cross-coupled (side A's takes INN onto B1,
+    # B's INP onto B2), hangs off the lower input's port track
     set x_cnm_top [expr {$pin($cnm.tx) - $sgn * 0.665}]
     set x_cnm_bottom [expr {$pin($cnm.tx) + $sgn * 1.335}]
-    net $y_in Q1.$gate [at -1.6] Q2.$gate [at 0.8] - $x_cnm_top
     set y_cap [expr {[lindex $pin($cnm.box) 3] + 1.6}]
-    net $y_in $y_cap $x_cnm_top
+    net $y_lower_in $y_lower_in $x_in_lane $y_cap $x_cnm_top
     plate_top $cnm $x_cnm_top $y_cap y
 
     # B1: class-AB control, cascode drain, output NMOS gate, Miller and negative Miller plates
     set y_cnm [expr {[lindex $pin($cnm.box) 1] + 0.3}]
-    net $y_b $ctl_p.d [at 14.0] $casc.d [at 4.4] $ctl_n.s [at 8.5] $out_n.g [at 19.5] \
+    net $y_b $ctl_p.d $pin($ctl_p.d:x) $casc.d $pin($casc.d:x) $ctl_n.s $pin($ctl_n.s:x) \
+        $out_n.g [expr {([x1 $out_n.g] + [x2 $out_n.g]) / 2.0}] \
         $y_cnm $x_cnm_bottom - [plate_bottom $cm2 $y_b]
 
     # output: output PMOS and NMOS drains, nulling resistor
     set x_rz [cx $rz]
-    net $y_out $out_p.d [at 13.0] $out_n.d [at 17.5] $rz.s $x_rz
+    net $y_out $out_p.d [expr {$pin($out_p.d:x) + [at 1.8]}] $out_n.d [inner $out_n.d 0.4] $rz.s $x_rz
 
     # ZA: Miller top plates joined in m4 between the capacitors, to the nulling resistor
     set x_za [expr {$sgn < 0 ? [x1 $cm1.t] + 0.65 : [x2 $cm1.t] - 0.65}]
@@ -333,25 +383,29 @@ foreach side {A B} sgn {-1 1} top {M9 M10} tail {M0A M0B} out_p {M27A M27B} ctl_
     via3 $x_rz [pin_y $rz.n]
     rect m3 [expr {$x_rz - 0.3}] [expr {[pin_y $rz.n] - 0.3}] [expr {$x_rz + 0.3}] [expr {[pin_y $rz.n] + 0.3}]
 
-    # NMOS bodies and output NMOS source to the VSS track below the row
-    tie_body $out_n.s $out_n.b [at 21.0]
-    net $y_vss3 $casc.b [at 4.3] $ctl_n.b [at 13.5] $out_n.b [at 20.0] $y_vss3 [at 5.0] $y_vss3 [at 11.0]
-    spine [at 5.0] $y_vss3 $sink.s $sink.b $y_vss4
-    spine [at 11.0] $y_vss3 $cmfb.s $cmfb.b $y_vss4
+    # NMOS bodies and output NMOS source to the VSS track below the row, lanes down beside the
+    # sinks; the sinks' sources on their rings, to the rail below
+    tie_body $out_n.s $out_n.b $pin($out_n.s:x)
+    net $y_vss3 $casc.b [inner $casc.b 0.45] $ctl_n.b [outer $ctl_n.b 0.4] \
+        $out_n.b [inner $out_n.b 2.2] $y_vss3 [at $x_lane_vss]
+    vwire m3 [at $x_lane_vss] $y_vss3 $y_vss4 0.3
+    tie_body $sink.s $sink.b $pin($sink.s:x)
+    tie_body $cmfb.s $cmfb.b [inner $cmfb.s 0.8]
+    net $y_vss4 $sink.b [outer $sink.b 0.8] $cmfb.b [outer $cmfb.b 1.5] $y_vss4 [at $x_lane_vss]
 }
 
-# rails across the top row: VDD, and VBP on the gates
+# rails across the top row: VDD, VBP on the tail's gates, VBPT on the top sources'
 lassign $pin(M9.box) x_left
 lassign $pin(M10.box) - - x_right
 hwire m2 $y_vdd $x_left $x_right 1.0
 hwire m2 $y_vbp [lindex $pin(M0A.box) 0] [lindex $pin(M0B.box) 2] 0.4
 hwire m2 $y_vbpt $x_left $x_right 0.4
+hwire m2 $y_vss4 -$x_lane_vss $x_lane_vss 1.0
 
 # shared tracks: VABP (class-AB PMOS gates), VABN, VCN, BR, VCM, each with a lane down to the bias
-net $y_vabp M19A.gb -10.0 M19B.gb 10.0 $y_vabp 0.0
+net $y_vabp M19A.gb [expr {$pin(M19A.s:x) + 0.8}] M19B.gb [expr {$pin(M19B.s:x) - 0.8}] $y_vabp 0.0
 net $y_vabn M20A.gb -11.0 M20B.gb 11.0 $y_vabn 8.4
-net $y_vcn M15.gb -2.2 M16.gb 2.2 $y_vcn -8.4
-net $y_vss4 $y_vss4 -11.0 $y_vss4 -5.0 $y_vss4 5.0 $y_vss4 11.0
+net $y_vcn M15.gb -4.0 M16.gb 4.0 $y_vcn -8.4
 net $y_vcm M12A.gb -16.0 M12B.gb 16.0
 
 # ---------------------------------------------------------------- BIAS AND CMFB WIRING
@@ -370,7 +424,7 @@ foreach device {MB10 MB1 MB2 MB6 MB4 MR4} {
     spine [xs $device 1] $device.s $device.bt $y_vss4
     net $y_vss4 $y_vss4 [xs $device 1]
 }
-foreach {device x} [list MCD [xs MCD 1] M25 [xs M25 1] MB2T [xs MB2T 0]] {
+foreach {device x} [list MCD [xs MCD 1] M25 [xs M25 1] MB2T [xs MB2T 2]] {
     spine $x $device.s $device.bt $y_vss4
     net $y_vss4 $y_vss4 $x
 }
@@ -386,7 +440,7 @@ net $y_vcm MCD.d [xs MCD 0] MCD.g [expr {[x1 MCD.g] + 0.3}] $y_vcm $x_vcm
 
 # N25 between the NMOS class-AB diodes; BR at the replica
 net $y_n25 M25.d [xs M25 0] M25.g [expr {[x2 M25.g] - 0.3}] M26.s [xs M26 1]
-net $y_br M11A.gb -2.5 M11B.gb 2.5 MR3.d [xs MR3 0] M30.s [xs M30 1] $y_br [expr {[x2 MR4.g] - 0.3}]
+net $y_br M11A.gb -3.3 M11B.gb 3.3 MR3.d [xs MR3 0] M30.s [xs M30 1] $y_br [expr {[x2 MR4.g] - 0.3}]
 spine [expr {[x2 MR4.g] - 0.3}] $y_br MR4.g $y5_br
 
 # lanes from the core onto the diodes' drains
@@ -396,21 +450,24 @@ spine 8.4 $y_vabn M26.d $y5_vabn
 
 # channel under the NMOS: IB, VBP, VABP, VCN, VABN, TR, FR, BR, N23
 set x_ib_port [expr {[x1 MB10.gb] - 3.0}]
-net $y5_ib MB10.gb [expr {[x1 MB10.gb] + 0.3}] MB1.d [xs MB1 0] MB1.gb [expr {[x2 MB1.gb] - 0.15}] \
+# the diodes MB1 and M26 take their gates to the drain's fold riser
+spine $pin(MB1.d:x) MB1.d MB1.gb $y5_ib
+spine $pin(M26.d:x) M26.d M26.gb $y5_vabn
+net $y5_ib MB10.gb [expr {[x1 MB10.gb] + 0.3}] MB1.d [xs MB1 0] $y5_ib $pin(MB1.d:x) \
     MB2.gb [expr {[x1 MB2.gb] + 0.3}] MB2T.gb [expr {[x1 MB2T.gb] + 0.3}] \
     MB4.gb [expr {[x1 MB4.gb] + 0.3}] - $x_ib_port
 net $y5_vbp MB2.d [xs MB2 0] MB8.g [expr {[x2 MB8.g] - 0.15}] MB5.g [expr {[x2 MB5.g] - 0.15}] \
     MB3.d [xs MB3 0] MB3.g [expr {[x2 MB3.g] - 0.15}]
 net $y5_vbpt MB2T.d [xs MB2T 1] MB3T.d [xs MB3T 0] MB3T.g [expr {[x2 MB3T.g] - 0.15}] \
-    MR1.g [expr {[x2 MR1.g] - 0.15}]
+    MR1.g [xs MR1 2]
 net $y5_vabp M24.d [xs M24 0] M24.g [expr {[x1 M24.g] + 0.3}] M29.g [expr {[x2 M29.g] - 0.3}] \
     $y5_vabp 0.0
 net $y5_vcn $y5_vcn -8.4 MB6.gb [expr {[x2 MB6.gb] - 0.15}] MB8.d [xs MB8 0] \
     MR3.gb [expr {[x1 MR3.gb] + 0.3}]
-net $y5_vabn $y5_vabn 8.4 M26.gb [expr {[x2 M26.gb] - 0.15}] MB5.d [xs MB5 0] \
+net $y5_vabn $y5_vabn 8.4 $y5_vabn $pin(M26.d:x) MB5.d [xs MB5 0] \
     M30.gb [expr {[x2 M30.gb] - 0.3}]
 spine [xs M29 1] M29.s M29.bt $y5_tr
-net $y5_tr $y5_tr [xs M29 1] MR1.d [xs MR1 0] M30.d [xs M30 2]
+net $y5_tr $y5_tr [xs M29 1] MR1.d [xs MR1 4] M30.d [xs M30 2]
 net $y5_fr MR3.s [xs MR3 1] MR4.d [xs MR4 0]
 net $y5_br M29.d [xs M29 0] $y5_br [expr {[x2 MR4.g] - 0.3}]
 spine [xs M24 1] M24.s M24.bt $y5_n23
@@ -567,7 +624,7 @@ foreach cc {CCA CCB} cva {CVA1 CVA3} cvb {CVA2 CVA4} sgn {-1 1} {
 foreach sgn {-1 1} rz {RZA RZB} {
     set xo [expr {$sgn * $x_out}]
     set xv [expr {$sgn * $x_vss}]
-    net $y_out - [expr {$sgn * 47.0}] $y_out $xo
+    net $y_out - [cx $rz] $y_out $xo
     net $y_outsw - [expr {$sgn * 27.0}] $y_outsw $xo
     vwire m3 $xo $y_out $y_outsw 0.3
     set y_rzb [expr {[pin_y $rz.b] - 1.0}]
@@ -605,7 +662,7 @@ port_label P2B m2 -1.0 [expr {$y_p2b - 0.2}] 1.0 [expr {$y_p2b + 0.2}]
 # inner nets named on their tracks
 foreach {name layer x y} [list \
     T1 m2 -20.0 $y_t T2 m2 20.0 $y_t B1 m2 -16.0 $y_b B2 m2 16.0 $y_b \
-    F1 m2 -2.0 $y_f1 F2 m2 2.0 $y_f2 TS m3 -5.3 [expr {$y_t + 1.0}] TS m3 5.3 [expr {$y_t + 1.0}] \
+    F1 m2 -2.0 $y_f1 F2 m2 2.0 $y_f2 TS m3 [expr {[xs Q1 0] + 0.32}] [expr {$y_t + 1.0}] TS m3 [expr {[xs Q1 10] - 0.32}] [expr {$y_t + 1.0}] \
     VBP m2 0.0 $y_vbp VBPT m2 0.0 $y_vbpt VABP m2 -5.0 $y_vabp VABN m2 -5.0 $y_vabn VCN m2 -5.0 $y_vcn \
     BR m2 0.0 $y_br VCM m2 -20.0 $y_vcm N25 m2 6.0 $y_n25 TR m2 0.0 $y5_tr FR m2 16.0 $y5_fr \
     N23 m2 [xs M24 1] $y5_n23 VBC m2 -10.0 $y_vbc VCTRL m2 -20.0 $y_vctrl RAT m2 -12.0 $y_rat \

@@ -61,15 +61,20 @@ proc place {cell x y {orient 0}} {
 # fet: a kit transistor centred at (x, y), w per finger, with its fingers wired.
 # strips: one label a diffusion strip (default d s d s ...), gates: one label a finger
 # (default g). Strips of a label are joined by an m2 bar, at the top of the fingers for d and
-# at the bottom for the labels in bottom (default s); gates of a label by an m1 bar over the top
-# contacts. A finger whose gate label is a strip label is a dummy: its gate is tied to that
-# label's bar through its bottom contact.
+# at the bottom for the labels in bottom (default s); gates of a label by m1 bars over the top
+# and bottom contacts. A finger whose gate label is a strip label is a dummy: its gate is tied to
+# that label's bar through its bottom contact. With rows 2 the device is folded into two rows of
+# nf fingers each (the kit's m = 2); each label's bars in the two rows are joined by an m3 riser
+# at its outermost strip (top labels' on the fold_at side, bottom labels' on the other; kept
+# as pin DEVICE.LABEL:x), and the gate contacts between the rows by one m1 bar.
 proc fet {name model x y w l nf args} {
     global pin
-    set options [dict merge [dict create strips {} gates {} bottom s gext {0 0} bext {0 0}] $args]
+    set options [dict merge [dict create strips {} gates {} bottom s gext {0 0} bext {0 0} rows 1 \
+        fold_at left] $args]
     set strips [dict get $options strips]
     set gates [dict get $options gates]
     set bottom [dict get $options bottom]
+    set rows [dict get $options rows]
     if {$strips eq {}} {
         for {set i 0} {$i <= $nf} {incr i} {lappend strips [expr {$i % 2 ? "s" : "d"}]}
     }
@@ -78,7 +83,7 @@ proc fet {name model x y w l nf args} {
         error "$name: $nf fingers need [expr {$nf + 1}] strip and $nf gate labels"
     }
 
-    set cell [magic::gencell_makecell sky130::$model w $w l $l nf $nf m 1 \
+    set cell [magic::gencell_makecell sky130::$model w $w l $l nf $nf m $rows \
         guard 1 viagb 100 viagt 100 topc 1 botc 1 full_metal 1]
     place $cell $x $y
 
@@ -87,14 +92,14 @@ proc fet {name model x y w l nf args} {
     if {$nf > 1 && $half < 0.0925} {set half 0.0925}
     set pitch [expr {2 * $half + 0.29}]
     set core [expr {($nf - 1) * $pitch + 2 * ($half + 0.29)}]
-    set x0 [expr {$x - $core / 2.0 + $half + 0.29 - $half - 0.145}]
+    set x0 [expr {$x - $core / 2.0 + 0.145}]
     set gap [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
-    set ygate [expr {$y + $w / 2.0 + $gap}]
-    set ygateb [expr {$y - $w / 2.0 - $gap}]
-    set ytop [expr {$y + $w / 2.0 - 0.29}]
-    set ybot [expr {$y - $w / 2.0 + 0.29}]
+    set finger_h [expr {$w + 2 * $gap + 0.33}]
+    set dy [expr {$finger_h + 0.21}]
+    set row_y {}
+    for {set r 0} {$r < $rows} {incr r} {lappend row_y [expr {$y + (($rows - 1) / 2.0 - $r) * $dy}]}
     set ring_x [expr {($core + 0.85) / 2.0}]
-    set ring_y [expr {$w / 2.0 + $gap + 0.51}]
+    set ring_y [expr {(($rows - 1) * $dy + $finger_h) / 2.0 + 0.345}]
     set pad [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
     set alternate [expr {$nf > 1 && $l < 0.26}]
     lassign [dict get $options gext] ext_left ext_right
@@ -111,25 +116,43 @@ proc fet {name model x y w l nf args} {
     set pin($name.top) [expr {$y + $ring_y}]
     set pin($name.bottom) [expr {$y - $ring_y}]
 
-    # strips to their bars
+    # strips to their bars, row by row; the outer row's bar is the pin
     set xs {}
     for {set i 0} {$i <= $nf} {incr i} {lappend xs [expr {$x0 + $i * $pitch}]}
     set pin($name.xs) $xs
     foreach label [lsort -unique $strips] {
-        set level [expr {$label in $bottom ? $ybot : $ytop}]
+        set low [expr {$label in $bottom}]
         set first {}
         set last {}
         foreach xi $xs label_i $strips {
             if {$label_i ne $label} continue
-            via1 $xi $level
             if {$first eq {}} {set first $xi}
             set last $xi
         }
-        hwire m2 $level [expr {$first - 0.13}] [expr {$last + 0.13}] 0.36
-        set pin($name.$label) [list m2 $level [expr {$first - 0.13}] [expr {$last + 0.13}]]
+        set levels {}
+        foreach yr $row_y {
+            set level [expr {$low ? $yr - $w / 2.0 + 0.29 : $yr + $w / 2.0 - 0.29}]
+            lappend levels $level
+            foreach xi $xs label_i $strips {
+                if {$label_i eq $label} {via1 $xi $level}
+            }
+            hwire m2 $level [expr {$first - 0.13}] [expr {$last + 0.13}] 0.36
+        }
+        set outer [lindex $levels [expr {$low ? $rows - 1 : 0}]]
+        set pin($name.$label) [list m2 $outer [expr {$first - 0.13}] [expr {$last + 0.13}]]
+        if {$rows > 1} {
+            set xr [expr {$low == ([dict get $options fold_at] eq "left") ? $last : $first}]
+            set pin($name.$label:x) $xr
+            foreach level $levels {via2 $xr $level}
+            vwire m3 $xr [lindex $levels 0] [lindex $levels end] 0.3
+        }
     }
 
     # gates to their bars
+    set ygate [expr {[lindex $row_y 0] + $w / 2.0 + $gap}]
+    set ygateb [expr {[lindex $row_y end] - $w / 2.0 - $gap}]
+    set ybot [expr {[lindex $row_y end] - $w / 2.0 + 0.29}]
+    set ytop [expr {[lindex $row_y 0] + $w / 2.0 - 0.29}]
     foreach label [lsort -unique $gates] {
         set first {}
         set last {}
@@ -139,9 +162,14 @@ proc fet {name model x y w l nf args} {
             if {[lindex $gates $i] ne $label} continue
             set xc [expr {$x0 + ($i + 0.5) * $pitch}]
             if {$label in $strips} {
-                rect m1 [expr {$xc - 0.18}] [expr {$ygate - 0.13}] [expr {$xc + 0.18}] [expr {$ygate + 0.13}]
-                via1 $xc $ygateb
-                vwire m2 $xc $ygateb $ybot 0.26
+                if {$label in $bottom} {
+                    lassign [list $ygate $ygateb $ybot] y_patch y_via y_bar
+                } else {
+                    lassign [list $ygateb $ygate $ytop] y_patch y_via y_bar
+                }
+                rect m1 [expr {$xc - 0.18}] [expr {$y_patch - 0.13}] [expr {$xc + 0.18}] [expr {$y_patch + 0.13}]
+                via1 $xc $y_via
+                vwire m2 $xc $y_via $y_bar 0.26
                 continue
             }
             if {!$alternate || $i % 2 == 1} {
@@ -152,6 +180,12 @@ proc fet {name model x y w l nf args} {
                 if {$firstb eq {}} {set firstb $xc}
                 set lastb $xc
             }
+        }
+        # the contacts between the rows: one bar over both rows of pads
+        if {$rows > 1 && $first ne {}} {
+            set upper [expr {[lindex $row_y 0] - $w / 2.0 - $gap}]
+            set lower [expr {[lindex $row_y end] + $w / 2.0 + $gap}]
+            rect m1 [expr {$first - $pad}] [expr {$lower - 0.115}] [expr {$last + $pad}] [expr {$upper + 0.115}]
         }
         # a bar may run out over the ring (li only there) to a riser beside the device
         foreach {from to bar ybar} [list $first $last $label $ygate $firstb $lastb ${label}b $ygateb] {
@@ -295,7 +329,12 @@ proc spine {x args} {
             lappend ys [drop $p $x]
         }
     }
-    vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+    set ys [lsort -real $ys]
+    vwire m3 $x [lindex $ys 0] [lindex $ys end] 0.3
+    # vias closer than a pad pitch: one wide piece, so that no notch is left between their pads
+    foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
+        if {$y2 - $y1 < 0.9} {rect m3 [expr {$x - 0.19}] $y1 [expr {$x + 0.19}] $y2}
+    }
 }
 
 # Top plate of a MIM capacitor to an m3 point (x, y) beside it, by via3 and an m4 run that
@@ -339,4 +378,11 @@ proc cx {name} {
 proc tag {name layer x y} {
     box values [grid5 $x]um [grid5 $y]um [grid5 $x]um [grid5 $y]um
     label $name FreeSans 0.2 0 0 0 c $layer
+}
+
+# Half the height of a device's ring
+proc ring_half_y {model w rows} {
+    set gap [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
+    set finger_h [expr {$w + 2 * $gap + 0.33}]
+    return [expr {(($rows - 1) * ($finger_h + 0.21) + $finger_h) / 2.0 + 0.345}]
 }
