@@ -348,6 +348,7 @@ foreach side {A B} sgn {-1 1} top {M9 M10} tail {M0A M0B} out_p {M27A M27B} ctl_
     net $y_f $y_fq $x_lane
     net $y_f_lower Q2.$lower_d [at 0.7] - [at -$x_lane_f]
     net $y_in2 Q2.$lower_g [at 1.9] $y_lower_in $x_in_lane
+    net $y_lower_in $y_lower_in $x_in_lane
 
     # fold node: down from its channel track to the cascode source and the fixed sink; the
     # CMFB sink joins below the row
@@ -360,7 +361,7 @@ foreach side {A B} sgn {-1 1} top {M9 M10} tail {M0A M0B} out_p {M27A M27B} ctl_
     set x_cnm_top [expr {$pin($cnm.tx) - $sgn * 0.665}]
     set x_cnm_bottom [expr {$pin($cnm.tx) + $sgn * 1.335}]
     set y_cap [expr {[lindex $pin($cnm.box) 3] + 1.6}]
-    net $y_lower_in $y_lower_in $x_in_lane $y_cap $x_cnm_top
+    net $y_lower_in $y_cap $x_cnm_top - $x_in_lane
     plate_top $cnm $x_cnm_top $y_cap y
 
     # B1: class-AB control, cascode drain, output NMOS gate, Miller and negative Miller plates
