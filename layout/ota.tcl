@@ -649,8 +649,8 @@ hwire m2 $y_vdd [lindex $pin(M9.box) 0] $x_top 1.0
 
 port_label VDD m2 -2.0 [expr {$y_vdd - 0.5}] 2.0 [expr {$y_vdd + 0.5}]
 port_label VSS m2 -2.0 [expr {$y_vss4 - 0.5}] 2.0 [expr {$y_vss4 + 0.5}]
-port_label INN m2 -10.0 [expr {$y_inn - 0.2}] -8.0 [expr {$y_inn + 0.2}]
-port_label INP m2 8.0 [expr {$y_inp - 0.2}] 10.0 [expr {$y_inp + 0.2}]
+port_label INN m2 -4.5 [expr {$y_inn - 0.2}] -3.5 [expr {$y_inn + 0.2}]
+port_label INP m2 3.5 [expr {$y_inp - 0.2}] 4.5 [expr {$y_inp + 0.2}]
 port_label OUTP m2 -52.0 [expr {$y_out - 0.2}] -50.0 [expr {$y_out + 0.2}]
 port_label OUTN m2 50.0 [expr {$y_out - 0.2}] 52.0 [expr {$y_out + 0.2}]
 port_label VCMO m2 -1.0 [expr {$y_vcmo - 0.2}] 1.0 [expr {$y_vcmo + 0.2}]
