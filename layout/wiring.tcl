@@ -13,11 +13,6 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # Contacts with the enclosures that Magic's generators give them
-proc mcon {x y} {
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-}
-
 proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
@@ -34,11 +29,6 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m3 [expr {$x - 0.21}] [expr {$y - 0.165}] [expr {$x + 0.21}] [expr {$y + 0.165}]
     rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-}
-
-proc via4 {x y} {
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-    rect m5 [expr {$x - 0.71}] [expr {$y - 0.71}] [expr {$x + 0.71}] [expr {$y + 0.71}]
 }
 
 # Wires: a horizontal run at y, a vertical run at x
@@ -63,7 +53,9 @@ proc place {cell x y {orient 0}} {
 # (default g). Strips of a label are joined by an m2 bar, at the top of the fingers for d and
 # at the bottom for the labels in bottom (default s); gates of a label by m1 bars over the top
 # and bottom contacts. A finger whose gate label is a strip label is a dummy: its gate is tied to
-# that label's bar through its bottom contact. With rows 2 the device is folded into two rows of
+# that label's bar through the contact on the bar's side. Each bar is kept in the array pin as
+# pin(DEVICE.LABEL) = {layer y x1 x2}, the gate bars as DEVICE.g and DEVICE.gb, the ring's top
+# and bottom sides as DEVICE.bt and DEVICE.b. With rows 2 the device is folded into two rows of
 # nf fingers each (the kit's m = 2); each label's bars in the two rows are joined by an m3 riser
 # at its outermost strip (top labels' on the fold_at side, bottom labels' on the other; kept
 # as pin DEVICE.LABEL:x), and the gate contacts between the rows by one m1 bar.
@@ -222,17 +214,6 @@ proc cap {name x y w l {flip 0}} {
     set pin($name.bp) [list [expr {$x + $sign * ($w / 2.0 + 0.55)}] [expr {$y - $l / 2.0}] [expr {$y + $l / 2.0}]]
 }
 
-# Bottom plate of a MIM capacitor to an m2 track at y: a via2 in the plate's m3 between the
-# capacitor and its contact strip, where no m3 edge faces the capacitor
-proc plate_bottom {name y} {
-    global pin
-    lassign $pin($name.bp) x y1 y2
-    set yv [expr {min(max($y, $y1 + 0.5), $y2 - 0.5)}]
-    if {$yv != $y} {vwire m2 $x $y $yv 0.3}
-    via2 $x $yv
-    return $x
-}
-
 # res: a kit high-resistance poly resistor, vertical, centred at (x, y), ring to its body net
 proc res {name x y l} {
     global pin
@@ -250,6 +231,30 @@ proc res {name x y l} {
 proc pin_y {p} {
     global pin
     return [lindex $pin($p) 1]
+}
+
+# Ends of a pin's bar
+proc x1 {p} {
+    global pin
+    return [lindex $pin($p) 2]
+}
+
+proc x2 {p} {
+    global pin
+    return [lindex $pin($p) 3]
+}
+
+# Strip i of a device
+proc xs {name i} {
+    global pin
+    return [lindex $pin($name.xs) $i]
+}
+
+# Centre x of a device
+proc cx {name} {
+    global pin
+    lassign $pin($name.box) x1 - x2
+    return [expr {($x1 + $x2) / 2.0}]
 }
 
 # Via stack from a pin up to m3 at x
@@ -283,42 +288,6 @@ proc net {y args} {
     hwire m2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
 }
 
-# Local ties inside a device: a strip bar to the ring (source to body), a gate bar to a strip bar
-proc tie_body {p ring x} {
-    global pin
-    set y [pin_y $ring]
-    via1 $x $y
-    vwire m2 $x $y [pin_y $p] 0.26
-}
-
-proc tie_gate {g p x} {
-    set y [pin_y $g]
-    via1 $x $y
-    vwire m2 $x $y [pin_y $p] 0.26
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [grid5 $x1]um [grid5 $y1]um [grid5 $x2]um [grid5 $y2]um
-    label $name FreeSans 0.3 0 0 0 c $layer
-    port make
-}
-
-# ---------------------------------------------------------------- SIZING
-# Fingers for a total width W at no more than target per finger, each on the 10 nm grid
-proc fingers {width target} {
-    set nf [expr {max(1, int(ceil(double($width) / $target - 1e-9)))}]
-    while {abs(round($width * 100.0 / $nf) - $width * 100.0 / $nf) > 1e-6} {incr nf}
-    return [list [expr {$width / double($nf)}] $nf]
-}
-
-# Half the width of a device's ring (centre line to centre line)
-proc ring_half {l nf} {
-    set half [expr {$l / 2.0}]
-    if {$nf > 1 && $half < 0.0925} {set half 0.0925}
-    return [expr {(($nf - 1) * (2 * $half + 0.29) + 2 * ($half + 0.29) + 0.85) / 2.0}]
-}
-
 # spine: one m3 riser at x through the pins given (numbers are bare ends at that y)
 proc spine {x args} {
     set ys {}
@@ -337,6 +306,14 @@ proc spine {x args} {
     }
 }
 
+# Source to body inside a device: an m2 stub from a strip bar to the ring
+proc tie_body {p ring x} {
+    global pin
+    set y [pin_y $ring]
+    via1 $x $y
+    vwire m2 $x $y [pin_y $p] 0.26
+}
+
 # Top plate of a MIM capacitor to an m3 point (x, y) beside it, by via3 and an m4 run that
 # enters the plate along x or along y
 proc plate_top {name x y along} {
@@ -351,33 +328,43 @@ proc plate_top {name x y along} {
     }
 }
 
-# Strip i of a device
-proc xs {name i} {
+# Bottom plate of a MIM capacitor to an m2 track at y: a via2 in the plate's m3 between the
+# capacitor and its contact strip, where no m3 edge faces the capacitor
+proc plate_bottom {name y} {
     global pin
-    return [lindex $pin($name.xs) $i]
+    lassign $pin($name.bp) x y1 y2
+    set yv [expr {min(max($y, $y1 + 0.5), $y2 - 0.5)}]
+    if {$yv != $y} {vwire m2 $x $y $yv 0.3}
+    via2 $x $yv
+    return $x
 }
 
-# Ends of a pin's bar
-proc x1 {p} {
-    global pin
-    return [lindex $pin($p) 2]
-}
-proc x2 {p} {
-    global pin
-    return [lindex $pin($p) 3]
-}
-
-# Centre x of a device
-proc cx {name} {
-    global pin
-    lassign $pin($name.box) x1 - x2
-    return [expr {($x1 + $x2) / 2.0}]
+proc port_label {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [grid5 $x1]um [grid5 $y1]um [grid5 $x2]um [grid5 $y2]um
+    label $name FreeSans 0.3 0 0 0 c $layer
+    port make
 }
 
 # Name an inner net at a point on its metal
 proc tag {name layer x y} {
     box values [grid5 $x]um [grid5 $y]um [grid5 $x]um [grid5 $y]um
     label $name FreeSans 0.2 0 0 0 c $layer
+}
+
+# ---------------------------------------------------------------- SIZING
+# Fingers for a total width W at no more than target per finger, each on the 10 nm grid
+proc fingers {width target} {
+    set nf [expr {max(1, int(ceil(double($width) / $target - 1e-9)))}]
+    while {abs(round($width * 100.0 / $nf) - $width * 100.0 / $nf) > 1e-6} {incr nf}
+    return [list [expr {$width / double($nf)}] $nf]
+}
+
+# Half the width of a device's ring (centre line to centre line)
+proc ring_half {l nf} {
+    set half [expr {$l / 2.0}]
+    if {$nf > 1 && $half < 0.0925} {set half 0.0925}
+    return [expr {(($nf - 1) * (2 * $half + 0.29) + 2 * ($half + 0.29) + 0.85) / 2.0}]
 }
 
 # Half the height of a device's ring
