@@ -23,7 +23,7 @@ proc tgate {cell wn nfn wp nfp} {
     set strips_p [lrange [lrepeat [expr {$nfp + 1}] A B] 0 $nfp]
     fet mn sky130_fd_pr__nfet_01v8_lvt 0 0 $wfn $ln $nfn strips $strips_n bottom B gext {1.0 0}
     lassign $pin(mn.box) - - nright
-    set xp [expr {$nright + 2.2 + 0.45 * $nfp + 0.6}]
+    set xp [expr {$nright + 2.5 + [ring_half $lp $nfp]}]
     fet mp sky130_fd_pr__pfet_01v8_lvt $xp 0 $wfp $lp $nfp strips $strips_p bottom B gext {0 1.0}
     lassign $pin(mn.box) nleft
     lassign $pin(mp.box) - - pright
@@ -47,8 +47,6 @@ proc tgate {cell wn nfn wp nfp} {
     net [expr {$ylow - 2.4}] mp.b [expr {$xb_p - 0.8}]
 
     # ports on the tracks
-    set x1 [expr {$nleft - 0.8}]
-    set x2 [expr {$pright + 0.8}]
     port_label A m2 [expr {$xa_n - 0.2}] [expr {$ytop - 0.2}] [expr {$xa_p + 0.2}] [expr {$ytop + 0.2}]
     port_label B m2 [expr {$xb_n - 0.2}] [expr {$ylow - 0.2}] [expr {$xb_p + 0.2}] [expr {$ylow + 0.2}]
     port_label EN m2 [expr {$xen - 0.2}] [expr {$ylow - 1.0}] [expr {$xen + 0.2}] [expr {$ylow - 0.6}]
