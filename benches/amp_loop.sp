@@ -1,14 +1,11 @@
 amp_loop: int1 amplifier (ota) with its integrator load in both phases, AC on a DC-only bias (R8)
 * Differential loop: broken at each amplifier input pin with a Tian probe (series source VT*, shunt
 * current IT*), driven antisymmetrically; the return side holds Ci, and in P2 Cs1 and Cg.
-* From the two probe runs: T = -(vf1 + i2) vf1 / (vf1^2 + vf2 i1) (vf = pin voltage, i = current
-* from the return side into the pin; run 1 voltage, run 2 current), exact for this break; and the
-* open-loop gain with the load, A = vod/vid of the combination of the runs that carries no current
-* through the break (return node floating on its capacitors: the integrator's load).
+* Each phase's probe runs (run 1 voltage, run 2 current) and CM run are written to loop_p1.dat and
+* loop_p2.dat; benches/loop_post.py forms the loop gains, the open-loop gain with the load and the margins.
 * CM loop: the cell's control node xdut.VCTRL is driven through 1 F (AC only); the return it would
-* take is formed from the outputs' AC voltages over the admittances that meet there (sense caps,
-* refresh caps in P2, the refresh resistor R = 1/(fs Cr)) and the node's own admittance to ground,
-* measured from the drive current.
+* take follows from the drive current and the current that the outputs push through the couplings
+* that meet there (sense caps, refresh caps in P2, the refresh resistor R = 1/(fs Cr)).
 * Switches in their on state are the integrators' own cells with EN fixed (tgate_wide for Cs1, two tgate
 * for each of Cs2's, one for Cg's); the capacitors are the integrators' MIM arrays.
 * DC: inputs at VCMI through 1 GH from a differential servo (ideal, 0.2 nHz low-pass) that holds
@@ -190,8 +187,8 @@ while ph > 0
   set vctrl$&ph = $&vctrl
   set vbc$&ph = $&vbc
   set vod$&ph = $&vod
-  set vcmov = $&vcmo_v
-  set vcmiv = $&vcmi_v
+  set vcmo$&ph = $&vcmo_v
+  set vcmi$&ph = $&vcmi_v
   * ---- DM run 1: voltage injection
   alter @vtp[acmag] = 1
   alter @vtn[acmag] = 1
@@ -199,8 +196,8 @@ while ph > 0
   ac dec 20 10 10g
   let vf1 = v(inn)
   let ii1 = -i(vtp)
-  let vod1x = v(outp) - v(outn)
-  let vid1x = v(inp) - v(inn)
+  let vod1 = v(outp) - v(outn)
+  let vid1 = v(inp) - v(inn)
   set pr1 = $curplot
   alter @vtp[acmag] = 0
   alter @vtn[acmag] = 0
@@ -211,8 +208,8 @@ while ph > 0
   ac dec 20 10 10g
   let vf2 = v(inn)
   let ii2 = -i(vtp)
-  let vod2x = v(outp) - v(outn)
-  let vid2x = v(inp) - v(inn)
+  let vod2 = v(outp) - v(outn)
+  let vid2 = v(inp) - v(inn)
   set pr2 = $curplot
   alter @itp[acmag] = 0
   alter @itn[acmag] = 0
@@ -220,78 +217,37 @@ while ph > 0
   alter @vcmt[acmag] = 1
   ac dec 20 10 10g
   alter @vcmt[acmag] = 0
-  * return of the CM loop: the voltage the control node would take if released,
-  * vret = sum(Yk vk)/(sum(Yk) + Yg), over its couplings to the outputs (sense 200 fF,
-  * refresh 100 fF joined in P2, refresh resistor fs Cr = 1.28 uS) and its admittance to
-  * ground Yg (gates, parasitics and the cell's CVA), which is measured here from the current
-  * the drive puts in: Yg = (iin - sum(Yk (vc - vk)))/vc
+  * couplings of the control node to the outputs: sense 200 fF, refresh 100 fF joined in P2,
+  * refresh resistor fs Cr = 1.28 uS; icm is their current into the node held at 0 V
   let s = 2*pi*frequency*j(1)
   if ph = 2
     let ycap = s*300e-15
   else
     let ycap = s*200e-15
   end
-  let gr = 1.28e-6
-  let vc = v(xdut.vctrl)
-  let iin = -i(vcmt)
-  let sumyv = ycap*(v(outp) + v(outn)) + gr*(v(rcp) + v(rcn))
-  let sumy = 2*ycap + 2*gr
-  let yg = (iin - (sumy*vc - sumyv))/vc
-  let vret = sumyv/(sumy + yg)
-  let tcm = -vret/v(xdut.vctrl)
-  let tcmdb = db(tcm)
-  let tcmph = 180/pi*cph(tcm)
-  meas ac fcm when tcmdb=0 fall=1
-  meas ac phcm find tcmph at=fcm
-  let cmdc = tcmdb[0]
-  let cmneg = 0
-  if real(vret[0]/v(xdut.vctrl)[0]) < 0
-    let cmneg = 1
-  end
-  * ---- DM loop gain and open-loop gain, from the probe runs
+  let icm = ycap*(v(outp) + v(outn)) + 1.28e-6*(v(rcp) + v(rcn))
+  let idrv = -i(vcmt)
+  let vcm = v(xdut.vctrl)
+  * ---- both probe runs and the CM run, for benches/loop_post.py
   let vf1 = {$pr1}.vf1
   let ii1 = {$pr1}.ii1
-  let vod1x = {$pr1}.vod1x
-  let vid1x = {$pr1}.vid1x
+  let vod1 = {$pr1}.vod1
+  let vid1 = {$pr1}.vid1
   let vf2 = {$pr2}.vf2
   let ii2 = {$pr2}.ii2
-  let vod2x = {$pr2}.vod2x
-  let vid2x = {$pr2}.vid2x
-  let t = -(vf1 + ii2)*vf1/(vf1*vf1 + vf2*ii1)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  let lam = -ii1/ii2
-  let aol = (vod1x + lam*vod2x)/(vid1x + lam*vid2x)
-  let aoldb = db(aol)
-  meas ac fc when tdb=0 fall=1
-  meas ac phc find tph at=fc
-  meas ac fu when aoldb=0 fall=1
-  let a0 = aoldb[0]
-  * a loop's phase at its crossover lies in (-360, 0] deg: fold it there
-  let pmx = 180 + phc - 360*ceil(phc/360)
-  let cmpmx = 180 + phcm - 360*ceil(phcm/360)
-  let ugfx = fu/1e6
-  let fcx = fc/1e6
-  let fcmx = fcm/1e6
-  set pm$&ph = $&pmx
-  set cmpm$&ph = $&cmpmx
-  set ugf$&ph = $&ugfx
-  set gain$&ph = $&a0
-  set fc$&ph = $&fcx
-  set cmdc$&ph = $&cmdc
-  set cmneg$&ph = $&cmneg
-  set fcm$&ph = $&fcmx
+  let vod2 = {$pr2}.vod2
+  let vid2 = {$pr2}.vid2
+  if ph = 2
+    set loopfile = loop_p2.dat
+  else
+    set loopfile = loop_p1.dat
+  end
+  set wr_singlescale
+  set wr_vecnames
+  wrdata $loopfile vf1 ii1 vod1 vid1 vf2 ii2 vod2 vid2 vcm icm idrv
   let ph = ph - 1
 end
-* ---- figures (a failed measure above leaves its variable unset and voids the run)
-let gain_db = min($gain1, $gain2)
-let ugf_mhz = $ugf2
-let pm_deg = min($pm1, $pm2)
-let pm_p1_deg = $pm1
-let pm_p2_deg = $pm2
-let cm_pm_deg = min($cmpm1, $cmpm2)
-let cm_dc_gain_db = min($cmdc1, $cmdc2)
-let cm_loop_negative = $cmneg1*$cmneg2
+* ---- figures of the operating point (the AC figures come from the post script)
 let margin_tail_mv = min($mtail1, $mtail2)
 let margin_pair_mv = min($mpair1, $mpair2)
 let margin_fold_mv = min($mfold1, $mfold2)
@@ -303,10 +259,12 @@ let vcm_in = $cmi2
 let vcm_out = $cmo2
 let power_uw = $pw2
 let okm = min(min(min(margin_tail_mv, margin_pair_mv), min(margin_fold_mv, margin_top_mv)), min(margin_out_mv, margin_bias_mv))
-let op_ok = 0
-let e1 = max(abs($cmo2 - $vcmov), abs($cmo1 - $vcmov))
-let e2 = max(abs($cmi2 - $vcmiv), abs($cmi1 - $vcmiv))
+let e1 = max(abs($cmo2 - $vcmo2), abs($cmo1 - $vcmo1))
+let e2 = max(abs($cmi2 - $vcmi2), abs($cmi1 - $vcmi1))
 let e3 = max(abs($vod2), abs($vod1))
+let vcm_out_error_mv = 1e3*e1
+let vcm_in_error_mv = 1e3*e2
+let op_ok = 0
 if okm > 0
   if e1 < 0.02
     if e2 < 0.02
@@ -316,14 +274,6 @@ if okm > 0
     end
   end
 end
-echo "gain_db = $&gain_db"
-echo "ugf_mhz = $&ugf_mhz"
-echo "pm_deg = $&pm_deg"
-echo "pm_p1_deg = $&pm_p1_deg"
-echo "pm_p2_deg = $&pm_p2_deg"
-echo "cm_pm_deg = $&cm_pm_deg"
-echo "cm_dc_gain_db = $&cm_dc_gain_db"
-echo "cm_loop_negative = $&cm_loop_negative"
 echo "margin_tail_mv = $&margin_tail_mv"
 echo "margin_pair_mv = $&margin_pair_mv"
 echo "margin_fold_mv = $&margin_fold_mv"
@@ -333,10 +283,10 @@ echo "margin_bias_mv = $&margin_bias_mv"
 echo "iq_out_ua = $&iq_out_ua"
 echo "vcm_in = $&vcm_in"
 echo "vcm_out = $&vcm_out"
+echo "vcm_out_error_mv = $&vcm_out_error_mv"
+echo "vcm_in_error_mv = $&vcm_in_error_mv"
 echo "power_uw = $&power_uw"
 echo "op_ok = $&op_ok"
-echo "info: gain P1 $gain1 dB, P2 $gain2 dB; CM loop negative P1 $cmneg1, P2 $cmneg2; loop crossover $fc1 MHz; P2 loop crossover $fc2 MHz"
-echo "info: CM crossover P1 $fcm1 MHz, P2 $fcm2 MHz; CM DC loop gain P1 $cmdc1 dB, P2 $cmdc2 dB"
-echo "info: VCTRL $vctrl2 V, VBC $vbc2 V, vod P2 $vod2 V, P1 $vod1 V, vcm_out P1 $cmo1 V"
+echo "info: VCTRL $vctrl2 V, VBC $vbc2 V, vod P2 $vod2 V, P1 $vod1 V, vcm_out P1 $cmo1 V, P2 $cmo2 V, VCMO $vcmo2 V"
 .endc
 .end
