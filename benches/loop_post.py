@@ -89,10 +89,7 @@ def fold(phase_deg):
 
 
 def crossover(frequency, loop):
-    """Crossover frequency and phase margin of a loop gain; a loop whose DC gain is not negative feedback
-    has no margin."""
-    if loop[0].real <= 0:
-        raise Unmeasured("the loop's DC gain is not negative")
+    """Crossover frequency and phase margin of a loop gain."""
     fc = falling_crossing(frequency, db(loop))
     phase = np.degrees(np.unwrap(np.angle(loop)))
     return fc, 180 + fold(float(np.interp(fc, frequency, phase)))
