@@ -1,33 +1,54 @@
 #!/usr/bin/env python3
-"""Post script of the modulator benches mod_dc and mod_sine.
-
-Reads the sampled nodes that the deck wrote in $SIGNOFF_DIR (wrdata on a T/8 grid from the clock's start
-t0 = 16 T) and prints figures as `name = number`:
-  dc:   err_pct (worse |sinc2 average - input| of windows A and B, % of the 0.8 V full scale), avg_a_v, avg_b_v,
-        settle_ok (R10: bias, VCMI, VCMO, both integrators' output common modes and virtual-ground common modes
-        settled at each window's start), and the common modes it checked.
-  sine: err_rms_pct and err_max_pct (sinc3-by-64 of the bitstream, at every clock, against the same filter of
-        the input delayed by the loop's two clocks, % of full scale), compared (filtered samples compared).
-It exits non-zero when the file is missing, short or unparsable: a check that cannot run fails.
-"""
 import os
 import sys
 
 import numpy as np
 
 T = 78.125e-9
-T0 = 16 * T
+T0 = 16 * T          # the clock's first edge
 FS_V = 0.8           # full scale: VREFP - VREFN
 STEPS = 8            # samples per clock in the file (T/8 grid)
+WINDOW = 512
+DC_WINDOWS = (("a", 128, 0.4), ("b", 672, -0.4))
+SINE_START, SINE_COUNT = 128, 896
+SINE_LAG = 2
 
+LEVELS = ("v(xdut.ib1)", "v(xdut.ib2)", "v(xdut.vcmi)", "v(xdut.vcmo)")
+COMMON_MODES = (("y1", "v(xdut.y1p)", "v(xdut.y1n)"), ("y2", "v(xdut.y2p)", "v(xdut.y2n)"),
+                ("x1", "v(xdut.x1p)", "v(xdut.x1n)"), ("x2", "v(xdut.x2p)", "v(xdut.x2n)"))
+COLUMNS = ("time", "v(dout)", "v(vdd)", "v(inp)", "v(inn)") + LEVELS + tuple(
+    node for _, p, m in COMMON_MODES for node in (p, m))
+FORMATS = {"avg_": "{:.6f}", "vcm_y": "{:.4f}", "vcm_x": "{:.4f}", "err_": "{:.4f}", "vcm_out_error_mv": "{:.2f}",
+           "vcm_in_error_mv": "{:.2f}"}
+
+
+# READING
 
 def load(path):
+    """Columns of a wrdata file (single scale, with vector names), by name."""
+    if not os.path.exists(path):
+        raise SystemExit(f"{path} is missing: the deck did not write its samples")
     with open(path) as f:
         names = f.readline().split()
-        rows = [list(map(float, line.split())) for line in f if line.strip()]
+        rows = []
+        for number, line in enumerate(f, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(names):
+                raise SystemExit(f"{path}:{number}: {len(fields)} columns, not the header's {len(names)}")
+            try:
+                rows.append([float(x) for x in fields])
+            except ValueError:
+                raise SystemExit(f"{path}:{number}: not a number in {line.strip()!r}")
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise SystemExit(f"{path}: no column {', '.join(missing)}")
+    if not rows:
+        raise SystemExit(f"{path}: no samples")
     data = np.array(rows)
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise SystemExit(f"{path}: {data.shape} columns do not match the header's {len(names)}")
+    if not np.all(np.isfinite(data)):
+        raise SystemExit(f"{path}: a value is not finite")
     return {n: data[:, i] for i, n in enumerate(names)}
 
 
@@ -52,10 +73,26 @@ def bits(d, n0, count):
     return np.array(out)
 
 
+# FILTERS
+
 def sinc2_weights():
     w = np.convolve(np.ones(256), np.ones(256))   # 511 taps, a triangle
     return w / w.sum()
 
+
+def sinc2_average(b):
+    """sinc2 average of one window's bits (+1/-1), in volts."""
+    if len(b) < 511:
+        raise SystemExit(f"{len(b)} bits: the sinc2 average needs 511")
+    return float(np.dot(sinc2_weights(), b[:511])) * FS_V
+
+
+def sinc3(x):
+    k = np.convolve(np.convolve(np.ones(64), np.ones(64)), np.ones(64))
+    return np.convolve(x, k / k.sum(), mode="valid")
+
+
+# SETTLE CHECK
 
 def mean_over(d, n0, n1, k):
     """Mean of every column over clocks n0 .. n1-1 at sample k: the clock-to-clock ripple that follows the
@@ -66,77 +103,96 @@ def mean_over(d, n0, n1, k):
 
 def settle(d, n, label):
     """R10: at clock n (a window's start) every monitored node is settled and where it should be: the mean
-    of the 16 clocks before n against the mean of the 16 before those, and the levels against their targets."""
+    of the 16 clocks before n against the mean of the 16 before those, and the levels against their targets.
+    Returns the verdict, the common modes and the VCMI and VCMO levels they were held to."""
     now1, now2 = mean_over(d, n - 16, n, 2), mean_over(d, n - 16, n, 6)
     was1, was2 = mean_over(d, n - 32, n - 16, 2), mean_over(d, n - 32, n - 16, 6)
     vdd = now1["v(vdd)"]
-    ok = True
     checks = []
-    def drift(key, a, b, lim):
-        return abs(a[key] - b[key]) <= lim
+
     # bias outputs: no drift over the last 16 clocks
-    for key, lim in (("v(xdut.ib1)", 2e-3), ("v(xdut.ib2)", 2e-3), ("v(xdut.vcmi)", 2e-3), ("v(xdut.vcmo)", 2e-3)):
-        good = drift(key, now1, was1, lim)
-        checks.append((key, good)); ok &= good
+    for key in LEVELS:
+        checks.append((key, abs(now1[key] - was1[key]) <= 2e-3))
     vcmi, vcmo = now1["v(xdut.vcmi)"], now1["v(xdut.vcmo)"]
-    good = abs(vcmo - vdd / 2) < 0.02 and abs(vcmi - 0.2778 * vdd) < 0.03
-    checks.append(("levels VCMI VCMO", good)); ok &= good
+    checks.append(("levels VCMI VCMO", abs(vcmo - vdd / 2) < 0.02 and abs(vcmi - 0.2778 * vdd) < 0.03))
+
+    # outputs (sampled in P1): settled, and near VCMO (the CMFB's static offset is the amplifier bench's
+    # business); virtual grounds (late in P2): settled at VCMI (design review C2)
     cm = {}
-    for tag, p, m, smp, was in (("y1", "v(xdut.y1p)", "v(xdut.y1n)", now1, was1), ("y2", "v(xdut.y2p)", "v(xdut.y2n)", now1, was1),
-                                ("x1", "v(xdut.x1p)", "v(xdut.x1n)", now2, was2), ("x2", "v(xdut.x2p)", "v(xdut.x2n)", now2, was2)):
-        c = 0.5 * (smp[p] + smp[m]); c0 = 0.5 * (was[p] + was[m])
+    for tag, p, m in COMMON_MODES:
+        now, was = (now1, was1) if tag.startswith("y") else (now2, was2)
+        c = 0.5 * (now[p] + now[m])
+        c0 = 0.5 * (was[p] + was[m])
         cm[tag] = c
-        # outputs: settled, and near VCMO (the CMFB's static offset is the amplifier bench's business);
-        # virtual grounds: settled at VCMI (design review C2)
-        target = vcmo if tag.startswith("y") else vcmi
-        lim = 0.15 if tag.startswith("y") else 0.05
-        good = abs(c - target) < lim and abs(c - c0) < 3e-3
-        checks.append((f"cm {tag}", good)); ok &= good
+        target, limit = (vcmo, 0.15) if tag.startswith("y") else (vcmi, 0.05)
+        checks.append((f"cm {tag}", abs(c - target) < limit and abs(c - c0) < 3e-3))
+
+    ok = True
     for key, good in checks:
         if not good:
             print(f"# settle check failed at window {label}: {key}", file=sys.stderr)
-    return ok, cm
+            ok = False
+    return ok, cm, {"vcmi": vcmi, "vcmo": vcmo}
 
 
-def dc(d):
-    w = sinc2_weights()
-    res = {}
-    ok_all = True
-    for label, n0, vin in (("a", 128, 0.4), ("b", 672, -0.4)):
-        ok, cm = settle(d, n0, label)
-        ok_all &= ok
-        b = bits(d, n0, 512)
-        avg = float(np.dot(w, b[:511])) * FS_V
-        res[label] = (avg, abs(avg - vin) / FS_V * 100)
-        print(f"avg_{label}_v = {avg:.6f}")
-        print(f"ones_{label} = {int((b > 0).sum())}")
+# FIGURES
+
+def dc_figures(d):
+    """Both DC windows: sinc2 averages, the worse error, the settle check and the common modes' distances
+    from VCMO (outputs) and VCMI (virtual grounds), the worse over both windows."""
+    figures = {}
+    errors, out_error, in_error = [], [], []
+    settled = True
+    for label, n0, vin in DC_WINDOWS:
+        ok, cm, levels = settle(d, n0, label)
+        settled &= ok
+        b = bits(d, n0, WINDOW)
+        avg = sinc2_average(b)
+        errors.append(abs(avg - vin) / FS_V * 100)
+        figures[f"avg_{label}_v"] = avg
+        figures[f"ones_{label}"] = int((b > 0).sum())
         for tag, c in cm.items():
-            print(f"vcm_{tag}_{label} = {c:.4f}")
-    print(f"err_pct = {max(res['a'][1], res['b'][1]):.4f}")
-    print(f"settle_ok = {1 if ok_all else 0}")
+            figures[f"vcm_{tag}_{label}"] = c
+        out_error += [abs(cm["y1"] - levels["vcmo"]), abs(cm["y2"] - levels["vcmo"])]
+        in_error += [abs(cm["x1"] - levels["vcmi"]), abs(cm["x2"] - levels["vcmi"])]
+    figures["err_pct"] = max(errors)
+    figures["settle_ok"] = 1 if settled else 0
+    figures["vcm_out_error_mv"] = 1e3 * max(out_error)
+    figures["vcm_in_error_mv"] = 1e3 * max(in_error)
+    return figures
 
 
-def sinc3(x):
-    k = np.convolve(np.convolve(np.ones(64), np.ones(64)), np.ones(64))
-    return np.convolve(x, k / k.sum(), mode="valid")
-
-
-def sine(d):
-    n0, count = 128, 896        # 1024 clocks in all (R12)
-    ok, _ = settle(d, n0, "s")
+def sine_figures(d):
+    """sinc3-by-64 of the bitstream against the same filter of the input, at every clock, % of full scale."""
+    n0, count = SINE_START, SINE_COUNT
+    ok, _, _ = settle(d, n0, "s")
     b = bits(d, n0, count) * FS_V
     # the input is sampled where P1D opens (the end of P1: sample k = 4 of the clock); the bit of clock n
     # answers the input of clock n-2 (u enters y1 in that clock's P2, y2 one clock on, and the comparator fires
     # at the next P1): a fixed delay of the loop, not fitted
     u = np.array([at_clock(d, n, 4)["v(inp)"] - at_clock(d, n, 4)["v(inn)"] for n in range(n0, n0 + count)])
-    lag = 2
-    e = sinc3(b[lag:]) - sinc3(u[:count - lag])
-    r = float(np.sqrt(np.mean(e ** 2)))
-    print(f"lag_clocks = {lag}")
-    print(f"compared = {len(e)}")
-    print(f"err_rms_pct = {r / FS_V * 100:.4f}")
-    print(f"err_max_pct = {float(np.max(np.abs(e))) / FS_V * 100:.4f}")
-    print(f"settle_ok = {1 if ok else 0}")
+    e = sinc3(b[SINE_LAG:]) - sinc3(u[:count - SINE_LAG])
+    return {
+        "lag_clocks": SINE_LAG,
+        "compared": len(e),
+        "err_rms_pct": float(np.sqrt(np.mean(e ** 2))) / FS_V * 100,
+        "err_max_pct": float(np.max(np.abs(e))) / FS_V * 100,
+        "settle_ok": 1 if ok else 0,
+    }
+
+
+def show(figures):
+    for name, value in figures.items():
+        style = next((f for prefix, f in FORMATS.items() if name.startswith(prefix)), "{}")
+        print(f"{name} = {style.format(value)}")
+
+
+def dc(d):
+    show(dc_figures(d))
+
+
+def sine(d):
+    show(sine_figures(d))
 
 
 def main():
@@ -145,10 +201,7 @@ def main():
     name = {"dc": "mod_dc.dat", "sine": "mod_sine.dat"}.get(mode)
     if name is None:
         raise SystemExit("usage: mod_post.py dc|sine")
-    path = os.path.join(folder, name)
-    if not os.path.exists(path):
-        raise SystemExit(f"{path} is missing: the deck did not write its samples")
-    d = load(path)
+    d = load(os.path.join(folder, name))
     {"dc": dc, "sine": sine}[mode](d)
 
 
