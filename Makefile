@@ -1,7 +1,8 @@
 # shamod: netlists, simulation, tests and sign-off.
 #   make netlist   write cells/*.spice from cells/*.sch with xschem (committed, generated files)
-#   make sim       the main job: the modulator at tt on a DC input (bench mod_dc)
-#   make test      fresh netlists for the rebuilt check, then signoff run, then the pending list
+#   make sim       the main job: the modulator at tt on DC inputs of +0.4 V and -0.4 V, two concurrent runs
+#   make check     the tests of the benches' measurement scripts (pytest)
+#   make test      fresh netlists for the rebuilt check, the tests, then signoff run, then the pending list
 #   make signoff   signoff run alone
 PDKX   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem
 XSCHEM ?= xschem
@@ -9,7 +10,7 @@ CELLS  := ota tgate tgate_wide comparator clkgen dacsel bias
 SCH    := $(CELLS:%=cells/%.sch)
 CONFIG := signoff/shamod.toml
 
-.PHONY: netlist netlist-fresh sim test signoff clean
+.PHONY: netlist netlist-fresh sim check test signoff clean
 
 # xschem writes the netlist, then the absolute sch_path line is replaced by a fixed header, so
 # that a netlist written in any clone equals the committed one.
@@ -33,12 +34,17 @@ netlist-fresh:
 	$(call xnetlist,$(CELLS),build/netlist)
 
 sim:
-	signoff sim $(CONFIG) mod_dc --corner tt
+	python3 benches/mod_main.py
+
+# pytest exits 5 when it collects no test: that is a failure too.
+check:
+	@python3 -m pytest tests; rc=$$?; \
+	  if [ $$rc -eq 5 ]; then echo "check: pytest found no tests" >&2; fi; exit $$rc
 
 signoff:
 	signoff run $(CONFIG)
 
-test: netlist-fresh
+test: netlist-fresh check
 	signoff run $(CONFIG); rc=$$?; echo "---- signoff/pending ----"; cat signoff/pending; exit $$rc
 
 clean:

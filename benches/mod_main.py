@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+import glob
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import mod_post  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+WARMUP, WINDOW, REPORT_EVERY = 128, 512, 64
+CLOCKS = WARMUP + WINDOW
+INPUTS = (("a", 0.4), ("b", -0.4))
+SAVED = ("v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) "
+         "v(xdut.vcmi) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(inp) v(inn) v(vdd)")
+
+DECK = """shamod main job: the modulator at tt on a {vin:+.1f} V differential DC input
+.lib {lib} tt
+.option reltol=1e-3
+.temp 27
+.param vdd = 1.8
+{cells}
+.include {root}/src/shamod.spice
+.param tclk = 78.125n
+.param t0 = '16*tclk'
+
+* SOURCES
+* VDD ramps in 1 us; the input and the reference follow it about VDD/2. Input, reference and clock come
+* through 50 Ohm, the clock with 0.2 ns edges from 16 T on.
+vdd   vdd 0 pwl(0 0 1u {{vdd}})
+bramp ramp 0 v = 'min(max(v(vdd)/{{vdd}}, 0), 1)'
+bsigp sigp 0 v = 'v(vdd)/2 + v(ramp)*({vin})/2'
+bsign sign 0 v = 'v(vdd)/2 - v(ramp)*({vin})/2'
+rsigp sigp inp 50
+rsign sign inn 50
+brefp rp 0 v = 'v(vdd)/2 + 0.4*v(ramp)'
+brefn rn 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
+rrefp rp refp 50
+rrefn rn refn 50
+vck   ck 0 pulse(0 {{vdd}} {{t0}} 0.2n 0.2n '0.5*tclk-0.2n' {{tclk}})
+rck   ck clk 50
+cdo   dout 0 50f
+cdob  doutb 0 50f
+xdut  vdd 0 inp inn refp refn clk dout doutb shamod
+
+.control
+set num_threads=1
+save {saved} i(vdd)
+let tclk = 78.125e-9
+let t0 = 16*tclk
+let tstopv = t0 + {clocks}*tclk
+
+* RUN IN STEPS OF {every} CLOCKS
+* ngspice prints nothing while a transient runs, so the run stops every {every} clocks to say how far it is.
+let done = {every}
+let tnext = t0 + done*tclk
+stop when time > $&tnext
+tran 9.765625e-9 $&tstopv
+while done < {clocks}
+  echo "clocks done: $&done"
+  delete all
+  let done = done + {every}
+  let tnext = t0 + done*tclk
+  if done < {clocks}
+    stop when time > $&tnext
+  end
+  resume
+end
+echo "clocks done: $&done"
+
+* POWER AND SAMPLES OF THE WINDOW
+let tw = t0 + {warmup}*tclk
+let tend = tw + {window}*tclk
+meas tran iw avg i(vdd) from=$&tw to=$&tend
+let pw = -iw*v(vdd)[length(v(vdd))-1]*1000
+echo "power_mw = $&pw"
+linearize {saved}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} {saved}
+.endc
+.end
+"""
+
+
+def fail(message):
+    print(f"make sim: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def write_deck(folder, vin):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        fail("PDK_ROOT is not set")
+    lib = os.path.join(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not os.path.exists(lib):
+        fail(f"no combined library at {lib}")
+    cells = sorted(glob.glob(os.path.join(ROOT, "cells", "*.spice")))
+    if not cells:
+        fail("no cell netlists in cells/")
+    os.makedirs(folder, exist_ok=True)
+    deck = DECK.format(vin=vin, lib=lib, root=ROOT, cells="\n".join(f".include {c}" for c in cells), saved=SAVED,
+                       clocks=CLOCKS, warmup=WARMUP, window=WINDOW, every=REPORT_EVERY,
+                       data=os.path.join(folder, "window.dat"))
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    return path
+
+
+def start(folder, deck):
+    command = ["ngspice", "-b", deck]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL"] + command
+    # the kit's models read nf and W in ngspice's HSPICE mode, which only a start-up file can set; the
+    # project's root on the source path lets src/shamod.spice find src/integrator.spice
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(f"set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    log = open(os.path.join(folder, "run.log"), "w")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
+    return subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment), log
+
+
+def clocks_done(folder):
+    with open(os.path.join(folder, "run.log"), errors="replace") as f:
+        counts = re.findall(r"^clocks done: (\d+)", f.read(), flags=re.M)
+    return int(counts[-1]) if counts else 0
+
+
+def window_figures(folder, label, vin):
+    with open(os.path.join(folder, "run.log"), errors="replace") as f:
+        power = re.findall(r"^power_mw = (\S+)", f.read(), flags=re.M)
+    if len(power) != 1:
+        fail(f"the {vin:+.1f} V run printed no power: see {folder}/run.log")
+    d = mod_post.load(os.path.join(folder, "window.dat"))
+    settled, _, _ = mod_post.settle(d, WARMUP, label)
+    average = mod_post.sinc2_average(mod_post.bits(d, WARMUP, WINDOW))
+    return {"average": average, "error_pct": abs(average - vin) / mod_post.FS_V * 100, "power_mw": float(power[0]),
+            "settled": settled}
+
+
+def main():
+    if shutil.which("ngspice") is None:
+        fail("ngspice is not on PATH")
+    base = os.path.join(ROOT, "build", "sim")
+    print(f"make sim: shamod at tt (1.8 V, 27 C), DC inputs of +0.4 V and -0.4 V differential: two runs of "
+          f"{CLOCKS} clocks ({WARMUP} to settle, then {WINDOW} counted), in {base}", flush=True)
+    runs = {}
+    for label, vin in INPUTS:
+        folder = os.path.join(base, label)
+        if os.path.exists(folder):
+            shutil.rmtree(folder)
+        runs[label] = (folder, vin) + start(folder, write_deck(folder, vin))
+
+    # PROGRESS
+    reported = {label: 0 for label in runs}
+    while True:
+        running = False
+        for label, (folder, vin, process, _) in runs.items():
+            done = clocks_done(folder)
+            if done > reported[label]:
+                print(f"  {vin:+.1f} V: {done} of {CLOCKS} clocks", flush=True)
+                reported[label] = done
+            running |= process.poll() is None
+        if not running:
+            break
+        time.sleep(2)
+
+    figures = {}
+    for label, (folder, vin, process, log) in runs.items():
+        log.close()
+        if process.returncode != 0 or reported[label] < CLOCKS:
+            fail(f"the {vin:+.1f} V run stopped after {reported[label]} clocks (ngspice exit "
+                 f"{process.returncode}): see {folder}/run.log")
+        figures[label] = window_figures(folder, label, vin)
+
+    # RESULT
+    print()
+    for label, vin in INPUTS:
+        print(f"sinc2 average at {vin:+.1f} V: {figures[label]['average']:+.5f} V")
+    print(f"worse error: {max(f['error_pct'] for f in figures.values()):.3f} % of full scale")
+    print(f"power while converting: {sum(f['power_mw'] for f in figures.values()) / len(figures):.2f} mW")
+    unsettled = [f"{vin:+.1f} V" for label, vin in INPUTS if not figures[label]["settled"]]
+    if unsettled:
+        fail(f"not settled at the start of the counted clocks ({', '.join(unsettled)}): the figures above do not "
+             f"count")
+    print("bias, VCMI, VCMO and the common modes were settled at the start of both windows")
+
+
+if __name__ == "__main__":
+    main()
