@@ -9,10 +9,11 @@ amp2_loop: int2 amplifier (ota) with its integrator load in both phases, AC on a
 * In P1 the outputs drive the comparator's inputs and the resonator's Cg; in P2 the comparator is in
 * reset. Switches in their on state are int_split's and the resonator's tgate cells with EN fixed
 * (two for each Cs2 switch, one for each Cd2 and Cg switch); the capacitors are MIM arrays.
-* Below about 100 kHz the pin's capacitance is about -3.6 pF (the negative Miller pair times stage 1's
-* gain), more than Ci2 and Cs2 + Cd2 hold on the return side: the broken loop then has a right-half-plane
-* pole from the DC-only input path, and its low-frequency return is negative. The closed loop encircles
-* -1 once counter-clockwise and is stable; the margin is read at the crossover as for int1.
+* Below some tens of kHz the pin's capacitance is about -3.6 pF (the negative Miller pair times stage 1's
+* gain), more than Ci2 and Cs2 + Cd2 on the return side: the broken loop then has a right-half-plane pole
+* from the DC-only input path, and its low-frequency return is negative. Its Nyquist plot encircles -1
+* once counter-clockwise, as that pole requires, so the closed loop is stable and the margin is read at
+* the crossover as for int1.
 * DC: inputs at VCMI through 1 GH from a differential servo (ideal, 0.2 nHz low-pass) that holds
 * the outputs; the control node through the refresh resistors with their (VCMO - VBC) sources.
 * refresh resistor R = 1/(fs Cr), fs = 12.8 MHz, Cr = 100 fF (the cell's CRA/CRB)
