@@ -147,9 +147,9 @@ while ph > 0
   let e = (v(xdut.b1) - v(xdut.f1)) - (max(v(xdut.vcn) - v(xdut.f1) - vthn35, 0.03) + vtt)
   let f = (v(xdut.b2) - v(xdut.f2)) - (max(v(xdut.vcn) - v(xdut.f2) - vthn35, 0.03) + vtt)
   let m_fold = 1e3*min(min(min(a, b), min(c, d)), min(e, f))
-  let a = (vv - v(xdut.t1)) - (max(vv - v(xdut.vbp) - vthp200, 0.03) + vtt)
-  let b = (vv - v(xdut.t2)) - (max(vv - v(xdut.vbp) - vthp200, 0.03) + vtt)
-  let c = (vv - v(xdut.tr)) - (max(vv - v(xdut.vbp) - vthp200, 0.03) + vtt)
+  let a = (vv - v(xdut.t1)) - (max(vv - v(xdut.vbpt) - vthp200, 0.03) + vtt)
+  let b = (vv - v(xdut.t2)) - (max(vv - v(xdut.vbpt) - vthp200, 0.03) + vtt)
+  let c = (vv - v(xdut.tr)) - (max(vv - v(xdut.vbpt) - vthp200, 0.03) + vtt)
   let m_top = 1e3*min(min(a, b), c)
   let a = (v(xdut.t1) - v(xdut.b1)) - (max(v(xdut.t1) - v(xdut.vabp) - vthp50, 0.03) + vtt)
   let b = (v(xdut.t2) - v(xdut.b2)) - (max(v(xdut.t2) - v(xdut.vabp) - vthp50, 0.03) + vtt)

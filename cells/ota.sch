@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 3580 400 0 0 {name=l18 lab=VBP}
 C {devices/lab_pin.sym} 3620 370 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 3620 400 0 1 {name=l20 lab=VDD}
 T {MB5: 10 uA over the NMOS class-AB stack M25/M26} 3660 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4500 400 0 0 {name=MB6 W=1.5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4500 400 0 0 {name=MB6 W=1.35 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,7 +87,8 @@ C {devices/lab_pin.sym} 4520 370 0 1 {name=l21 lab=VCN}
 C {devices/lab_pin.sym} 4480 400 0 0 {name=l22 lab=VCN}
 C {devices/lab_pin.sym} 4520 430 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 4520 400 0 1 {name=l24 lab=VSS}
-T {MB6: VCN diode, W/L = 0.75: VCN = Vth + about 0.4 V; the fold nodes sit 0.2 V (ss, -40 C) to 0.3 V (ff, 85 C) up} 4560 380 0 0 0.2 0.2 {}
+T {MB6: VCN diode, W/L = 0.68: the fold nodes sit high enough for the sinks to stay saturated on int2's half current at
+ss, -40 C (0.75 left them 3 mV short there, amp2_loop), and low enough for the cascodes at ff, 85 C} 4560 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MB8 W=16 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
