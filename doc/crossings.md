@@ -17,15 +17,18 @@ The rows are those of signoff/shamod.toml on the same figures, with the same bou
 ## Results
 
 Schematic, amplifier rows on amp_loop with the bias cell, run of 2026-12-25 on the cells as committed with
-the crossings configuration (SIGNOFF PASS, 18 of 18 rows at every crossing).
+the crossings configuration (SIGNOFF PASS, 21 of 21 rows at every crossing).
 
 | row | bound | ss_hv_cold | ff_lv_hot | ss_lowrc_cold | ff_highrc_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|
-| amp_gain, dB | >= 60 | 72.6 | 65.2 | 71.5 | 66.9 | 70.7 | 71.0 |
-| amp_ugf, MHz | >= 60 | 112 | 114 | 124 | 99.6 | 95.3 | 106 |
+| amp_gain, dB | >= 60 | 72.7 | 65.2 | 71.6 | 66.9 | 70.8 | 71.1 |
+| amp_ugf, MHz | >= 60 | 113 | 114 | 124 | 99.8 | 95.7 | 106 |
 | amp_pm, deg | >= 55 | 75.6 | 71.7 | 58.8 | 84.3 | 60.6 | 70.8 |
-| amp_cm_pm, deg | >= 45 | 79.0 | 57.7 | 49.9 | 80.4 | 64.3 | 67.5 |
+| amp_cm_pm, deg | >= 45 | 79.1 | 57.6 | 49.9 | 80.4 | 64.3 | 67.5 |
 | amp_op_ok, amp_cm_negative | = 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| amp2_pm, deg | >= 45 | 76.7 | 77.6 | 58.9 | 87.7 | 62.2 | 74.8 |
+| amp2_cm_pm, deg | >= 45 | 78.4 | 59.7 | 55.1 | 77.6 | 66.4 | 69.3 |
+| amp2_op_ok | = 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | sw_ron, Ohm | <= 500 | 100 | 131 | 478 | 74.9 | 185 | 252 |
 | comp_polarity | = 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | comp_delay, ns | <= 5 | 0.68 | 0.85 | 1.69 | 0.53 | 1.41 | 1.58 |
@@ -39,8 +42,8 @@ the crossings configuration (SIGNOFF PASS, 18 of 18 rows at every crossing).
 | int2_step_d0 | 0.95 to 1.05 | 0.997 | 0.998 | 0.997 | 0.999 | 0.996 | 0.998 |
 | res_step | 0.8 to 1.25 | 1.05 | 0.95 | 0.95 | 1.05 | 0.99 | 1.00 |
 
-The smallest operating margin of amp_loop was the bias margin at sf_cold, 35.6 mV, and the fold margin at
-fs_cold, 11.4 mV. Both are positive, so op_ok holds.
+The smallest operating margins were amp_loop's bias margin at sf_cold, 35.6 mV, and amp2_loop's fold margin
+at fs_cold, 7.6 mV. Both are positive, so op_ok holds.
 
 ## What the crossings changed
 
@@ -48,7 +51,7 @@ Before the compensation was mended, slow devices with low R and C at 1.62 V and 
 differential phase margin and 43.6 deg of common-mode margin, under amp_pm and amp_cm_pm. The nulling
 resistors went from 0.97 to 1.2 kOhm and the CMFB control capacitor from 3 to 4 pF (see Design failures, "phase margins at the crossing of slow devices with low R and C"), which
 gives the 58.8 and 49.9 deg above. That crossing is kept as the corner of signoff/crossing.toml, which CI
-runs on amp_loop alone.
+runs on amp_loop and amp2_loop alone.
 
 The figures here are from the schematic. The extracted amplifier is judged at the five corners of the
 specification.
