@@ -1,7 +1,8 @@
 # shamod: netlists, simulation, tests and sign-off.
 #   make netlist   write cells/*.spice from cells/*.sch with xschem (committed, generated files)
-#   make sim       the main job: the modulator at tt on a DC input (bench mod_dc)
-#   make test      fresh netlists for the rebuilt check, then signoff run, then the pending list
+#   make sim       the main job: the modulator at tt on DC inputs of +0.4 V and -0.4 V, two concurrent runs
+#   make check     the tests of the benches' measurement scripts (pytest)
+#   make test      fresh netlists for the rebuilt check, the tests, then signoff run, then the pending list
 #   make signoff   signoff run alone
 #   make layout    draw the amplifier and its switch cells with Magic (build/layout/*.gds)
 #   make layout-png  the amplifier's layout as doc/ota_layout.png, with KLayout
@@ -14,7 +15,7 @@ MAGIC  ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT ?= klayout
 
-.PHONY: netlist netlist-fresh sim test signoff crossings layout layout-png clean
+.PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png clean
 
 # xschem writes the netlist, then the absolute sch_path line is replaced by a fixed header, so
 # that a netlist written in any clone equals the committed one.
@@ -38,12 +39,17 @@ netlist-fresh:
 	$(call xnetlist,$(CELLS),build/netlist)
 
 sim:
-	signoff sim $(CONFIG) mod_dc --corner tt
+	python3 benches/mod_main.py
+
+# pytest exits 5 when it collects no test: that is a failure too.
+check:
+	@python3 -m pytest tests; rc=$$?; \
+	  if [ $$rc -eq 5 ]; then echo "check: pytest found no tests" >&2; fi; exit $$rc
 
 signoff:
 	signoff run $(CONFIG)
 
-test: netlist-fresh
+test: netlist-fresh check
 	signoff run $(CONFIG); rc=$$?; echo "---- signoff/pending ----"; cat signoff/pending; exit $$rc
 
 # Magic runs in batch; a script that stops on an error leaves no GDS, so the file checks catch it.
