@@ -5,7 +5,7 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"
 # W, L (um) and fingers of every device, as cells/ota.spice gives them
 array set size {
     MB1 {16 0.5 4}    MB2 {16 0.5 4}    MB3 {32 2 4}      MB4 {8 0.5 2}     MB5 {16 2 2}
-    MB6 {1.5 2 1}     MB8 {16 2 2}      M23 {8 0.5 2}     M24 {16 0.5 4}    M25 {8 0.5 2}
+    MB6 {1.35 2 1}    MB8 {16 2 2}      M23 {8 0.5 2}     M24 {16 0.5 4}    M25 {8 0.5 2}
     M26 {16 0.5 4}    M0 {224 2 28}     M1 {64 0.35 8}    M2 {64 0.35 8}    M11 {48 0.5 12}
     M12 {68 0.5 17}   M15 {32 0.35 8}   M19 {56 0.5 14}   M20 {56 0.5 14}   M9 {224 2 28}
     M27 {48 0.5 12}   M28 {48 0.5 12}   MR1 {64 2 8}      M29 {16 0.5 4}    M30 {16 0.5 4}
