@@ -52,7 +52,7 @@ signoff:
 test: netlist-fresh check
 	signoff run $(CONFIG); rc=$$?; echo "---- signoff/pending ----"; cat signoff/pending; exit $$rc
 
-# Magic runs in batch; a script that stops on an error leaves no GDS, so the file checks catch it.
+# Magic runs in batch. A script that stops on an error writes no GDS, which the file check catches.
 layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/ota.gds build/layout/tgate.gds build/layout/tgate_wide.gds
