@@ -2,7 +2,8 @@
 #   make netlist   write cells/*.spice from cells/*.sch with xschem (committed, generated files)
 #   make sim       the main job: the modulator at tt on DC inputs of +0.4 V and -0.4 V, two concurrent runs
 #   make check     the tests of the benches' measurement scripts (pytest)
-#   make test      fresh netlists for the rebuilt check, the tests, then signoff run, then the pending list
+#   make test      fresh netlists, the tests and the layout, then signoff run on each configuration in
+#                  signoff/, then the pending list
 #   make signoff   signoff run alone
 #   make layout    draw the amplifier and its switch cells with Magic (build/layout/*.gds)
 #   make layout-png  the amplifier's layout as doc/ota_layout.png, with KLayout
@@ -11,6 +12,7 @@ XSCHEM ?= xschem
 CELLS  := ota tgate tgate_wide comparator clkgen dacsel bias
 SCH    := $(CELLS:%=cells/%.sch)
 CONFIG := signoff/shamod.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC  ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT ?= klayout
@@ -49,8 +51,10 @@ check:
 signoff:
 	signoff run $(CONFIG)
 
-test: netlist-fresh check
-	signoff run $(CONFIG); rc=$$?; echo "---- signoff/pending ----"; cat signoff/pending; exit $$rc
+# Every configuration in signoff/ is run, whatever an earlier one gave.
+test: netlist-fresh check layout
+	@rc=0; for c in $(CONFIGS); do echo "---- signoff run $$c ----"; signoff run $$c || rc=1; done; \
+	  echo "---- signoff/pending ----"; cat signoff/pending; exit $$rc
 
 # Magic runs in batch. A script that stops on an error writes no GDS, which the file check catches.
 layout:
