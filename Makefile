@@ -9,7 +9,7 @@
 #   make layout-png  the amplifier's layout as doc/ota_layout.png, with KLayout
 PDKX   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem
 XSCHEM ?= xschem
-CELLS  := ota tgate tgate_wide comparator clkgen dacsel bias
+CELLS  := ota tgate tgate_wide vcmi_switch comparator clkgen dacsel bias
 SCH    := $(CELLS:%=cells/%.sch)
 CONFIG := signoff/shamod.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -7,8 +7,8 @@ amp2_loop: int2 amplifier (ota) with its integrator load in both phases, AC on a
 * take follows from the drive current and the current that the outputs push through the couplings
 * that meet there (sense caps, refresh caps in P2, the refresh resistor R = 1/(fs Cr)).
 * In P1 the outputs drive the comparator's inputs and the resonator's Cg; in P2 the comparator is in
-* reset. Switches in their on state are int_split's and the resonator's tgate cells with EN fixed
-* (two for each Cs2 switch, one for each Cd2 and Cg switch); the capacitors are MIM arrays.
+* reset. Switches in their on state are int_split's and the resonator's cells with EN fixed (two tgate
+* for each Cs2 switch, one for each Cd2 and Cg switch, vcmi_switch to VCMI); the capacitors are MIM arrays.
 * Below some tens of kHz the pin's capacitance is about -3.6 pF (the negative Miller pair times stage 1's
 * gain), more than Ci2 and Cs2 + Cd2 on the return side: the broken loop then has a right-half-plane pole
 * from the DC-only input path, and its low-frequency return is negative. Its Nyquist plot encircles -1
@@ -66,8 +66,7 @@ xcsp tp bsp sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=2 m=2
 xcdp tp bdp sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=1 m=1
 xt2pa tp xp p2 p2b vdde 0 tgate
 xt2pb tp xp p2 p2b vdde 0 tgate
-xt1pa tp vcmi p1 p1b vdde 0 tgate
-xt1pb tp vcmi p1 p1b vdde 0 tgate
+xt1p tp vcmi p1 0 vcmi_switch
 xs1pa bsp y1p p1 p1b vdde 0 tgate
 xs1pb bsp y1p p1 p1b vdde 0 tgate
 xs2pa bsp vcmo p2 p2b vdde 0 tgate
@@ -81,8 +80,7 @@ xcsn tn bsn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=2 m=2
 xcdn tn bdn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=1 m=1
 xt2na tn xn p2 p2b vdde 0 tgate
 xt2nb tn xn p2 p2b vdde 0 tgate
-xt1na tn vcmi p1 p1b vdde 0 tgate
-xt1nb tn vcmi p1 p1b vdde 0 tgate
+xt1n tn vcmi p1 0 vcmi_switch
 xs1na bsn y1n p1 p1b vdde 0 tgate
 xs1nb bsn y1n p1 p1b vdde 0 tgate
 xs2na bsn vcmo p2 p2b vdde 0 tgate
@@ -96,12 +94,12 @@ cdo dout 0 50f
 cdob doutb 0 50f
 xg1p bgp outp p1 p1b vdde 0 tgate
 xg2p bgp vcmo p2 p2b vdde 0 tgate
-xgt1p tgp vcmi p1 p1b vdde 0 tgate
+xgt1p tgp vcmi p1 0 vcmi_switch
 xgt2p tgp vcmi p2 p2b vdde 0 tgate
 xcgp tgp bgp sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 mult=1
 xg1n bgn outn p1 p1b vdde 0 tgate
 xg2n bgn vcmo p2 p2b vdde 0 tgate
-xgt1n tgn vcmi p1 p1b vdde 0 tgate
+xgt1n tgn vcmi p1 0 vcmi_switch
 xgt2n tgn vcmi p2 p2b vdde 0 tgate
 xcgn tgn bgn sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 mult=1
 * the comparator's latches set through DC-only paths: decided on D = 1 (XP low, XN high) in P1, reset in

@@ -7,7 +7,7 @@ amp_loop: int1 amplifier (ota) with its integrator load in both phases, AC on a 
 * take follows from the drive current and the current that the outputs push through the couplings
 * that meet there (sense caps, refresh caps in P2, the refresh resistor R = 1/(fs Cr)).
 * Switches in their on state are the integrators' own cells with EN fixed (tgate_wide for Cs1, two tgate
-* for each of Cs2's, one for Cg's); the capacitors are the integrators' MIM arrays.
+* for each of Cs2's, one for Cg's, vcmi_switch to VCMI); the capacitors are the integrators' MIM arrays.
 * DC: inputs at VCMI through 1 GH from a differential servo (ideal, 0.2 nHz low-pass) that holds
 * the outputs; the control node through the refresh resistors with their (VCMO - VBC) sources.
 * refresh resistor R = 1/(fs Cr), fs = 12.8 MHz, Cr = 100 fF (the cell's CRA/CRB)
@@ -54,16 +54,15 @@ xcip xp outp sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=32 m=32
 xcs1p cs1tp cs1bp sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=8 m=8
 xs1tp2 cs1tp xp p2 p2b vdde 0 tgate_wide
 xs1bp2 cs1bp vrefp p2 p2b vdde 0 tgate_wide
-xs1tp1 cs1tp vcmi p1 p1b vdde 0 tgate_wide
+xs1tp1 cs1tp vcmi p1 0 vcmi_switch
 xs1bp1 cs1bp vincm p1 p1b vdde 0 tgate_wide
 xcgp cgtp y2 sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 mult=1
 xsgp2 cgtp xp p2 p2b vdde 0 tgate
-xsgp1 cgtp vcmi p1 p1b vdde 0 tgate
+xsgp1 cgtp vcmi p1 0 vcmi_switch
 xcs2p cs2tp cs2bp sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=2 m=2
 xs2bp1a outp cs2bp p1 p1b vdde 0 tgate
 xs2bp1b outp cs2bp p1 p1b vdde 0 tgate
-xs2tp1a cs2tp vcmi p1 p1b vdde 0 tgate
-xs2tp1b cs2tp vcmi p1 p1b vdde 0 tgate
+xs2tp1 cs2tp vcmi p1 0 vcmi_switch
 xs2tp2a cs2tp vcmi p2 p2b vdde 0 tgate
 xs2tp2b cs2tp vcmi p2 p2b vdde 0 tgate
 xs2bb2a cs2bp cs2bn p2 p2b vdde 0 tgate
@@ -73,16 +72,15 @@ xcin xn outn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=32 m=32
 xcs1n cs1tn cs1bn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=8 m=8
 xs1tn2 cs1tn xn p2 p2b vdde 0 tgate_wide
 xs1bn2 cs1bn vrefn p2 p2b vdde 0 tgate_wide
-xs1tn1 cs1tn vcmi p1 p1b vdde 0 tgate_wide
+xs1tn1 cs1tn vcmi p1 0 vcmi_switch
 xs1bn1 cs1bn vincm p1 p1b vdde 0 tgate_wide
 xcgn cgtn y2 sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 mult=1
 xsgn2 cgtn xn p2 p2b vdde 0 tgate
-xsgn1 cgtn vcmi p1 p1b vdde 0 tgate
+xsgn1 cgtn vcmi p1 0 vcmi_switch
 xcs2n cs2tn cs2bn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=2 m=2
 xs2bn1a outn cs2bn p1 p1b vdde 0 tgate
 xs2bn1b outn cs2bn p1 p1b vdde 0 tgate
-xs2tn1a cs2tn vcmi p1 p1b vdde 0 tgate
-xs2tn1b cs2tn vcmi p1 p1b vdde 0 tgate
+xs2tn1 cs2tn vcmi p1 0 vcmi_switch
 xs2tn2a cs2tn vcmi p2 p2b vdde 0 tgate
 xs2tn2b cs2tn vcmi p2 p2b vdde 0 tgate
 * ---- CM loop: refresh resistors with their sources, and the AC drive of the control node
