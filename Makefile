@@ -59,10 +59,10 @@ test: netlist-fresh check layout
 # Magic runs in batch. A script that stops on an error writes no GDS, which the file check catches.
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/ota.gds build/layout/tgate.gds build/layout/tgate_wide.gds
+	@rm -f build/layout/ota.gds build/layout/tgate.gds build/layout/tgate_wide.gds build/layout/vcmi_switch.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/layout/ota.log 2>&1 </dev/null
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tgate.tcl > build/layout/tgate.log 2>&1 </dev/null
-	@for c in ota tgate tgate_wide; do test -s build/layout/$$c.gds || { echo "no build/layout/$$c.gds: see build/layout/*.log" >&2; exit 1; }; done
+	@for c in ota tgate tgate_wide vcmi_switch; do test -s build/layout/$$c.gds || { echo "no build/layout/$$c.gds: see build/layout/*.log" >&2; exit 1; }; done
 
 layout-png: layout
 	$(KLAYOUT) -zz -rd gds=build/layout/ota.gds -rd png=doc/ota_layout.png -r layout/png.py

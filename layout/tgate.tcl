@@ -10,6 +10,9 @@ set tgate_sizes {
 set ln 0.15
 set lp 0.35
 
+# cells/vcmi_switch.spice: total width and fingers
+set vcmi_sizes {wn 8 nfn 2}
+
 # NMOS (A to B, gate EN) on the left, PMOS (gate ENB) on the right. NMOS fingers under 0.26 um
 # get the kit's alternating gate contacts, so the NMOS gate has a bar at the top and one at
 # the bottom, both run out to the left.
@@ -58,8 +61,40 @@ proc tgate {cell wn nfn wp nfp} {
     gds write [file join $out $cell.gds]
 }
 
+# The standard-Vt NMOS alone, A (its drain) on the middle strip and B on the two outer ones.
+# Gate bars at the top and the bottom as in tgate, both run out to the left.
+proc vcmi_switch {cell wn nfn} {
+    global pin ln out
+    array unset pin
+    load $cell
+    set wfn [expr {double($wn) / $nfn}]
+    fet mn sky130_fd_pr__nfet_01v8 0 0 $wfn $ln $nfn strips {B A B} bottom B gext {1.0 0}
+    lassign $pin(mn.box) nleft
+
+    # A above; B, the gate and the substrate below
+    set ytop [expr {$pin(mn.top) + 1.0}]
+    set ylow [expr {$pin(mn.bottom) - 1.0}]
+    set xa [xs mn 1]
+    set xb [xs mn 2]
+    net $ytop mn.A $xa
+    net $ylow mn.B $xb
+    set xen [expr {$nleft - 0.6}]
+    net [expr {$ylow - 0.8}] mn.g $xen mn.gb $xen
+    net [expr {$ylow - 1.6}] mn.b [expr {$xb - 0.8}]
+
+    # ports on the tracks
+    port_label A m2 [expr {$xa - 0.2}] [expr {$ytop - 0.2}] [expr {$xa + 0.2}] [expr {$ytop + 0.2}]
+    port_label B m2 [expr {$xb - 0.2}] [expr {$ylow - 0.2}] [expr {$xb + 0.2}] [expr {$ylow + 0.2}]
+    port_label EN m2 [expr {$xen - 0.2}] [expr {$ylow - 1.0}] [expr {$xen + 0.2}] [expr {$ylow - 0.6}]
+    port_label VSS m2 [expr {$xb - 1.0}] [expr {$ylow - 1.8}] [expr {$xb - 0.6}] [expr {$ylow - 1.4}]
+
+    select top cell
+    gds write [file join $out $cell.gds]
+}
+
 file mkdir $out
 foreach {cell sizes} $tgate_sizes {
     tgate $cell {*}[dict values $sizes]
 }
+vcmi_switch vcmi_switch {*}[dict values $vcmi_sizes]
 quit -noprompt
