@@ -10,13 +10,19 @@
 * injector MS3's pull on PB, taken by KCL at PB as id(MP2) - id(MN2) so that it reads 0 when MS3 is removed,
 * plus the weak pull-up's current id(MS1a)) over the core branch current id(MN2), in %.
 
-* ---- (a) 1 us ramp, with the amplifiers' input diodes as loads
+* Each start's IB1 and IB2 feed the ota's bias input, as in the modulator: its diode MB1 and the gates of
+* MB2, MB4 and MB10, lumped into one 40 um device whose drain is on a supply of its own (vdl), outside the
+* bias cell's power.
+vdl vdl 0 {vdd}
+* ---- (a) 1 us ramp
 vdda vdda 0 pwl 0 0 1u {vdd}
 xa vdda 0 ib1a ib2a vcmia vcmoa bias
 vsa1 ib1a la1 0
 vsa2 ib2a la2 0
-xla1 la1 la1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
-xla2 la2 la2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+xla1 la1 la1 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xma1 vdl la1 0 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xla2 la2 la2 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xma2 vdl la2 0 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 cla1 ib1a 0 0.2p
 cla2 ib2a 0 0.2p
 
@@ -25,8 +31,10 @@ vddb vddb 0 pwl 0 0 1m {vdd}
 xb vddb 0 ib1b ib2b vcmib vcmob bias
 vsb1 ib1b lb1 0
 vsb2 ib2b lb2 0
-xlb1 lb1 lb1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
-xlb2 lb2 lb2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+xlb1 lb1 lb1 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmb1 vdl lb1 0 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xlb2 lb2 lb2 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmb2 vdl lb2 0 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 clb1 ib1b 0 0.2p
 clb2 ib2b 0 0.2p
 
@@ -35,8 +43,10 @@ vddc vddc 0 {vdd}
 xc vddc 0 ib1c ib2c vcmic vcmoc bias
 vsc1 ib1c lc1 0
 vsc2 ib2c lc2 0
-xlc1 lc1 lc1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
-xlc2 lc2 lc2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+xlc1 lc1 lc1 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmc1 vdl lc1 0 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xlc2 lc2 lc2 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmc2 vdl lc2 0 0 sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 clc1 ib1c 0 0.2p
 clc2 ib2c 0 0.2p
 .ic v(ib1c)=0 v(ib2c)=0 v(vcmic)=0 v(vcmoc)=0 v(lc1)=0 v(lc2)=0

@@ -1,5 +1,6 @@
 * clk_nov: clkgen non-overlap, top-to-bottom plate delay, edges and power with the estimated phase loads
-* VDD ramps from 0 in 100 ns; CLK (12.8 MHz, 50 %, 0.2 ns edges) starts at 200 ns; four clocks are measured.
+* VDD ramps from 0 in 100 ns; CLK (12.8 MHz, 50 %) comes from the bench's clock driver from 200 ns; four
+* clocks are measured.
 * All crossings at VDD/2. At each CLK edge, the family turning off (P1 P1B P1D P1DB at CLK falling) and the
 * one turning on (P2 P2B P2D P2DB) give every pair's gap (on edge minus off edge):
 *   nov_min_ns = least gap (first on edge minus last off edge), nov_max_ns = greatest gap (last on minus first off),
@@ -8,13 +9,17 @@
 *   off: Pn falling or PnB rising), for n = 1, 2;
 *   clk_edge_ns = slowest 10-90 % edge of the eight outputs; clk_logic_ok = 1 if every output is within 10 %
 *   of its rail in the middle of each phase; clk_power_uw = mean VDD current times VDD over the four clocks
-*   (it includes charging the loads; the bench's CLK source is outside it).
+*   (it includes charging the loads; the clock driver is outside it, on its own supply).
+.include src/wires.spice
+.include benches/sources.spice
 .csparam vddc = {vdd}
 vdd vdd 0 PWL(0 0 100n {vdd})
-vclk clk 0 PULSE(0 {vdd} 200n 0.2n 0.2n 38.8625n 78.125n)
+vddx vddx 0 PWL(0 0 100n {vdd})
+vck ck 0 PULSE(0 {vdd} 200n 0.5n 0.5n 38.5625n 78.125n)
+xck ck clk vddx 0 src_clock
 emid mid 0 vdd 0 0.5
 xg vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkgen
-* estimated loads: EN-type phases 0.3 pF, complements (PMOS gates) 0.6 pF
+* switch gates: EN-type phases 0.3 pF, complements (PMOS gates) 0.6 pF; then the phase lines' wiring
 cp1 p1 0 0.3p
 cp1d p1d 0 0.3p
 cp2 p2 0 0.3p
@@ -23,6 +28,7 @@ cp1b p1b 0 0.6p
 cp1db p1db 0 0.6p
 cp2b p2b 0 0.6p
 cp2db p2db 0 0.6p
+xwph p1 p1b p1d p1db p2 p2b p2d p2db 0 wire_phases
 .control
 set num_threads=1
 save v(clk) v(mid) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) i(vdd)

@@ -2,8 +2,8 @@ cm_step: int1 amplifier, clocked SC CMFB recovery from a 0.3 V common-mode step 
 * The amplifier holds Ci1 (4 pF) across it on each side; Cs1 (1 pF) is switched as in the
 * integrator (P1: top plate to VCMI, bottom to VDD/2; P2: top plate to the amplifier input,
 * bottom to VDD/2), so the virtual grounds' common mode returns to VCMI by charge transfer and
-* no differential input is applied. Ideal P1/P2 pulses, 12.8 MHz, 1.5 ns non-overlap, scaled
-* with VDD, which ramps in 1 us. After 128 clocks (the modulator's warm-up: the SC CMFB's level, refreshed
+* no differential input is applied. The phases come from clkgen, driven by the bench's clock
+* driver (benches/sources.spice) at 12.8 MHz; VDD ramps in 1 us. After 128 clocks (the modulator's warm-up: the SC CMFB's level, refreshed
 * through the 100 fF refresh caps against the control node's 3 pF, settles over tens of clocks) a charge of
 * 150 fC is put on the CMFB control
 * node (xdut.vctrl) in P1: the continuous loop then holds the outputs' common mode about
@@ -14,17 +14,18 @@ cm_step: int1 amplifier, clocked SC CMFB recovery from a 0.3 V common-mode step 
 * run (60 clocks); 200 if it never does. The settled level's distance from VCMO, the CMFB's static offset,
 * is printed apart (cm_offset_mv); no recovery is counted (200) unless that level is within 20 mV of VCMO
 * and the step moved the outputs by at least 0.2 V.
+.include src/wires.spice
+.include benches/sources.spice
 .param tclk = 78.125n
 vdd vdd 0 pwl(0 0 1u {vdd})
 vdde vdde 0 pwl(0 0 1u {vdd})
 xbias vdde 0 ib ib2 vcmi vcmo bias
 xib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2
-vp1u p1u 0 pulse(0 1 0 0.2n 0.2n 37.36n {tclk})
-vp2u p2u 0 pulse(0 1 39.26n 0.2n 0.2n 37.36n {tclk})
-bp1 p1 0 v = v(vdde)*v(p1u)
-bp1b p1b 0 v = v(vdde)*(1 - v(p1u))
-bp2 p2 0 v = v(vdde)*v(p2u)
-bp2b p2b 0 v = v(vdde)*(1 - v(p2u))
+vddx vddx 0 pwl(0 0 1u {vdd})
+vck ck 0 pulse(0 {vdd} 0 0.5n 0.5n '0.5*tclk-0.5n' {tclk})
+xck ck clk vddx 0 src_clock
+xclk vdde 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkgen
+xwph p1 p1b p1d p1db p2 p2b p2d p2db 0 wire_phases
 xdut vdd 0 inp inn outp outn vcmo ib p1 p1b p2 p2b ota
 * integrator in hold: Ci+ from INN to OUTP, Ci- from INP to OUTN
 xcip inn outp sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=32 m=32
@@ -38,6 +39,7 @@ xcs1n cs1tn cs1bn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=8 m=8
 xs1tn2 cs1tn inp p2 p2b vdde 0 tgate_wide
 xs1tn1 cs1tn vcmi p1 p1b vdde 0 tgate_wide
 xs1bn cs1bn vcmo vdde 0 vdde 0 tgate_wide
+xw inn inp outp outn cs1tp cs1tn cs1bp cs1bn 0 wire_int_shared CS=8 CI=32
 * the common-mode charge step: 150 fC into the control node, in P1 of clock 128
 istep 0 xdut.vctrl pulse(0 15u {128*tclk + 10n} 0.5n 0.5n 9.5n 1)
 .control

@@ -1,28 +1,45 @@
 * comp_pol: comparator polarity (R4), decision delay at 1 mV, and power
-* VDD ramps from 0 in 100 ns with the inputs riding on VDD/2; CLK (P1) then runs at 12.8 MHz for ten
-* decisions on +-1 mV differential (pattern below; the input changes in the middle of each reset phase).
+* VDD ramps from 0 in 100 ns with the inputs riding on VDD/2; the bench's clock driver then runs clkgen at
+* 12.8 MHz, whose P1 clocks ten decisions on +-1 mV differential (pattern below; the input changes in the
+* middle of each reset phase). clkgen has its own supply and carries the modulator's phase loads.
 * comp_pol_ok = 1 only if Q is above 0.9 VDD at the end of every +1 mV evaluation and below 0.1 VDD at the
-* end of every -1 mV one. comp_delay_ns: CLK rising 50 % to Q's 50 % crossing, the worse over every
+* end of every -1 mV one. comp_delay_ns: P1 rising 50 % to Q's 50 % crossing, the worse over every
 * decision that flips Q (the +1 mV ones the row names, and the -1 mV ones too). comp_power_uw: mean VDD current
-* times VDD over the last eight clocks (CLK is driven by the bench; its gate load is clkgen's power).
+* times VDD over the last eight clocks (P1's gate load is clkgen's power).
+.include src/wires.spice
+.include benches/sources.spice
 .csparam vddc = {vdd}
 vdd vdd 0 PWL(0 0 100n {vdd})
-vclk clk 0 PULSE(0 {vdd} 200n 0.1n 0.1n 38.9625n 78.125n)
+vdde vdde 0 PWL(0 0 100n {vdd})
+vck ck 0 PULSE(0 {vdd} 200n 0.5n 0.5n 38.5625n 78.125n)
+xck ck clk vdde 0 src_clock
+xclk vdde 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkgen
+* phase loads as in clk_nov, and the phase lines' wiring
+cp1 p1 0 0.3p
+cp1d p1d 0 0.3p
+cp2 p2 0 0.3p
+cp2d p2d 0 0.3p
+cp1b p1b 0 0.6p
+cp1db p1db 0 0.6p
+cp2b p2b 0 0.6p
+cp2db p2db 0 0.6p
+xwph p1 p1b p1d p1db p2 p2b p2d p2db 0 wire_phases
 * differential input, held by int2 in the design: +1 +1 -1 -1 +1 -1 +1 -1 +1 -1 mV
 vd vd 0 PWL(0 -1m 180.469n -1m 180.569n 1m 336.719n 1m 336.819n -1m 492.969n -1m 493.069n 1m
 + 571.094n 1m 571.194n -1m 649.219n -1m 649.319n 1m 727.344n 1m 727.444n -1m 805.469n -1m 805.569n 1m
 + 883.594n 1m 883.694n -1m)
-* inputs about VDD/2 from linear controlled sources
+* inputs about VDD/2 from linear controlled sources, through int2's holding output
 emid mid 0 vdd 0 0.5
-einp inp mid vd 0 0.5
-einn inn mid vd 0 -0.5
-xc vdd 0 inp inn clk q qb comparator
+einp sinp mid vd 0 0.5
+einn sinn mid vd 0 -0.5
+xin sinp sinn inp inn 0 src_hold
+xc vdd 0 inp inn p1 q qb comparator
 * loads: DOUT/DOUTB pad buffer 50 fF each, plus dacsel's gate input on Q (~10 fF)
 cq q 0 60f
 cqb qb 0 60f
 .control
 set num_threads=1
-save v(q) v(clk) v(mid) v(vdd) i(vdd)
+save v(q) v(p1) v(mid) v(vdd) i(vdd)
 tran 20p 985n
 * 1 for a +1 mV decision, 0 for -1 mV
 compose pat values 1 1 0 0 1 0 1 0 1 0
@@ -47,8 +64,10 @@ while k < 10
   if k > 1
     if pat[k] <> pat[k-1]
       let tq = 0
-      meas tran tq when v(q)=v(mid) td=$&tk cross=1
-      let d = tq - tk - 0.05e-9
+      let tp = 1
+      meas tran tp when v(p1)=v(mid) rise=1 td=$&tk
+      meas tran tq when v(q)=v(mid) td=$&tp cross=1
+      let d = tq - tp
       if (d <= 0) or (d > 39e-9)
         let ok = 0
         let d = 39e-9

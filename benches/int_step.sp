@@ -9,15 +9,21 @@
 *   E/F: int1 at rest (u = 0.8 V, D = 1) with the resonator fed y2 = +0.4 / -0.4 V: over 16 clocks
 *        dy1(E) - dy1(F) = -g 0.8 V 16 with g = Cg/Ci1 = 13 fF/4 pF: -41.6 mV. A positive ratio is the -g sign.
 .include src/shamod.spice
+.include benches/sources.spice
 .param tclk = 78.125n
 .param t0 = '16*tclk'
 .param tstep = 't0 + 47.75*tclk'
 
 vdd   vdd 0 pwl(0 0 1u {vdd})
 bramp ramp 0 v = 'min(max(v(vdd)/{vdd}, 0), 1)'
-brefp refp 0 v = 'v(vdd)/2 + 0.4*v(ramp)'
-brefn refn 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
-vclk  clk 0 pulse(0 {vdd} {t0} 0.2n 0.2n '0.5*tclk-0.2n' {tclk})
+brefp rp 0 v = 'v(vdd)/2 + 0.4*v(ramp)'
+brefn rn 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
+xref  rp rn refp refn src_ref
+* the IP's reference decoupling, as in src/shamod.spice
+xcref refp refn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=80 m=80
+vddx  vddx 0 pwl(0 0 1u {vdd})
+vck   ck 0 pulse(0 {vdd} {t0} 0.5n 0.5n '0.5*tclk-0.5n' {tclk})
+xck   ck clk vddx 0 src_clock
 xclk  vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkgen
 vd1   d1 0 pwl(0 0 1u {vdd})
 vd0   d0 0 0
@@ -28,18 +34,27 @@ vua   ua 0 pwl(0 0.8 {tstep} 0.8 '{tstep}+0.2n' 0.1)
 vub   ub 0 pwl(0 -0.8 {tstep} -0.8 '{tstep}+0.2n' 0.1)
 vuc   uc 0 pwl(0 0.4 {tstep} 0.4 '{tstep}+0.2n' 0.1)
 vud   ud 0 pwl(0 -0.4 {tstep} -0.4 '{tstep}+0.2n' 0.1)
-bap   ap 0 v = 'v(vdd)/2 + v(ramp)*v(ua)/2'
-ban   an 0 v = 'v(vdd)/2 - v(ramp)*v(ua)/2'
-bbp   bp 0 v = 'v(vdd)/2 + v(ramp)*v(ub)/2'
-bbn   bn 0 v = 'v(vdd)/2 - v(ramp)*v(ub)/2'
-bcp   cp 0 v = 'v(vdd)/2 + v(ramp)*v(uc)/2'
-bcn   cn 0 v = 'v(vdd)/2 - v(ramp)*v(uc)/2'
-bdp   dp 0 v = 'v(vdd)/2 + v(ramp)*v(ud)/2'
-bdn   dn 0 v = 'v(vdd)/2 - v(ramp)*v(ud)/2'
-bep   ep 0 v = 'v(vdd)/2 + 0.4*v(ramp)'
-ben   en 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
-by2p  y2p 0 v = 'v(vdd)/2 + 0.2*v(ramp)'
-by2n  y2n 0 v = 'v(vdd)/2 - 0.2*v(ramp)'
+bap   sap 0 v = 'v(vdd)/2 + v(ramp)*v(ua)/2'
+ban   san 0 v = 'v(vdd)/2 - v(ramp)*v(ua)/2'
+bbp   sbp 0 v = 'v(vdd)/2 + v(ramp)*v(ub)/2'
+bbn   sbn 0 v = 'v(vdd)/2 - v(ramp)*v(ub)/2'
+bcp   scp 0 v = 'v(vdd)/2 + v(ramp)*v(uc)/2'
+bcn   scn 0 v = 'v(vdd)/2 - v(ramp)*v(uc)/2'
+bdp   sdp 0 v = 'v(vdd)/2 + v(ramp)*v(ud)/2'
+bdn   sdn 0 v = 'v(vdd)/2 - v(ramp)*v(ud)/2'
+bep   sep 0 v = 'v(vdd)/2 + 0.4*v(ramp)'
+ben   sen 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
+by2p  sy2p 0 v = 'v(vdd)/2 + 0.2*v(ramp)'
+by2n  sy2n 0 v = 'v(vdd)/2 - 0.2*v(ramp)'
+* int1's inputs come from the baseband's source, int2's and the resonator's from a holding amplifier
+xina  sap san ap an 0 src_input
+xinb  sbp sbn bp bn 0 src_input
+xine  sep sen ep en 0 src_input
+xinf  sep sen fp fn 0 src_input
+xinc  scp scn cp cn 0 src_hold
+xind  sdp sdn dp dn 0 src_hold
+xiny  sy2p sy2n y2p y2n 0 src_hold
+xinyb sy2n sy2p y2bp y2bn 0 src_hold
 xbac  vdd 0 iba ibc vcmi vcmo bias
 xbbd  vdd 0 ibb ibd vcmi2 vcmo2 bias
 xbe   vdd 0 ibe ibe2 vcmi3 vcmo3 bias
@@ -52,8 +67,8 @@ xc vdd 0 cp cn ycp ycn xcp xcn refp refn vcmi vcmo ibc sp1 spb1 sn1 snb1 p1 p1b 
 xd vdd 0 dp dn ydp ydn xdp xdn refp refn vcmi vcmo ibd sp0 spb0 sn0 snb0 p1 p1b p1d p1db p2 p2b p2d p2db int_split CS=2 CI=8 CD=1
 xe vdd 0 ep en yep yen xep xen refp refn vcmi vcmo ibe sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32
 xre vdd 0 y2p y2n xep xen vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db resonator
-xf vdd 0 ep en yfp yfn xfp xfn refp refn vcmi vcmo ibf sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32
-xrf vdd 0 y2n y2p xfp xfn vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db resonator
+xf vdd 0 fp fn yfp yfn xfp xfn refp refn vcmi vcmo ibf sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32
+xrf vdd 0 y2bp y2bn xfp xfn vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db resonator
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@
 * positive charge on the + side raises OUTP. Top plates face the virtual grounds; the bottom plates,
 * with their substrate capacitance, are driven.
 * Top-plate switches (P1, P2) open before the bottom-plate ones (P1D, P2D).
+.include src/wires.spice
 
 * INT_SHARED (int1)
 * One Cs pair samples the input in P1 and takes the reference selected by D in P2. XP/XN are brought
@@ -27,6 +28,7 @@ xt2n  TN  XP    P2  P2B  VDD VSS tgate_wide
 xcsn  TN  BN    sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CS} m={CS}
 xcin  XP  OUTN  sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CI} m={CI}
 xota  VDD VSS XP XN OUTP OUTN VCMO IB P1 P1B P2 P2B ota
+xw    XP XN OUTP OUTN TP TN BP BN VSS wire_int_shared CS={CS} CI={CI}
 .ends int_shared
 
 * INT_SPLIT (int2)
@@ -67,4 +69,5 @@ xcsn  TN  BSN   sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CS} m={CS}
 xcdn  TN  BDN   sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CD} m={CD}
 xcin  XP  OUTN  sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CI} m={CI}
 xota  VDD VSS XP XN OUTP OUTN VCMO IB P1 P1B P2 P2B ota
+xw    XP XN OUTP OUTN TP TN BSP BSN BDP BDN VSS wire_int_split CS={CS} CI={CI} CD={CD}
 .ends int_split

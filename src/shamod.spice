@@ -9,6 +9,10 @@
 xclk  VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clkgen
 xbias VDD VSS IB1 IB2 VCMI VCMO bias
 xdac  VDD VSS DOUT P2D SP SPB SN SNB dacsel
+* reference decoupling (10 pF, 80 units)
+* Each P2D takes up to 0.8 pC from one reference line and returns it to the other, so the decoupling is
+* across the pair: a 60 mV dip that the lines' 100 Ohm drivers restore in a few ns.
+xcref VREFP VREFN sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=80 m=80
 * int1
 xint1 VDD VSS INP INN Y1P Y1N X1P X1N VREFP VREFN VCMI VCMO IB1 SP SPB SN SNB
 + P1 P1B P1D P1DB P2 P2B P2D P2DB int_shared CS=8 CI=32
@@ -19,6 +23,9 @@ xint2 VDD VSS Y1P Y1N Y2P Y2N X2P X2N VREFP VREFN VCMI VCMO IB2 SP SPB SN SNB
 xres  VDD VSS Y2P Y2N X1P X1N VCMI VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB resonator
 * comparator on P1's rising edge: DOUT = 1 when y2 > 0 (R4)
 xcmp  VDD VSS Y2P Y2N P1 DOUT DOUTB comparator
+* estimated wire loads
+xw    P1 P1B P1D P1DB P2 P2B P2D P2DB SP SPB SN SNB VCMI VCMO IB1 IB2 VREFP VREFN
++ DOUT DOUTB Y1P Y1N Y2P Y2N X1P X1N VSS wire_top
 .ends shamod
 
 * RESONATOR
@@ -36,4 +43,5 @@ xg2n  BGN VCMO P2D P2DB VDD VSS tgate
 xgt1n TGN VCMI P1  P1B  VDD VSS tgate
 xgt2n TGN X1N  P2  P2B  VDD VSS tgate
 xcgn  TGN BGN  sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 mult=1
+xw    TGP TGN BGP BGN VSS wire_resonator
 .ends resonator
