@@ -17,7 +17,7 @@ MAGIC  ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT ?= klayout
 
-.PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png clean
+.PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png spectrum clean
 
 # xschem writes the netlist, then the absolute sch_path line is replaced by a fixed header, so
 # that a netlist written in any clone equals the committed one.
@@ -73,3 +73,8 @@ clean:
 # Crossings of the ranges (outside CI): each block's shortest bench at each crossing
 crossings:
 	signoff run crossings/crossings.toml
+
+# Long transistor spectra (outside CI): -6 dBFS, 4096 clocks, reltol 1e-4, at tt and ss_hot at once
+spectrum:
+	python3 benches/spectrum_main.py tt & p1=$$!; python3 benches/spectrum_main.py ss_hot & p2=$$!; \
+	  rc=0; wait $$p1 || rc=1; wait $$p2 || rc=1; exit $$rc

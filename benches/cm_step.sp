@@ -33,11 +33,11 @@ xcin inp outn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=32 m=32
 * Cs1 per side with its top-plate and bottom-plate switches
 xcs1p cs1tp cs1bp sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=8 m=8
 xs1tp2 cs1tp inn p2 p2b vdde 0 tgate_wide
-xs1tp1 cs1tp vcmi p1 p1b vdde 0 tgate_wide
+xs1tp1 cs1tp vcmi p1 0 vcmi_switch
 xs1bp cs1bp vcmo vdde 0 vdde 0 tgate_wide
 xcs1n cs1tn cs1bn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=8 m=8
 xs1tn2 cs1tn inp p2 p2b vdde 0 tgate_wide
-xs1tn1 cs1tn vcmi p1 p1b vdde 0 tgate_wide
+xs1tn1 cs1tn vcmi p1 0 vcmi_switch
 xs1bn cs1bn vcmo vdde 0 vdde 0 tgate_wide
 xw inn inp outp outn cs1tp cs1tn cs1bp cs1bn 0 wire_int_shared CS=8 CI=32
 * the common-mode charge step: 150 fC into the control node, in P1 of clock 128

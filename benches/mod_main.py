@@ -28,20 +28,20 @@ DECK = """shamod main job: the modulator at tt on a {vin:+.1f} V differential DC
 .param t0 = '16*tclk'
 
 * SOURCES
-* VDD ramps in 1 us; the input and the reference follow it about VDD/2. Input, reference and clock come
-* through 50 Ohm, the clock with 0.2 ns edges from 16 T on.
+* VDD ramps in 1 us; the input and the reference follow it about VDD/2, each through its driver in
+* benches/sources.spice, as in bench mod_dc. The clock starts at 16 T.
+.include {root}/benches/sources.spice
 vdd   vdd 0 pwl(0 0 1u {{vdd}})
 bramp ramp 0 v = 'min(max(v(vdd)/{{vdd}}, 0), 1)'
 bsigp sigp 0 v = 'v(vdd)/2 + v(ramp)*({vin})/2'
 bsign sign 0 v = 'v(vdd)/2 - v(ramp)*({vin})/2'
-rsigp sigp inp 50
-rsign sign inn 50
 brefp rp 0 v = 'v(vdd)/2 + 0.4*v(ramp)'
 brefn rn 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
-rrefp rp refp 50
-rrefn rn refn 50
-vck   ck 0 pulse(0 {{vdd}} {{t0}} 0.2n 0.2n '0.5*tclk-0.2n' {{tclk}})
-rck   ck clk 50
+xin   sigp sign inp inn 0 src_input
+xref  rp rn refp refn src_ref
+vddx  vddx 0 pwl(0 0 1u {{vdd}})
+vck   ck 0 pulse(0 {{vdd}} {{t0}} 0.5n 0.5n '0.5*tclk-0.5n' {{tclk}})
+xck   ck clk vddx 0 src_clock
 cdo   dout 0 50f
 cdob  doutb 0 50f
 xdut  vdd 0 inp inn refp refn clk dout doutb shamod

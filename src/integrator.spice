@@ -8,14 +8,15 @@
 
 * INT_SHARED (int1)
 * One Cs pair samples the input in P1 and takes the reference selected by D in P2. XP/XN are brought
-* out for the resonator's charge. Switches are tgate_wide: 500 Ohm at VDD/2, ss_cold (R5).
+* out for the resonator's charge. Switches are tgate_wide (500 Ohm at VDD/2, ss_cold, R5), but for the
+* top plates' switch to VCMI, vcmi_switch.
 .subckt int_shared VDD VSS INP INN OUTP OUTN XP XN VREFP VREFN VCMI VCMO IB SP SPB SN SNB
 + P1 P1B P1D P1DB P2 P2B P2D P2DB CS=8 CI=32
 * + side
 xs1p  BP  INP   P1D P1DB VDD VSS tgate_wide
 xsrpp BP  VREFP SP  SPB  VDD VSS tgate_wide
 xsrnp BP  VREFN SN  SNB  VDD VSS tgate_wide
-xt1p  TP  VCMI  P1  P1B  VDD VSS tgate_wide
+xt1p  TP  VCMI  P1  VSS vcmi_switch
 xt2p  TP  XN    P2  P2B  VDD VSS tgate_wide
 xcsp  TP  BP    sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CS} m={CS}
 xcip  XN  OUTP  sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CI} m={CI}
@@ -23,7 +24,7 @@ xcip  XN  OUTP  sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CI} m={CI}
 xs1n  BN  INN   P1D P1DB VDD VSS tgate_wide
 xsrpn BN  VREFN SP  SPB  VDD VSS tgate_wide
 xsrnn BN  VREFP SN  SNB  VDD VSS tgate_wide
-xt1n  TN  VCMI  P1  P1B  VDD VSS tgate_wide
+xt1n  TN  VCMI  P1  VSS vcmi_switch
 xt2n  TN  XP    P2  P2B  VDD VSS tgate_wide
 xcsn  TN  BN    sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CS} m={CS}
 xcin  XP  OUTN  sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CI} m={CI}
@@ -35,7 +36,7 @@ xw    XP XN OUTP OUTN TP TN BP BN VSS wire_int_shared CS={CS} CI={CI}
 * Cs samples y1 in P1 and has its bottom plates at VCMO in P2; Cd sits at VCMO in P1 and takes the
 * reference in P2. Both reach VCMO in one phase, so the virtual grounds' common mode settles at VCMI
 * (design review C2): shorted bottom plates would carry no common-mode charge. Each Cs switch is two
-* tgate units in parallel, the Cd switches one.
+* tgate units in parallel, the Cd switches one, the top plates' switch to VCMI a vcmi_switch.
 .subckt int_split VDD VSS INP INN OUTP OUTN XP XN VREFP VREFN VCMI VCMO IB SP SPB SN SNB
 + P1 P1B P1D P1DB P2 P2B P2D P2DB CS=2 CI=8 CD=1
 * + side
@@ -46,8 +47,7 @@ xs2pb BSP VCMO  P2D P2DB VDD VSS tgate
 xd1p  BDP VCMO  P1D P1DB VDD VSS tgate
 xdrpp BDP VREFP SP  SPB  VDD VSS tgate
 xdrnp BDP VREFN SN  SNB  VDD VSS tgate
-xt1pa TP  VCMI  P1  P1B  VDD VSS tgate
-xt1pb TP  VCMI  P1  P1B  VDD VSS tgate
+xt1p  TP  VCMI  P1  VSS vcmi_switch
 xt2pa TP  XN    P2  P2B  VDD VSS tgate
 xt2pb TP  XN    P2  P2B  VDD VSS tgate
 xcsp  TP  BSP   sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CS} m={CS}
@@ -61,8 +61,7 @@ xs2nb BSN VCMO  P2D P2DB VDD VSS tgate
 xd1n  BDN VCMO  P1D P1DB VDD VSS tgate
 xdrpn BDN VREFN SP  SPB  VDD VSS tgate
 xdrnn BDN VREFP SN  SNB  VDD VSS tgate
-xt1na TN  VCMI  P1  P1B  VDD VSS tgate
-xt1nb TN  VCMI  P1  P1B  VDD VSS tgate
+xt1n  TN  VCMI  P1  VSS vcmi_switch
 xt2na TN  XP    P2  P2B  VDD VSS tgate
 xt2nb TN  XP    P2  P2B  VDD VSS tgate
 xcsn  TN  BSN   sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CS} m={CS}

@@ -35,12 +35,12 @@ xw    P1 P1B P1D P1DB P2 P2B P2D P2DB SP SPB SN SNB VCMI VCMO IB1 IB2 VREFP VREF
 .subckt resonator VDD VSS Y2P Y2N X1P X1N VCMI VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB
 xg1p  BGP Y2P  P1D P1DB VDD VSS tgate
 xg2p  BGP VCMO P2D P2DB VDD VSS tgate
-xgt1p TGP VCMI P1  P1B  VDD VSS tgate
+xgt1p TGP VCMI P1  VSS vcmi_switch
 xgt2p TGP X1P  P2  P2B  VDD VSS tgate
 xcgp  TGP BGP  sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 mult=1
 xg1n  BGN Y2N  P1D P1DB VDD VSS tgate
 xg2n  BGN VCMO P2D P2DB VDD VSS tgate
-xgt1n TGN VCMI P1  P1B  VDD VSS tgate
+xgt1n TGN VCMI P1  VSS vcmi_switch
 xgt2n TGN X1N  P2  P2B  VDD VSS tgate
 xcgn  TGN BGN  sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 mult=1
 xw    TGP TGN BGP BGN VSS wire_resonator
