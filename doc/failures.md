@@ -166,3 +166,54 @@ Cause: gm2 falls with the slow output devices while the nulling resistor (low R)
 (low C) move the compensation zero and the CM crossover up.
 Fix: nulling resistors 1.2 kOhm (res_high_po 1.41 x 4 um) and a 4 pF CMFB control capacitor: 58.8 and
 49.9 deg at that crossing, and 66 to 75.6 deg (CM 59 to 75.8 deg) at the five corners.
+
+## amp2_loop: the comparator sat at its balance point in the operating point
+With equal inputs and CLK high the StrongARM's operating point put XP = XN = 0.74 V, even with a nodeset, so
+the amplifier saw a comparator that no clocked circuit holds. Fix: DC-only 1 GH paths set XP low in P1 and
+high in reset, and Q = 1; they carry no current in those states (XP = 0 V and XN = VDD in P1 at every corner).
+
+## loop_post: no margin given for a stable loop (amp2_loop, tt)
+The first cut of the post script refused a margin when the loop's low-frequency return was not negative.
+For int2 the pin's capacitance below some tens of kHz is about -3.6 pF (the negative Miller pair times
+stage 1's gain), more than Ci2, so the broken loop has a right-half-plane pole and a negative return there
+while the closed loop is stable. Fix: the margin is read at the crossover, as the deck did before; a loop
+that is really positive still reads about PM - 180 deg, and a test holds that case.
+
+## loop_post: five significant digits
+At ss_cold pm_p1 printed 64.527 against the deck's 64.5265. Fix: six significant digits, as ngspice prints.
+
+## make sim: "u0 at current temperature is not positive"
+ngspice ran without the HSPICE compatibility mode that the kit needs for nf and W, and src/shamod.spice
+includes src/integrator.spice by a path from the project's root. Fix: each run folder gets a start-up file
+(ngbehavior=hsa, the project's root on the source path) through SPICE_USERINIT_DIR.
+
+## ota layout: the extracted amplifier ran low
+The first drawing used 8 um fingers where the schematic has 4 um; in the kit's HSPICE mode the model sees
+the finger width, and twelve 4 um NMOS fingers at L = 0.5 carry about 10 % less than six 8 um ones at the
+same bias (Iq 62 against 72 uA, 65.9 against 66.7 dB at ff_hot). Fix: devices at L = 0.35 and 0.5 keep the
+schematic's finger width, folded into two rows; extracted DC now agrees within 0.3 %.
+
+## ota layout: shorts found by LVS
+BR ran over M25's VSS riser in the channel under the sinks, and an MCB source riser used the strip where
+the VBC lane runs. Fix: BR risers at +-3.3 um, MB2T's VSS riser on its outer source strip, and the MCB and
+MCT source risers chosen clear of the lanes.
+
+## ota layout: MIM spacing errors (capm.11, capm.2b_a)
+met3 wires ran alongside the capacitor plates. Fix: bottom plates are reached by a via2 inside the plate's
+met3 or by a riser entering under the capacitor, and the top plates' via3s sit 1.6 um clear of the plate.
+
+## ota layout: the planted fault first failed for the wrong reason
+The first cnm_uncrossed patch also cut the input lane and a port label. Fix: the lane's via is drawn with
+the lane and the input labels sit on the part of the tracks that joins both rows, so the fault shows only
+B1 and B2 miswired.
+
+## int1: a cubic error in its step from the top plates' switch to VCMI
+A long transistor spectrum at the release review showed a third harmonic near -73 dBc. int1 alone, driven by
+a bounded random sequence of inputs and DAC decisions (240 clocks, reltol 1e-4, tt), was fitted per clock as
+dy = a_u u - a_v v + e y + c3 u^3: c3 was 3.9e-4 (full-scale units). It did not move with the clock period
+doubled or the tail current raised by half, so it was not settling. With ideal switches it vanished
+(2e-7), with an ideal amplifier it stayed (4.9e-4), and with ideal switches to VCMI alone it fell to
+-1.4e-4. Cause: the lvt transmission gate from each top plate to VCMI is open in P2, when its plate is the
+virtual ground and the DAC step kicks it by up to 0.1 V; its leakage during the kick depends on the step.
+Fix: vcmi_switch, a standard-Vt NMOS (225 Ohm at ss_cold at VCMI), for the top plates of int1, int2 and
+the resonator: c3 -0.8e-4 in the same fit.
