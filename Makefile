@@ -74,7 +74,7 @@ clean:
 crossings:
 	signoff run crossings/crossings.toml
 
-# Long transistor spectra (outside CI): -6 dBFS, 2048 clocks, reltol 1e-4, at tt and ss_hot at once
+# Long transistor spectra (outside CI): -6 dBFS at 25 kHz, 2048 clocks, reltol 1e-4, at tt and ss_hot at once
 spectrum:
-	python3 benches/spectrum_main.py tt 2048 3 1e-4 & p1=$$!; python3 benches/spectrum_main.py ss_hot 2048 3 1e-4 & p2=$$!; \
+	python3 benches/spectrum_main.py tt 2048 4 1e-4 & p1=$$!; python3 benches/spectrum_main.py ss_hot 2048 4 1e-4 & p2=$$!; \
 	  rc=0; wait $$p1 || rc=1; wait $$p2 || rc=1; exit $$rc

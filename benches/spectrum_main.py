@@ -101,7 +101,7 @@ def main():
     if len(sys.argv) not in (2, 5) or sys.argv[1] not in CORNERS:
         mod_main.fail(__doc__.strip().splitlines()[-1])
     corner = sys.argv[1]
-    clocks, cycles, reltol = (int(sys.argv[2]), int(sys.argv[3]), sys.argv[4]) if len(sys.argv) == 5 else (2048, 3, "1e-4")
+    clocks, cycles, reltol = (int(sys.argv[2]), int(sys.argv[3]), sys.argv[4]) if len(sys.argv) == 5 else (2048, 4, "1e-4")
     process, vdd, temp, rescap = CORNERS[corner]
     folder = os.path.join(ROOT, "build", "spectrum", f"{corner}_{clocks}_{reltol}")
     if os.path.exists(folder):
