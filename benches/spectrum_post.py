@@ -61,11 +61,13 @@ def main():
     u = np.array([mod_post.at_clock(d, n, 4)["v(inp)"] - mod_post.at_clock(d, n, 4)["v(inn)"]
                   for n in range(START, START + clocks)]) / mod_post.FS_V
     sndr, harmonics = analyse(bits, cycles)
-    ideal, _ = analyse(ideal_loop(u), cycles)
+    ideal, ideal_harmonics = analyse(ideal_loop(u), cycles)
     print(f"sndr_db = {sndr:.2f}")
     print(f"sndr_ideal_db = {ideal:.2f}")
+    # the ideal loop's readings in the same bins are its quantization noise there: the floor of each figure
     for h, level in harmonics.items():
         print(f"h{h}_dbc = {level:.1f}")
+        print(f"h{h}_ideal_dbc = {ideal_harmonics[h]:.1f}")
 
 
 if __name__ == "__main__":
