@@ -17,19 +17,15 @@ INPUTS = (("a", 0.4), ("b", -0.4))
 SAVED = ("v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) "
          "v(xdut.vcmi) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(inp) v(inn) v(vdd)")
 
-DECK = """shamod main job: the modulator at tt on a {vin:+.1f} V differential DC input
-.lib {lib} tt
-.option reltol=1e-3
-.temp 27
-.param vdd = 1.8
-{cells}
+DECK = """shamod: the modulator on a {vin:+.1f} V differential DC input
+{header}
 .include {root}/src/shamod.spice
 .param tclk = 78.125n
 .param t0 = '16*tclk'
 
 * SOURCES
 * VDD ramps in 1 us; the input and the reference follow it about VDD/2, each through its driver in
-* benches/sources.spice, as in bench mod_dc. The clock starts at 16 T.
+* benches/sources.spice. The clock starts at 16 T.
 .include {root}/benches/sources.spice
 vdd   vdd 0 pwl(0 0 1u {{vdd}})
 bramp ramp 0 v = 'min(max(v(vdd)/{{vdd}}, 0), 1)'
@@ -87,11 +83,12 @@ wrdata {data} {saved}
 
 
 def fail(message):
-    print(f"make sim: {message}", file=sys.stderr)
+    print(f"{os.path.basename(sys.argv[0])}: {message}", file=sys.stderr)
     sys.exit(1)
 
 
-def write_deck(folder, vin):
+def tt_header():
+    """The kit's combined library at tt and the cells' schematics, for the main job outside signoff."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         fail("PDK_ROOT is not set")
@@ -101,10 +98,14 @@ def write_deck(folder, vin):
     cells = sorted(glob.glob(os.path.join(ROOT, "cells", "*.spice")))
     if not cells:
         fail("no cell netlists in cells/")
+    return "\n".join([f".lib {lib} tt", ".option reltol=1e-3", ".temp 27", ".param vdd = 1.8"] +
+                     [f".include {c}" for c in cells])
+
+
+def write_deck(folder, vin, header):
     os.makedirs(folder, exist_ok=True)
-    deck = DECK.format(vin=vin, lib=lib, root=ROOT, cells="\n".join(f".include {c}" for c in cells), saved=SAVED,
-                       clocks=CLOCKS, warmup=WARMUP, window=WINDOW, every=REPORT_EVERY,
-                       data=os.path.join(folder, "window.dat"))
+    deck = DECK.format(vin=vin, header=header, root=ROOT, saved=SAVED, clocks=CLOCKS, warmup=WARMUP, window=WINDOW,
+                       every=REPORT_EVERY, data=os.path.join(folder, "window.dat"))
     path = os.path.join(folder, "run.sp")
     with open(path, "w") as f:
         f.write(deck)
@@ -130,30 +131,22 @@ def clocks_done(folder):
     return int(counts[-1]) if counts else 0
 
 
-def window_figures(folder, label, vin):
+def power_mw(folder, vin):
     with open(os.path.join(folder, "run.log"), errors="replace") as f:
         power = re.findall(r"^power_mw = (\S+)", f.read(), flags=re.M)
     if len(power) != 1:
         fail(f"the {vin:+.1f} V run printed no power: see {folder}/run.log")
-    d = mod_post.load(os.path.join(folder, "window.dat"))
-    settled, _, _ = mod_post.settle(d, WARMUP, label)
-    average = mod_post.sinc2_average(mod_post.bits(d, WARMUP, WINDOW))
-    return {"average": average, "error_pct": abs(average - vin) / mod_post.FS_V * 100, "power_mw": float(power[0]),
-            "settled": settled}
+    return float(power[0])
 
 
-def main():
-    if shutil.which("ngspice") is None:
-        fail("ngspice is not on PATH")
-    base = os.path.join(ROOT, "build", "sim")
-    print(f"make sim: shamod at tt (1.8 V, 27 C), DC inputs of +0.4 V and -0.4 V differential: two runs of "
-          f"{CLOCKS} clocks ({WARMUP} to settle, then {WINDOW} counted), in {base}", flush=True)
+def run_windows(base, header, progress):
+    """Both DC runs at once, one thread each; their figures as mod_post gives them, and the mean power."""
     runs = {}
     for label, vin in INPUTS:
         folder = os.path.join(base, label)
         if os.path.exists(folder):
             shutil.rmtree(folder)
-        runs[label] = (folder, vin) + start(folder, write_deck(folder, vin))
+        runs[label] = (folder, vin) + start(folder, write_deck(folder, vin, header))
 
     # PROGRESS
     reported = {label: 0 for label in runs}
@@ -162,31 +155,43 @@ def main():
         for label, (folder, vin, process, _) in runs.items():
             done = clocks_done(folder)
             if done > reported[label]:
-                print(f"  {vin:+.1f} V: {done} of {CLOCKS} clocks", flush=True)
+                if progress:
+                    print(f"  {vin:+.1f} V: {done} of {CLOCKS} clocks", flush=True)
                 reported[label] = done
             running |= process.poll() is None
         if not running:
             break
         time.sleep(2)
 
-    figures = {}
+    windows, power = [], []
     for label, (folder, vin, process, log) in runs.items():
         log.close()
-        if process.returncode != 0 or reported[label] < CLOCKS:
-            fail(f"the {vin:+.1f} V run stopped after {reported[label]} clocks (ngspice exit "
+        if process.returncode != 0 or clocks_done(folder) < CLOCKS:
+            fail(f"the {vin:+.1f} V run stopped after {clocks_done(folder)} clocks (ngspice exit "
                  f"{process.returncode}): see {folder}/run.log")
-        figures[label] = window_figures(folder, label, vin)
+        power.append(power_mw(folder, vin))
+        windows.append((label, mod_post.load(os.path.join(folder, "window.dat")), WARMUP, vin))
+    figures = mod_post.dc_window_figures(windows)
+    figures["power_mw"] = sum(power) / len(power)
+    return figures
+
+
+def main():
+    if shutil.which("ngspice") is None:
+        fail("ngspice is not on PATH")
+    base = os.path.join(ROOT, "build", "sim")
+    print(f"make sim: shamod at tt (1.8 V, 27 C), DC inputs of +0.4 V and -0.4 V differential: two runs of "
+          f"{CLOCKS} clocks ({WARMUP} to settle, then {WINDOW} counted), in {base}", flush=True)
+    figures = run_windows(base, tt_header(), progress=True)
 
     # RESULT
     print()
     for label, vin in INPUTS:
-        print(f"sinc2 average at {vin:+.1f} V: {figures[label]['average']:+.5f} V")
-    print(f"worse error: {max(f['error_pct'] for f in figures.values()):.3f} % of full scale")
-    print(f"power while converting: {sum(f['power_mw'] for f in figures.values()) / len(figures):.2f} mW")
-    unsettled = [f"{vin:+.1f} V" for label, vin in INPUTS if not figures[label]["settled"]]
-    if unsettled:
-        fail(f"not settled at the start of the counted clocks ({', '.join(unsettled)}): the figures above do not "
-             f"count")
+        print(f"sinc2 average at {vin:+.1f} V: {figures[f'avg_{label}_v']:+.5f} V")
+    print(f"worse error: {figures['err_pct']:.3f} % of full scale")
+    print(f"power while converting: {figures['power_mw']:.2f} mW")
+    if not figures["settle_ok"]:
+        fail("not settled at the start of the counted clocks: the figures above do not count")
     print("bias, VCMI, VCMO and the common modes were settled at the start of both windows")
 
 

@@ -138,12 +138,18 @@ def settle(d, n, label):
 # FIGURES
 
 def dc_figures(d):
-    """Both DC windows: sinc2 averages, the worse error, the settle check and the common modes' distances
-    from VCMO (outputs) and VCMI (virtual grounds), the worse over both windows."""
+    """Both DC windows of one run: see dc_window_figures."""
+    return dc_window_figures([(label, d, n0, vin) for label, n0, vin in DC_WINDOWS])
+
+
+def dc_window_figures(windows):
+    """DC windows (label, samples, first counted clock, input): sinc2 averages, the worse error, the settle
+    check and the common modes' distances from VCMO (outputs) and VCMI (virtual grounds), the worse over
+    the windows."""
     figures = {}
     errors, out_error, in_error = [], [], []
     settled = True
-    for label, n0, vin in DC_WINDOWS:
+    for label, d, n0, vin in windows:
         ok, cm, levels = settle(d, n0, label)
         settled &= ok
         b = bits(d, n0, WINDOW)
