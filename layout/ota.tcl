@@ -222,9 +222,9 @@ dev MCB MCB $pfet [expr {-$gap / 2.0 - $h}] $y_e3 16 bottom d
 dev MCT MCT $pfet [expr {$gap / 2.0 + $h}] $y_e3 16 bottom d
 
 # CMFB switches, each an NMOS and a PMOS: from the centre out S1A, S1B, S2B, S2A on the left
-# and their mirror images S3A, S3B, S4B, S4A on the right. Strip v of each device goes up to
-# its node's track, strip u down to the refresh capacitor's track.
-set y_sw [expr {$pin(MCB.bottom) - 1.2 - 3 * 0.9 - 1.2 - 1.83}]
+# and their mirror images S3A, S3B, S4B, S4A on the right. Strip v of each device and its gate
+# go up to their tracks, strip u down to the refresh capacitor's track.
+set y_sw [expr {$pin(MCB.bottom) - 1.2 - 9 * 0.9 - 1.2 - 1.83}]
 foreach sgn {-1 1} names {{S1A S1B S2B S2A} {S3A S3B S4B S4A}} {
     set x 1.25
     foreach switch $names {
@@ -255,7 +255,7 @@ cap CVA3 $x_cv $y_cv1 $unit $unit
 cap CVA4 $x_cv $y_cv2 $unit $unit
 
 # CM sense and refresh capacitors in a row under the switches' tracks
-set y_rtop [expr {$y_sw - 1.83 - 1.2 - 5 * 0.9 - 2.5 - 3.0}]
+set y_rtop [expr {$y_sw - 1.83 - 1.2 - 0.9 - 2.5 - 3.0}]
 set x_cr [expr {1.5 + $plate(CR) / 2.0 + 1.0}]
 set x_cc [expr {$x_cr + $plate(CR) / 2.0 + 3.0 + $plate(CC) / 2.0 + 1.74}]
 set y_cap_row [expr {$y_rtop - 0.2 - $plate(CC) / 2.0}]
@@ -518,13 +518,15 @@ foreach device {MCB MCT} {
 # ---------------------------------------------------------------- CMFB SWITCHES AND CAPACITORS
 set y_vcmo [expr {$y_vctrl - 0.9}]
 set y_outsw [expr {$y_vcmo - 0.9}]
-set y_rat [expr {$pin(S1AP.bottom) - 1.2}]
-set y_rab [expr {$y_rat - 0.9}]
-set y_p1 [expr {$y_rab - 0.9}]
+set y_shield_top [expr {$y_outsw - 0.9}]
+set y_p1 [expr {$y_shield_top - 0.9}]
 set y_p2 [expr {$y_p1 - 0.9}]
 set y_p1b [expr {$y_p2 - 0.9}]
 set y_p2b [expr {$y_p1b - 0.9}]
-set y_vss_sw [expr {$y_p2b - 1.1}]
+set y_shield_bottom [expr {$y_p2b - 0.9}]
+set y_rat [expr {$pin(S1AP.bottom) - 1.2}]
+set y_rab [expr {$y_rat - 0.9}]
+set y_vss_sw [expr {$y_rab - 1.1}]
 set y_vdd_sw [expr {$y_vss_sw - 1.4}]
 set x_vctrl 34.0
 set x_out 58.0
@@ -532,7 +534,10 @@ set x_vss 59.0
 set x_top 60.0
 set x_vbpt 61.0
 
-# node (up), capacitor (down), gate and body (down) of every switch device
+# node and gate (up), capacitor and body (down) of every switch device. The clock tracks run
+# above the switches between VSS shields, away from the refresh capacitors' tracks. A clock
+# beside a floating plate's track leaves charge on the plate at each edge, and the next phase
+# dumps it into VCTRL.
 array set node_track [list S1A $y_vcmo S1B $y_vbc S2B $y_vctrl S2A $y_outsw \
     S3A $y_vcmo S3B $y_vbc S4B $y_vctrl S4A $y_outsw]
 array set cap_track [list S1A $y_rat S2A $y_rat S1B $y_rab S2B $y_rab \
@@ -546,10 +551,10 @@ foreach side {A B} names {{S1A S1B S2B S2A} {S3A S3B S4B S4A}} v_index {0 1} u_i
             set d $switch$kind
             set phase [string range $switch 0 1]$kind
             if {$side eq "A"} {
-                set xg [expr {[x1 $d.gb] + 0.3}]
+                set xg [expr {[x1 $d.g] + 0.3}]
                 set xb [expr {[x2 $d.b] - 0.3}]
             } else {
-                set xg [expr {[x2 $d.gb] - 0.3}]
+                set xg [expr {[x2 $d.g] - 0.3}]
                 set xb [expr {[x1 $d.b] + 0.3}]
             }
             # the NMOS is 1 um wide: its node via sits above its strip, clear of the other one
@@ -563,7 +568,7 @@ foreach side {A B} names {{S1A S1B S2B S2A} {S3A S3B S4B S4A}} v_index {0 1} u_i
                 net $node_track($switch) $d.v $xv
             }
             net $cap_track($switch) $d.u [xs $d $u_index]
-            net $gate_track($phase) $d.gb $xg
+            net $gate_track($phase) $d.g $xg
             net [expr {$kind eq "N" ? $y_vss_sw : $y_vdd_sw}] $d.b $xb
         }
     }
@@ -575,6 +580,10 @@ foreach y [list $y_vcmo $y_p1 $y_p2 $y_p1b $y_p2b] {
 }
 hwire m2 $y_vbc [expr {[x1 S2AP.gb] + 0.1}] [expr {[x2 S4AP.gb] - 0.1}]
 hwire m2 $y_vctrl -$x_vctrl $x_vctrl
+# VSS on both sides of the clock tracks
+foreach y [list $y_shield_top $y_shield_bottom] {
+    net $y $y -$x_vss $y $x_vss
+}
 hwire m2 $y_vss_sw -$x_vss $x_vss 1.0
 hwire m2 $y_vdd_sw [expr {[x1 S2AP.gb] + 0.1}] $x_top 1.0
 foreach y [list $y_rat $y_rab] {
@@ -583,7 +592,7 @@ foreach y [list $y_rat $y_rab] {
 }
 
 # refresh capacitors: top plate from the RAT track, bottom plate from the RAB track
-# the top plate's riser continues the PMOS switch's own, the bottom plate's runs between risers
+# the top plate's riser continues the PMOS switch's own, the bottom plate's runs beside it
 foreach cr {CRA CRB} sgn {-1 1} p {S1AP S3AP} u_index {1 0} {
     lassign $pin($cr.box) - - - y_top
     set x_t [xs $p $u_index]
