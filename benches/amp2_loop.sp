@@ -23,6 +23,7 @@ vdd vdd 0 {vdd}
 vdde vdde 0 {vdd}
 .include cells/bias.spice
 .include cells/comparator.spice
+.include src/wires.spice
 * bias cell as in the modulator: IB2 into the amplifier through a 0 V sense source, IB1 into a copy of
 * the amplifier's input diode (int1's)
 xbias vdde 0 ib1 ib2 vcmi vcmo bias
@@ -88,6 +89,8 @@ xs2nb bsn vcmo p2 p2b vdde 0 tgate
 xd1n bdn vcmo p1 p1b vdde 0 tgate
 xdrpn bdn vrefn sp spb vdde 0 tgate
 xdrnn bdn vrefp 0 vdde vdde 0 tgate
+* ---- estimated wire loads and plate parasitics, as in int_split
+xw xp xn outp outn tp tn bsp bsn bdp bdn 0 wire_int_split CS=2 CI=8 CD=1
 * ---- next stages: the comparator (clocked by P1) and the resonator's Cg (int1's virtual grounds at VCMI)
 xcmp vdde 0 outp outn p1 dout doutb comparator
 cdo dout 0 50f

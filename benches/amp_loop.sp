@@ -16,6 +16,7 @@ amp_loop: int1 amplifier (ota) with its integrator load in both phases, AC on a 
 vdd vdd 0 {vdd}
 vdde vdde 0 {vdd}
 .include cells/bias.spice
+.include src/wires.spice
 * bias cell as in the modulator: IB1 into the amplifier through a 0 V sense source, IB2 into its diode load
 xbias vdde 0 ib1 ib2 vcmi vcmo bias
 vib ib1 ib 0
@@ -83,6 +84,8 @@ xs2bn1b outn cs2bn p1 p1b vdde 0 tgate
 xs2tn1 cs2tn vcmi p1 0 vcmi_switch
 xs2tn2a cs2tn vcmi p2 p2b vdde 0 tgate
 xs2tn2b cs2tn vcmi p2 p2b vdde 0 tgate
+* ---- estimated wire loads and plate parasitics, as in int_shared
+xw xp xn outp outn cs1tp cs1tn cs1bp cs1bn 0 wire_int_shared CS=8 CI=32
 * ---- CM loop: refresh resistors with their sources, and the AC drive of the control node
 ercp outp rcp vcmo xdut.vbc 1
 rrp rcp xdut.vctrl {req}

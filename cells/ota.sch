@@ -306,12 +306,13 @@ C {devices/lab_pin.sym} 4480 1600 0 0 {name=l118 lab=B2}
 C {devices/lab_pin.sym} 4520 1630 0 1 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 4520 1600 0 1 {name=l120 lab=VSS}
 T {M28B: output NMOS of OUTN} 4560 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 1900 0 0 {name=RZA model=res_high_po_1p41 L=4 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1900 0 0 {name=RZA model=res_high_po_1p41 L=5 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1870 0 1 {name=l121 lab=OUTP}
 C {devices/lab_pin.sym} 0 1930 0 1 {name=l122 lab=ZA}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l123 lab=VSS}
-T {RZA: Miller nulling resistor, about 1.2 kOhm (1.41 wide poly, L = 4), well above 1/gm2 (about 450 Ohm at Iq = 77 uA): the Miller zero
-moves to the left half-plane and adds phase at crossover. L = 3 left 54 deg with slow devices, low R and C, 1.62 V, -40 C} 60 1880 0 0 0.2 0.2 {}
+T {RZA: Miller nulling resistor, about 1.5 kOhm (1.41 wide poly, L = 5), well above 1/gm2 (about 450 Ohm at Iq = 77 uA): the Miller zero
+moves into the left half-plane near crossover and adds phase and bandwidth. L = 3 left 54 deg with slow devices, low R and C,
+1.62 V, -40 C; L = 4 left the extracted amplifier at 100 MHz at tt and 60 deg at ss_cold, with the wire loads} 60 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1900 0 0 {name=CM1A model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1870 0 1 {name=l124 lab=ZA}
 C {devices/lab_pin.sym} 900 1930 0 1 {name=l125 lab=T1}
@@ -320,7 +321,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1900 0 0 {name=CM2A model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1800 1870 0 1 {name=l126 lab=ZA}
 C {devices/lab_pin.sym} 1800 1930 0 1 {name=l127 lab=B1}
 T {CM2A: Miller 0.5 pF to the NMOS gate} 1860 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2700 1900 0 0 {name=RZB model=res_high_po_1p41 L=4 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2700 1900 0 0 {name=RZB model=res_high_po_1p41 L=5 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 1870 0 1 {name=l128 lab=OUTN}
 C {devices/lab_pin.sym} 2700 1930 0 1 {name=l129 lab=ZB}
 C {devices/lab_pin.sym} 2680 1900 0 0 {name=l130 lab=VSS}

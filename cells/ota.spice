@@ -65,10 +65,10 @@ XM27B OUTN T2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=48 nf=12 ad='int((nf+1
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XM28B OUTN B2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=48 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRZA ZA OUTP VSS sky130_fd_pr__res_high_po_1p41 L=4 mult=1 m=1
+XRZA ZA OUTP VSS sky130_fd_pr__res_high_po_1p41 L=5 mult=1 m=1
 XCM1A ZA T1 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
 XCM2A ZA B1 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
-XRZB ZB OUTN VSS sky130_fd_pr__res_high_po_1p41 L=4 mult=1 m=1
+XRZB ZB OUTN VSS sky130_fd_pr__res_high_po_1p41 L=5 mult=1 m=1
 XCM1B ZB T2 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
 XCM2B ZB B2 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
 XCNMA INN B1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1

@@ -16,7 +16,7 @@ array set size {
 array set plate {
     CM1 15.7  CM2 15.7  CNM 4.85  CC 9.85  CV 44.7  CR 6.9
 }
-set rz_length 4
+set rz_length 5
 
 set nfet sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8_lvt
