@@ -29,7 +29,7 @@ about it and the run that covers it. A run marked "not built yet" is on the pend
      - The passive SC CMFB and two inverting stages make the CM loop positive; the outputs run to a rail.
      - high
      - The control reaches stage 1 through one added mirror.
-     - amp_loop (amp_cm_negative), cm_step (cm_recovery), fault no_cmfb_inversion
+     - amp_loop (amp_cm_negative), cm_step (cm_recovery) on the drawn amplifier; fault no_cmfb_inversion, caught by LVS
    * - R4
      - With Cs+ on the amplifier's INP both integrators invert and DOUT sticks.
      - high
