@@ -217,3 +217,39 @@ doubled or the tail current raised by half, so it was not settling. With ideal s
 virtual ground and the DAC step kicks it by up to 0.1 V; its leakage during the kick depends on the step.
 Fix: vcmi_switch, a standard-Vt NMOS (225 Ohm at ss_cold at VCMI), for the top plates of int1, int2 and
 the resonator: c3 -0.8e-4 in the same fit.
+
+## Bench clock: "timestep too small" at the clock source
+The first clock-driver deck gave the pulse a 38.56 ns width with 0.5 ns edges, which does not add up to half
+the period; the breakpoint it left beside the next period's edge collapsed the step at 88 ns. Fix: the width
+is written as 0.5*tclk less the edge time in every deck.
+
+## settle: the error was read on P2's falling edge (1.34 %, then 0.21 % at tt)
+Read where P2 crossed VDD/2, and then 90 % of VDD, int1's output already carried the top-plate switches'
+charge injection and int2's sampling kick; the waveforms showed the short-P2 and long-P2 copies equal within
+10 uV from 15 ns into P2. Fix: the output is read where clkgen's input CLK rises to end P2, before P2 moves:
+0.00005 % at tt and 0.0053 % at ss_cold (schematic).
+
+## settle: the first slew figure caught the capacitive throw (2382 V/us at tt)
+The largest |dy1/dt| caught P2D's edge throwing the output 0.3 V the wrong way through Ci in 0.2 ns, not the
+amplifier's pull. Fix: the largest slope in the step's direction over 0.5 ns windows (453 V/us at tt).
+
+## ota layout: the CMFB's refresh plates took charge from a clock track (cm_step, extracted, tt: 28 mV, 200 clocks)
+On the extracted amplifier cm_step gave a 28 mV common-mode offset and never recovered. P1 ran beside each
+refresh capacitor's floating plate for 32 um (2.49 fF); each P1 edge left about 4.5 fC there, which P2 put
+into VCTRL, against 100 fF of refresh capacitance. Fix: the clock tracks run above the switches between two
+VSS shield tracks, and every clock couples at most 0.10 fF into a plate: 0.57 mV and 16 clocks (schematic
+-0.72 mV, 16 clocks).
+
+## ota: the extracted amplifier with its wire loads at the edge of the UGF and PM budgets
+With the layout's capacitance and the integrators' wire estimates, amp_loop gave 100.0 MHz at tt (budget 100)
+and 60.4 deg at ss_cold (budget 60). Fix: nulling resistors 1.5 kOhm (L = 5 um), which move the
+compensation zero into the left half-plane near crossover: 107.7 MHz at tt, 80.8 MHz and 64.6 deg at
+ss_cold, and 58.4 deg at worst over the 40 mismatch samples (extracted, signoff sim at each corner). A 14 %
+larger tail gave about as much UGF for 4 % more power and 1.5 deg less margin, and was not taken.
+
+## no_cmfb_inversion: a schematic slip no longer reaches the benches
+Once the amplifier was simulated as drawn, the planted fault (the CMFB's added inversion dropped in the
+schematic) left cm_step's extracted circuit unchanged, so spec:cm_recovery could not fail. A matching edit of
+the layout script found no free vertical track between the sinks' gates and VCTRL. Fix: the fault is
+caught where a schematic slip now shows, by LVS of the drawn amplifier (signoff/ota.toml); cm_step and
+amp_cm_negative still judge the drawn amplifier's common-mode loop.
