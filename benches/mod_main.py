@@ -17,6 +17,18 @@ INPUTS = (("a", 0.4), ("b", -0.4))
 SAVED = ("v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) "
          "v(xdut.vcmi) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(inp) v(inn) v(vdd)")
 
+DRIVERS = """brefp rp 0 v = 'v(vdd)/2 + 0.4*v(ramp)'
+brefn rn 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
+xin   sigp sign inp inn 0 src_input
+xref  rp rn refp refn src_ref
+vddx  vddx 0 pwl(0 0 1u {vdd})
+vck   ck 0 pulse(0 {vdd} {t0} 0.5n 0.5n '0.5*tclk-0.5n' {tclk})
+xck   ck clk vddx 0 src_clock
+cdo   dout 0 50f
+cdob  doutb 0 50f
+xdut  vdd 0 inp inn refp refn clk dout doutb shamod
+"""
+
 DECK = """shamod: the modulator on a {vin:+.1f} V differential DC input
 {header}
 .include {root}/src/shamod.spice
@@ -31,17 +43,7 @@ vdd   vdd 0 pwl(0 0 1u {{vdd}})
 bramp ramp 0 v = 'min(max(v(vdd)/{{vdd}}, 0), 1)'
 bsigp sigp 0 v = 'v(vdd)/2 + v(ramp)*({vin})/2'
 bsign sign 0 v = 'v(vdd)/2 - v(ramp)*({vin})/2'
-brefp rp 0 v = 'v(vdd)/2 + 0.4*v(ramp)'
-brefn rn 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
-xin   sigp sign inp inn 0 src_input
-xref  rp rn refp refn src_ref
-vddx  vddx 0 pwl(0 0 1u {{vdd}})
-vck   ck 0 pulse(0 {{vdd}} {{t0}} 0.5n 0.5n '0.5*tclk-0.5n' {{tclk}})
-xck   ck clk vddx 0 src_clock
-cdo   dout 0 50f
-cdob  doutb 0 50f
-xdut  vdd 0 inp inn refp refn clk dout doutb shamod
-
+{drivers}
 .control
 set num_threads=1
 save {saved} i(vdd)
@@ -104,7 +106,8 @@ def tt_header():
 
 def write_deck(folder, vin, header):
     os.makedirs(folder, exist_ok=True)
-    deck = DECK.format(vin=vin, header=header, root=ROOT, saved=SAVED, clocks=CLOCKS, warmup=WARMUP, window=WINDOW,
+    deck = DECK.format(vin=vin, header=header, root=ROOT, drivers=DRIVERS, saved=SAVED, clocks=CLOCKS, warmup=WARMUP,
+                       window=WINDOW,
                        every=REPORT_EVERY, data=os.path.join(folder, "window.dat"))
     path = os.path.join(folder, "run.sp")
     with open(path, "w") as f:

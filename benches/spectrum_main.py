@@ -37,17 +37,7 @@ bramp ramp 0 v = 'min(max(v(vdd)/{{vdd}}, 0), 1)'
 vdif  dif 0 sin(0 0.4 {{fin}} '{{t0}} + {warmup}*{{tclk}}')
 bsigp sigp 0 v = 'v(vdd)/2 + v(ramp)*v(dif)/2'
 bsign sign 0 v = 'v(vdd)/2 - v(ramp)*v(dif)/2'
-brefp rp 0 v = 'v(vdd)/2 + 0.4*v(ramp)'
-brefn rn 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
-xin   sigp sign inp inn 0 src_input
-xref  rp rn refp refn src_ref
-vddx  vddx 0 pwl(0 0 1u {{vdd}})
-vck   ck 0 pulse(0 {{vdd}} {{t0}} 0.5n 0.5n '0.5*tclk-0.5n' {{tclk}})
-xck   ck clk vddx 0 src_clock
-cdo   dout 0 50f
-cdob  doutb 0 50f
-xdut  vdd 0 inp inn refp refn clk dout doutb shamod
-
+{drivers}
 .control
 set num_threads=1
 save {saved}
@@ -109,7 +99,7 @@ def main():
     os.makedirs(folder)
     cells = sorted(glob.glob(os.path.join(ROOT, "cells", "*.spice")))
     deck = DECK.format(corner=corner, cycles=cycles, clocks=clocks, header=header(process, rescap), reltol=reltol,
-                       temp=temp, vdd=vdd, cells="\n".join(f".include {c}" for c in cells), root=ROOT, warmup=WARMUP,
+                       temp=temp, vdd=vdd, drivers=mod_main.DRIVERS, cells="\n".join(f".include {c}" for c in cells), root=ROOT, warmup=WARMUP,
                        saved=SAVED, every=REPORT_EVERY, data=os.path.join(folder, "spectrum.dat"))
     path = os.path.join(folder, "run.sp")
     with open(path, "w") as f:
