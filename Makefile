@@ -17,7 +17,7 @@ MAGIC  ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT ?= klayout
 
-.PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png spectrum clean
+.PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png spectrum int1-fit clean
 
 # xschem writes the netlist, then the absolute sch_path line is replaced by a fixed header, so
 # that a netlist written in any clone equals the committed one.
@@ -78,3 +78,7 @@ crossings:
 spectrum:
 	python3 benches/spectrum_main.py tt 2048 4 1e-4 & p1=$$!; python3 benches/spectrum_main.py ss_hot 2048 4 1e-4 & p2=$$!; \
 	  rc=0; wait $$p1 || rc=1; wait $$p2 || rc=1; exit $$rc
+
+# int1's step fitted per clock on a bounded random sequence (outside CI), at reltol 1e-4 and 1e-5
+int1-fit:
+	python3 benches/int1_fit.py 1e-4 200 && python3 benches/int1_fit.py 1e-5 200

@@ -97,11 +97,15 @@ def tt_header():
     lib = os.path.join(pdk, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     if not os.path.exists(lib):
         fail(f"no combined library at {lib}")
+    return "\n".join([f".lib {lib} tt", ".option reltol=1e-3", ".temp 27", ".param vdd = 1.8"] +
+                     [f".include {c}" for c in cell_netlists()])
+
+
+def cell_netlists():
     cells = sorted(glob.glob(os.path.join(ROOT, "cells", "*.spice")))
     if not cells:
         fail("no cell netlists in cells/")
-    return "\n".join([f".lib {lib} tt", ".option reltol=1e-3", ".temp 27", ".param vdd = 1.8"] +
-                     [f".include {c}" for c in cells])
+    return cells
 
 
 def write_deck(folder, vin, header):

@@ -3,7 +3,6 @@
 
 usage: spectrum_main.py CORNER [CLOCKS CYCLES RELTOL]   (CORNER: tt or ss_hot)
 """
-import glob
 import os
 import shutil
 import sys
@@ -97,7 +96,7 @@ def main():
     if os.path.exists(folder):
         shutil.rmtree(folder)
     os.makedirs(folder)
-    cells = sorted(glob.glob(os.path.join(ROOT, "cells", "*.spice")))
+    cells = mod_main.cell_netlists()
     deck = DECK.format(corner=corner, cycles=cycles, clocks=clocks, header=header(process, rescap), reltol=reltol,
                        temp=temp, vdd=vdd, drivers=mod_main.DRIVERS, cells="\n".join(f".include {c}" for c in cells), root=ROOT, warmup=WARMUP,
                        saved=SAVED, every=REPORT_EVERY, data=os.path.join(folder, "spectrum.dat"))
