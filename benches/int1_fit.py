@@ -94,18 +94,22 @@ def pwl(values, offset):
 
 
 def fit(y1, u, d):
-    """Least squares of each clock's step, in full-scale units: dy = a_u u - a_v v + e y + c3 u^3 + f.
-    y1[n] is int1's output held in P1 of clock n, after the P2 of clock n-1."""
+    """Least squares of each clock's step, in full-scale units:
+        dy = a_u u - a_v v + e y + c3 u^3 + p u' + q v' + f
+    where u' and v' are the previous clock's input and decision (the input's RC still holds part of the
+    sampling capacitor's kick from that clock). y1[n] is int1's output held in P1 of clock n, after the P2
+    of clock n-1."""
     y = np.asarray(y1, dtype=float) / FS_V
     u = np.asarray(u, dtype=float) / FS_V
     v = np.where(np.asarray(d) > 0, 1.0, -1.0)
     if len(y) != len(u) or len(u) != len(v) or len(y) < SKIP + 20:
         raise ValueError("the sequence and the samples do not match, or there are too few")
     dy = y[SKIP + 1:] - y[SKIP:-1]
-    us, vs, ys = u[SKIP:-1], v[SKIP:-1], y[SKIP:-1]
-    a = np.c_[us, -vs, ys, us ** 3, np.ones_like(us)]
+    now, before = slice(SKIP, -1), slice(SKIP - 1, -2)
+    a = np.c_[u[now], -v[now], y[now], u[now] ** 3, u[before], v[before], np.ones_like(dy)]
     c, *_ = np.linalg.lstsq(a, dy, rcond=None)
-    return {"a_u": c[0], "a_v": c[1], "leak": c[2], "c3": c[3], "resid": float(np.std(dy - a @ c))}
+    return {"a_u": c[0], "a_v": c[1], "leak": c[2], "c3": c[3], "u_before": c[4], "v_before": c[5],
+            "resid": float(np.std(dy - a @ c))}
 
 
 def samples(path, clocks):

@@ -11,14 +11,15 @@ import int1_fit  # noqa: E402
 CLOCKS = 260
 
 
-def steps(a_u=0.25, a_v=0.2497, leak=-6e-5, c3=0.0, noise=0.0, seed=2):
+def steps(a_u=0.25, a_v=0.2497, leak=-6e-5, c3=0.0, before=(0.0, 0.0), noise=0.0, seed=2):
     """int1's output, clock by clock, from a known step law on the bench's own sequence (volts)."""
     u, d = int1_fit.sequence(CLOCKS)
     us, v = u / 0.8, np.where(d > 0, 1.0, -1.0)
     rng = np.random.default_rng(seed)
     y = np.zeros(CLOCKS)
-    for n in range(CLOCKS - 1):
-        y[n + 1] = y[n] + a_u * us[n] - a_v * v[n] + leak * y[n] + c3 * us[n] ** 3 + noise * rng.normal()
+    for n in range(1, CLOCKS - 1):
+        y[n + 1] = (y[n] + a_u * us[n] - a_v * v[n] + leak * y[n] + c3 * us[n] ** 3 + before[0] * us[n - 1]
+                    + before[1] * v[n - 1] + noise * rng.normal())
     return y * 0.8, u, d
 
 
@@ -29,6 +30,13 @@ def test_known_cubic_is_found_with_its_sign(c3):
     assert result["c3"] == pytest.approx(c3, rel=0.02)
     assert result["a_u"] == pytest.approx(0.25, rel=1e-4)
     assert result["a_v"] == pytest.approx(0.2497, rel=1e-4)
+
+
+def test_the_previous_clock_is_not_taken_for_a_cubic():
+    y, u, d = steps(c3=0.0, before=(8e-4, 4.5e-4))
+    result = int1_fit.fit(y, u, d)
+    assert abs(result["c3"]) < 1e-7
+    assert result["u_before"] == pytest.approx(8e-4, rel=1e-3) and result["v_before"] == pytest.approx(4.5e-4, rel=1e-3)
 
 
 def test_input_and_reference_gains_are_not_swapped():
