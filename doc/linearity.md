@@ -32,7 +32,7 @@ leakage during that kick depends on the step. The top plates of int1, int2 and t
 through vcmi_switch, a standard-Vt NMOS (225 Ohm at 1.62 V, -40 C), which cut c3 by about five times.
 The residual of about 5e-5 with the real amplifier is numerical noise of the transient at that tolerance.
 
-With the project's bench (`make int1-fit` on commit ba0a375, the drivers of benches/sources.spice), the fit
+With the project's bench (`make int1-fit` on the circuit of commit 975ac19, the drivers of benches/sources.spice), the fit
 also takes the previous clock's input and decision, u' and v': the anti-alias RC (10 ns) still holds part of
 the sampling capacitor's kick from that clock when P1D opens, a linear memory of about 1e-3.
 
