@@ -8,9 +8,11 @@ Incorporating Negative Miller and Miller Compensation" (2018), carried to 1.8 V 
 input common mode into a folded summing circuit, the cross-coupled negative Miller pair, class-AB outputs with
 the floating class-AB control, and a switched-capacitor common-mode feedback.
 
-This is the first release: the whole modulator on transistors (xschem leaf cells, SPICE above them), converting
-DC and slow sine inputs at typical. Corners, mismatch and the drawn amplifier come next; the model of errors and
-noise, the sinc3 decimator and the datasheet after that. What is not met or not built yet is listed, with its
+This is the second release. The whole modulator runs on transistors at five corners of process, supply and
+temperature, fed through real source impedances with estimated wire loads, and with every block biased by the
+bias cell. The first-integrator amplifier and its switch cells are drawn in Magic Tcl (DRC and LVS clean), and
+every bench that holds them simulates their extraction. The model of errors and noise, the sinc3 decimator,
+its flow and the datasheet come with the third release. What is not met or not built yet is listed, with its
 figure or reason, in signoff/pending.
 
 ## Block diagram
@@ -30,14 +32,28 @@ g = Cg/Ci1 = 13 fF / 4 pF):
 
 | block | file | what it is |
 |---|---|---|
-| ota | cells/ota.sch | the integrator amplifier (int1 on 20 uA, int2 on 10 uA) |
-| tgate | cells/tgate.sch | lvt transmission-gate unit, arrayed with m |
+| ota | cells/ota.sch, layout/ota.tcl | the integrator amplifier (int1 on IB1, int2 on IB2), drawn for int1 |
+| tgate, tgate_wide | cells/tgate.sch, cells/tgate_wide.sch, layout/tgate.tcl | lvt transmission gates: the unit, and int1's four-unit switch |
+| vcmi_switch | cells/vcmi_switch.sch, layout/tgate.tcl | standard-Vt NMOS from the top plates to VCMI |
 | comparator | cells/comparator.sch | StrongARM latch and NAND SR latch, clocked by P1 |
 | clkgen | cells/clkgen.sch | non-overlapping P1/P2, delayed bottom-plate P1D/P2D, complements |
 | dacsel | cells/dacsel.sch | both DAC selects from D and P2D |
-| bias | cells/bias.sch | beta multiplier with a DC-acting start-up; IB1, IB2; VCMI, VCMO ladder |
+| bias | cells/bias.sch | beta multiplier on an n+ diffusion resistor, with a DC-acting start-up; IB1, IB2; VCMI, VCMO ladder |
 | integrators | src/integrator.spice | int_shared (int1) and int_split (int2), MIM unit arrays |
-| shamod | src/shamod.spice | the top level, with the resonator |
+| shamod | src/shamod.spice | the top level, with the resonator and the reference decoupling (10 pF) |
+| wire loads | src/wires.spice | estimated capacitance on every net above the leaves, from a floorplan sketch |
+
+## Interface
+
+What the IP expects of its sources; the benches model each in benches/sources.spice.
+
+| port | the IP expects | bench model |
+|---|---|---|
+| VDD, VSS | 1.62 to 1.98 V | ramped from 0 in 1 us |
+| INP, INN | common mode VDD/2, +-0.8 V differential full scale, 100 kHz band; at least 20 pF to VSS per pin behind at most 500 Ohm (10 ns), so that Cs1's sampling kick settles within P1D | 100 Ohm + 400 Ohm + 20 pF per side |
+| VREFP, VREFN | VDD/2 +- 0.4 V, tracking VDD; charge only, up to 0.8 pC per line at each P2D, about 5 uA mean per line; at most 100 Ohm at fs and above (the IP holds 10 pF between the lines) | 100 Ohm per line |
+| CLK | 12.8 MHz, 50 %, 0/VDD CMOS, edges of 0.5 ns or less | the kit's clkbuf_2 on its own supply, 30 fF of route |
+| DOUT, DOUTB | at most 50 fF each; 1 = positive, valid from P1 rise + 5 ns to the next P1 rise | 50 fF |
 
 ## Results
 
@@ -93,19 +109,23 @@ cm_recovery. Both were caught in the run above.
 
 ## Running it
 
-A fresh machine of this project's kind (SKY130 under $PDK_ROOT, ngspice, xschem, Python 3 with NumPy) also needs
-`signoff`, the project's sign-off tool: it runs every bench at every corner and judges the specification's rows.
-Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
-list (signoff/pending).
+A fresh machine of this project's kind (SKY130 under $PDK_ROOT, ngspice, xschem, Magic, netgen, KLayout,
+Python 3 with NumPy and pytest) also needs `signoff`, the project's sign-off tool: it runs every bench at
+every corner, checks the drawn cells and judges the specification's rows. Only a last line of SIGNOFF PASS
+is signed off; SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending).
 
-The main job, the modulator at tt on DC inputs of +0.4 V and -0.4 V differential, printing the sinc2 averages
-(avg_a_v, avg_b_v), their worse error (err_pct, % of full scale) and the power:
+The main job, the modulator at tt on DC inputs of +0.4 V and -0.4 V differential, as two runs at once that
+report the clocks done and then print the two sinc2 averages, the worse error in % of full scale and the
+power:
 
     make sim
 
-The tests (fresh netlists for the committed-netlist check, then `signoff run signoff/shamod.toml`, then the
-pending list):
+The tests: fresh netlists for the committed-netlist check, the measurement scripts' tests (pytest), the
+layout, then `signoff run` on each configuration in signoff/ (shamod, ota and crossing), then the pending
+list:
 
     make test
 
-`bash .ci/run` installs what the run uses and then runs `make test`.
+`bash .ci/run` installs what the run uses and then runs `make test`. Records too long for CI are make
+targets whose results are in doc/: `make crossings` (Crossings), `make spectrum` and `make int1-fit`
+(Linearity). `make layout-png` redraws doc/ota_layout.png from the layout.
