@@ -128,5 +128,5 @@ about it and the run that covers it. A run marked "not built yet" is on the pend
    * - S7
      - Slow devices with low R and C at 1.62 V, -40 C: PM 53.4 deg and CM PM 43.4 deg.
      - medium
-     - Nulling resistors 1.2 kOhm and a 4 pF CMFB control capacitor.
-     - crossings configuration (make crossings), recorded in doc/crossings.md
+     - Nulling resistors 1.5 kOhm and a 4 pF CMFB control capacitor.
+     - signoff/crossing.toml in CI; make crossings, recorded in Crossings

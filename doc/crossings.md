@@ -16,8 +16,11 @@ The rows are those of signoff/shamod.toml on the same figures, with the same bou
 
 ## Results
 
-Schematic, amplifier rows on amp_loop with the bias cell, run of 2026-12-25 on the cells as committed with
-the crossings configuration (SIGNOFF PASS, 21 of 21 rows at every crossing).
+Schematic, amplifier rows on amp_loop and amp2_loop with the bias cell: `make crossings` on commit 77c127c
+(SIGNOFF PASS, 21 of 21 rows at every crossing). The design changed after that run: vcmi_switch at the top
+plates, nulling resistors of 1.5 kOhm, and the wire estimates in the amplifier benches. The crossing that
+needed mending is rerun on every CI run with the current design, on the extracted amplifier
+(signoff/crossing.toml); the rest wait for the next `make crossings`.
 
 | row | bound | ss_hv_cold | ff_lv_hot | ss_lowrc_cold | ff_highrc_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|
@@ -49,9 +52,9 @@ at fs_cold, 7.6 mV. Both are positive, so op_ok holds.
 
 Before the compensation was mended, slow devices with low R and C at 1.62 V and -40 C gave 54.5 deg of
 differential phase margin and 43.6 deg of common-mode margin, under amp_pm and amp_cm_pm. The nulling
-resistors went from 0.97 to 1.2 kOhm and the CMFB control capacitor from 3 to 4 pF (see Design failures, "phase margins at the crossing of slow devices with low R and C"), which
+resistors went from 0.97 to 1.2 kOhm (1.5 kOhm since) and the CMFB control capacitor from 3 to 4 pF (see Design failures, "phase margins at the crossing of slow devices with low R and C"), which
 gives the 58.8 and 49.9 deg above. That crossing is kept as the corner of signoff/crossing.toml, which CI
 runs on amp_loop and amp2_loop alone.
 
 The figures here are from the schematic. The extracted amplifier is judged at the five corners of the
-specification.
+specification and at the mended crossing.
