@@ -57,55 +57,39 @@ What the IP expects of its sources; the benches model each in benches/sources.sp
 
 ## Results
 
-All figures below come from one run: `bash .ci/run` (which runs `signoff run signoff/shamod.toml`) on a clean
-clone of commit 54d4ff3, 2026-12-25, with an empty HOME, on 8 cores, verdict SIGNOFF OPEN: every row below is met except the
-project's 66 dB gain budget at ff_hot, and the model and decimator rows wait for parts not built yet (see
-signoff/pending). The amplifier rows are judged on the schematic (no layout yet). CI wall time: 1402 s on
-8 cores (120 CPU-minutes, so about an hour on 2 cores; the slowest single run, mod_dc at ff_cold, took about
-21 minutes).
+The figures below come from one run, `bash .ci/run` on a clean clone of commit 7e84206 with an empty HOME, on
+8 cores, started 2026-12-25 14:16, unless a row names another run. That run simulates the drawn amplifier and
+switch cells from their extraction (capacitance only) in every bench that holds them; the other cells are
+schematics with estimated wire loads. Schematic figures for the amplifier come from
+`signoff sim signoff/shamod.toml amp_loop --corner C --schematic` (and amp2_loop) on the same circuit.
+RESULTS_STATE
 
-The modulator on transistors (benches mod_dc and mod_sine):
+The modulator on transistors (benches mod_dc, mod_sine, overload):
 
-| figure | row, limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| sinc2 error, worse of +-0.4 V, % of full scale | mod_dc <= 1.5 (all corners); mod_dc_typical | 0.131 | 0.085 | 0.104 | 0.153 | 0.104 |
-| sinc2 average at +0.4 V / -0.4 V, V | - | 0.3990 / -0.3990 | 0.3994 / -0.3993 | 0.3992 / -0.3992 | 0.3989 / -0.3988 | 0.3992 / -0.3992 |
-| power while converting, mW | mod_power <= 3.4 (tt) | 1.81 | 0.99 | 1.46 | 2.21 | 3.05 |
-| settle check at both windows (R10) | mod_dc_settled = 1 | 1 | 1 | 1 | 1 | 1 |
-| -6 dBFS 25 kHz sine, sinc3 error, % rms of full scale | mod_sine_err <= 0.5 (tt) | 0.091 | - | - | - | - |
+MOD_TABLE
 
-The first-integrator amplifier with its integrator load (bench amp_loop; mismatch: 40 samples at ss_cold):
+The first-integrator amplifier with its integrator load (bench amp_loop), schematic / extracted, and the
+second amplifier on its own load (amp2_loop, extracted):
 
-| figure | row, limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| DC gain, dB | amp_gain >= 60; budget 66 | 72.1 | 73.4 | 71.0 | 73.8 | 64.1 (under the budget) |
-| UGF with the P2 load, MHz | amp_ugf >= 60; R7 100 at tt, 75 | 108 | 103 | 85.6 | 148 | 113 |
-| differential PM, worse phase, deg | amp_pm >= 55; budget 60 | 70.4 | 67.1 | 71.9 | 68.2 | 70.0 |
-| lowest PM of 40 mismatch samples, deg | amp_pm_mismatch >= 50 | - | 61.5 | - | - | - |
-| CM loop PM, deg | amp_cm_pm >= 45; budget 50 | 63.7 | 64.5 | 71.5 | 55.1 | 54.3 |
-| CM loop DC gain negative; operating point (R3, R8) | amp_cm_negative, amp_op_ok | yes, ok | yes, ok | yes, ok | yes, ok | yes, ok |
-| output quiescent current per side, uA (R6) | amp_iq 0.6 to 1.6 x tt | 75.5 | 47.6 | 67.3 | 84.3 | 102.3 |
-| amplifier power (int1's), uW | - | 1098 | 834 | 930 | 1291 | 1368 |
-| CM recovery from a 0.3 V push, clocks (R3) | cm_recovery <= 32 | 10 | 10 | 9 | 11 | 10 |
+AMP_TABLE
+
+Over 40 mismatch samples at ss_cold the extracted amplifier's lowest phase margin was MM_MIN deg
+(amp_pm_mismatch >= 50; the schematic's lowest was 63.2 deg). At the crossing of slow devices with low R
+and C at 1.62 V and -40 C (signoff/crossing.toml, extracted) amp_loop gave 56.8 deg and a CM margin of
+49.2 deg, amp2_loop 57.2 and 55.2 deg. The other crossings are in Crossings (doc/), and the long spectra and
+int1's step fit in Linearity (doc/).
 
 The guarding block runs:
 
-| figure | row, limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| int1 one-clock step / expected, D = 1 and D = 0 (R4) | int1_step_* 0.95 to 1.05 | 0.999, 0.999 | 0.999, 0.999 | 0.999, 0.999 | 0.998, 0.998 | 0.998, 0.999 |
-| int2 one-clock step / expected, D = 1 and D = 0 (R4) | int2_step_* 0.95 to 1.05 | 1.000, 0.999 | 1.000, 0.999 | 1.000, 1.000 | 0.999, 0.999 | 0.999, 1.000 |
-| resonator y2-to-y1 step / -g (second review, case 1) | res_step 0.8 to 1.25 | 1.007 | 1.049 | 1.049 | 0.958 | 0.949 |
-| comparator: +-1 mV decided right (R4); delay, ns | comp_polarity = 1; comp_delay <= 5 | 1; 0.76 | 1; 1.69 | 1; 1.19 | 1; 0.53 | 1; 0.53 |
-| clock non-overlap, least / largest, ns | clk_nov_min >= 1, clk_nov_max <= 4 | 1.82 / 2.59 | 2.58 / 3.72 | 2.62 / 3.72 | 1.27 / 1.81 | 1.44 / 2.05 |
-| top plates open before bottom plates, ns | td_top_bottom >= 0.2 | 0.56 | 0.82 | 0.82 | 0.37 | 0.44 |
-| int1 switch on-resistance at VDD/2, Ohm (R5) | sw_ron <= 500 | 115 | 492 | 257 | 59 | 75 |
-| bias start-up, worst of three starts, us (R9) | bias_settle <= 5 | 1.09 | 2.00 | 1.51 | 1.01 | 0.88 |
-| start-up branch after start, % of core (R9) | bias_branch <= 1 | 0.091 | 0.004 | 0.030 | 0.195 | 0.273 |
-| IB1, uA (constant gm: follows 1/(mu R^2)) | - | 19.5 | 13.5 | 18.6 | 20.4 | 27.8 |
+BLOCK_TABLE
 
-Planted faults (each applied to a copy by signoff): tests/faults/no_startup.patch (the bias start-up removed)
-fails bias_settle; tests/faults/no_cmfb_inversion.patch (the CMFB's added inversion dropped) fails
-cm_recovery. Both were caught in the run above.
+The drawn amplifier (signoff/ota.toml, the same run): DRC clean and LVS matched for ota, tgate, tgate_wide
+and vcmi_switch; ota 24,171 um2 with 1972 fF of wiring. Its layout is doc/ota_layout.png.
+
+Planted faults, each applied to a copy by signoff: tests/faults/no_startup.patch (the bias start-up removed)
+fails startup; tests/faults/no_cmfb_inversion.patch (the CMFB's added inversion dropped in the schematic)
+fails LVS of the drawn amplifier; tests/faults/cnm_uncrossed.patch (the negative Miller pair drawn uncrossed)
+fails LVS. CI_FAULTS
 
 ## Running it
 
