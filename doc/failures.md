@@ -253,3 +253,10 @@ schematic) left cm_step's extracted circuit unchanged, so spec:cm_recovery could
 the layout script found no free vertical track between the sinks' gates and VCTRL. Fix: the fault is
 caught where a schematic slip now shows, by LVS of the drawn amplifier (signoff/ota.toml); cm_step and
 amp_cm_negative still judge the drawn amplifier's common-mode loop.
+
+## CI: runs stopped at their time limits (CI run of 7e84206)
+With the extracted amplifier (331 devices against the schematic's 70) every bench that holds it runs about
+four times slower, and with mod_dc's two windows at once thirteen ngspice runs shared the eight cores. int_step
+at tt and ss_cold passed the default 30-minute limit and were stopped, and mod_dc at ff_cold and mod_sine came
+near their 60 minutes. Fix: limits of 110 minutes for mod_dc and mod_sine, 100 for int_step, settle and overload
+and 60 for cm_step. CI now takes about 100 minutes on 8 cores by that run, over the 30-minute aim.
