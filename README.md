@@ -63,10 +63,10 @@ switch cells from their extraction (capacitance only) in every bench that holds 
 schematics with estimated wire loads. Schematic figures for the amplifier come from
 `signoff sim signoff/shamod.toml amp_loop --corner C --schematic` (and amp2_loop) on the same circuit.
 When this README was written that run had not ended, for the session's time. By then the tests,
-signoff/crossing.toml and signoff/ota.toml had passed (SIGNOFF PASS), and every amplifier bench, bias_start and
-mod_dc at four corners had finished. int_step at tt and ss_cold had been stopped by the 30-minute limit that the
-configuration then gave it, with thirteen runs sharing the eight cores, and mod_dc at ff_cold and mod_sine were
-near their 60-minute limits. The limits were raised after that run (mod_dc and mod_sine 110 minutes, int_step,
+signoff/crossing.toml and signoff/ota.toml had passed (SIGNOFF PASS), and every amplifier bench, bias_start,
+cm_step, comp_pol, clk_nov, sw_ron and mod_dc at all five corners had finished. int_step at tt and ss_cold had
+been stopped by the 30-minute limit that the configuration then gave it, with thirteen runs sharing the eight
+cores, and mod_sine was near its 60-minute limit. The limits were raised after that run (mod_dc and mod_sine 110 minutes, int_step,
 settle and overload 100, cm_step 60); the final commit was not run in full again. A '-' marks a figure that the
 run had not produced; the block figures below the tables come from the earlier runs named there. By that run, CI
 takes about 100 minutes on 8 cores, over the 30-minute aim: the extracted amplifier has 331 devices against the
@@ -76,11 +76,11 @@ The modulator on transistors (benches mod_dc, mod_sine, overload):
 
 | figure | row, limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| sinc2 error, worse of +-0.4 V, % of full scale | mod_dc <= 1.5; mod_dc_typical | 0.061 | 0.076 | 0.079 | - | 0.082 |
-| sinc2 average at +0.4 V / -0.4 V, V | - | 0.3995 / -0.3996 | 0.3994 / -0.3994 | 0.3994 / -0.3994 | - | 0.3993 / -0.3993 |
-| power while converting, mW | mod_power <= 3.4 (tt) | 1.87 | 1.21 | 1.55 | - | 2.70 |
-| settle check at both windows (R10) | mod_dc_settled = 1 | 1 | 1 | 1 | - | 1 |
-| output / virtual-ground common modes from VCMO / VCMI, mV (R8) | mod_cm_out, mod_cm_in <= 20 | 1.8 / 3.4 | 3.8 / 4.2 | 1.7 / 3.3 | - | 9.2 / 7.2 |
+| sinc2 error, worse of +-0.4 V, % of full scale | mod_dc <= 1.5; mod_dc_typical | 0.061 | 0.076 | 0.079 | 0.046 | 0.082 |
+| sinc2 average at +0.4 V / -0.4 V, V | - | 0.3995 / -0.3996 | 0.3994 / -0.3994 | 0.3994 / -0.3994 | 0.3997 / -0.3996 | 0.3993 / -0.3993 |
+| power while converting, mW | mod_power <= 3.4 (tt) | 1.87 | 1.21 | 1.55 | 2.24 | 2.70 |
+| settle check at both windows (R10) | mod_dc_settled = 1 | 1 | 1 | 1 | 1 | 1 |
+| output / virtual-ground common modes from VCMO / VCMI, mV (R8) | mod_cm_out, mod_cm_in <= 20 | 1.8 / 3.4 | 3.8 / 4.2 | 1.7 / 3.3 | 8.2 / 3.2 | 9.2 / 7.2 |
 | overload recovery, transistors / ideal loop, clocks (R11) | overload_recovery: excess <= 2 | - | - | - | - | - |
 | common modes back after overload | overload_cm = 1 | - | - | - | - | - |
 | -6 dBFS 25 kHz sine, sinc3 error, % rms of full scale | mod_sine_err <= 0.5 (tt) | - | - | - | - | - |
@@ -99,7 +99,7 @@ second amplifier on its own load (amp2_loop, extracted):
 | int2 amplifier: PM / CM PM, deg | amp2_pm, amp2_cm_pm >= 45 | 77.6 / 70.5 | 65.7 / 75.8 | 76.0 / 75.9 | 78.2 / 63.5 | 82.0 / 62.4 |
 | int2 amplifier: UGF, MHz; gain, dB | - | 67.3; 70.8 | 48.3; 69.3 | 50.5; 69.9 | 95.9; 72.0 | 86.3; 67.1 |
 | amplifier power (int1's), uW | - | 1100 | 699 | 911 | 1310 | 1579 |
-| CM recovery from a 0.3 V push, clocks (R3) | cm_recovery <= 32 | - | - | - | - | - |
+| CM recovery from a 0.3 V push, clocks (R3) | cm_recovery <= 32 | 16 | 16 | 16 | - | 15 |
 
 Over 40 mismatch samples at ss_cold the extracted amplifier's lowest phase margin was 58.4 deg
 (amp_pm_mismatch >= 50; the schematic's lowest was 63.2 deg). At the crossing of slow devices with low R
@@ -136,10 +136,6 @@ named, on the commits given; schematic unless marked extracted):
 | int1 step / expected, D = 1, D = 0 | int_step, commit 1f6259f | 0.996, 0.994 | 0.994, 0.993 | - | - | - |
 | int1 step / expected, extracted | int_step, commit 380fb34 | 0.995, 0.994 | - | - | - | - |
 | int2 step / expected, D = 1, D = 0; resonator / -g | int_step, commit 1f6259f | 1.004, 1.000; 1.002 | 1.002, 0.999; 1.047 | - | - | - |
-| CM recovery, clocks (cm_recovery <= 32), extracted | cm_step, commit 5c4c68a | 16 | 16 | - | - | 15 |
-| comparator delay, ns (polarity right at every corner) | comp_pol, commit 1f6259f | 0.80 | 1.79 | 1.27 | 0.55 | 0.54 |
-| clock non-overlap, least / largest, ns | clk_nov, commit 1f6259f | 1.85 / 2.59 | 2.64 / 3.74 | 2.67 / 3.73 | 1.30 / 1.81 | 1.47 / 2.06 |
-| int1 switch on-resistance, Ohm | sw_ron, commit 30c7d83 | 115 | 478 | - | - | - |
 
 The drawn amplifier (signoff/ota.toml, the same run): DRC clean and LVS matched for ota, tgate, tgate_wide
 and vcmi_switch; ota 24,171 um2 with 1972 fF of wiring. Its layout is doc/ota_layout.png.
