@@ -64,9 +64,9 @@ schematics with estimated wire loads. Schematic figures for the amplifier come f
 `signoff sim signoff/shamod.toml amp_loop --corner C --schematic` (and amp2_loop) on the same circuit.
 When this README was written that run had not ended, for the session's time. By then the tests,
 signoff/crossing.toml and signoff/ota.toml had passed (SIGNOFF PASS), and every amplifier bench, bias_start,
-cm_step, comp_pol, clk_nov, sw_ron and mod_dc at all five corners had finished. int_step at tt and ss_cold had
-been stopped by the 30-minute limit that the configuration then gave it, with thirteen runs sharing the eight
-cores, and mod_sine was near its 60-minute limit. The limits were raised after that run (mod_dc and mod_sine 110 minutes, int_step,
+cm_step, comp_pol, clk_nov, sw_ron and mod_dc at all five corners had finished. int_step at four corners had
+been stopped by the 30-minute limit that the configuration then gave it, and mod_sine by its 60 minutes, with
+thirteen runs sharing the eight cores and no error in their logs. The limits were raised after that run (mod_dc and mod_sine 110 minutes, int_step,
 settle and overload 100, cm_step 60); the final commit was not run in full again. A '-' marks a figure that the
 run had not produced; the block figures below the tables come from the earlier runs named there. By that run, CI
 takes about 100 minutes on 8 cores, over the 30-minute aim: the extracted amplifier has 331 devices against the
