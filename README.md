@@ -81,8 +81,8 @@ The modulator on transistors (benches mod_dc, mod_sine, overload):
 | power while converting, mW | mod_power <= 3.4 (tt) | 1.87 | 1.21 | 1.55 | 2.24 | 2.70 |
 | settle check at both windows (R10) | mod_dc_settled = 1 | 1 | 1 | 1 | 1 | 1 |
 | output / virtual-ground common modes from VCMO / VCMI, mV (R8) | mod_cm_out, mod_cm_in <= 20 | 1.8 / 3.4 | 3.8 / 4.2 | 1.7 / 3.3 | 8.2 / 3.2 | 9.2 / 7.2 |
-| overload recovery, transistors / ideal loop, clocks (R11) | overload_recovery: excess <= 2 | - | - | - | - | - |
-| common modes back after overload | overload_cm = 1 | - | - | - | - | - |
+| overload recovery, transistors / ideal loop, clocks (R11) | overload_recovery: excess <= 2 | 14 / 14 | 14 / 13 | - | - | - |
+| common modes back after overload | overload_cm = 1 | 1 | 1 | - | - | - |
 | -6 dBFS 25 kHz sine, sinc3 error, % rms of full scale | mod_sine_err <= 0.5 (tt) | - | - | - | - | - |
 
 The first-integrator amplifier with its integrator load (bench amp_loop), schematic / extracted, and the
