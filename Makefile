@@ -5,7 +5,8 @@
 #   make test      fresh netlists, the tests and the layout, then signoff run on each configuration in
 #                  signoff/, then the pending list
 #   make signoff   signoff run alone
-#   make layout    draw the amplifier and its switch cells with Magic (build/layout/*.gds)
+#   make layout    draw the amplifier and its switch cells with Magic (build/layout/*.gds) and extract
+#                  them for the modulator's benches (build/layout/CELL.spice, fingers joined)
 #   make layout-png  the amplifier's layout as doc/ota_layout.png, with KLayout
 PDKX   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem
 XSCHEM ?= xschem
@@ -63,6 +64,12 @@ layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/layout/ota.log 2>&1 </dev/null
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tgate.tcl > build/layout/tgate.log 2>&1 </dev/null
 	@for c in ota tgate tgate_wide vcmi_switch; do test -s build/layout/$$c.gds || { echo "no build/layout/$$c.gds: see build/layout/*.log" >&2; exit 1; }; done
+	@set -e; for c in ota tgate tgate_wide vcmi_switch; do \
+	  rm -f build/layout/$${c}_flat.spice build/layout/$$c.spice; \
+	  CELL=$$c $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/$$c.extract.log 2>&1 </dev/null; \
+	  test -s build/layout/$${c}_flat.spice || { echo "Magic extracted no build/layout/$${c}_flat.spice: see build/layout/$$c.extract.log" >&2; exit 1; }; \
+	  python3 layout/merge_fingers.py $$c cells/$$c.spice build/layout/$${c}_flat.spice build/layout/$$c.spice; \
+	done
 
 layout-png: layout
 	$(KLAYOUT) -zz -rd gds=build/layout/ota.gds -rd png=doc/ota_layout.png -r layout/png.py

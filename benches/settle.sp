@@ -1,16 +1,18 @@
 settle: int1's settling in P2 after a 0.8 V differential step at Cs1's bottom plates (R5)
 * int1 with its amplifier, clkgen, dacsel (D = 1) and the bias cell, all transistors, loaded as in the
 * modulator: int2 (its own dacsel toggling D every clock, the idle pattern), the resonator, and the
-* estimated wires. Two copies run side by side from the same sources. Copy A keeps the 12.8 MHz clock.
-* Copy B is the same circuit, except that its clock stays low from the middle of the step's P2 to the
-* end of the run, so its P2 lasts 4.5 T in place of T/2: its int1 output there is the settled value.
+* estimated wires, on the 12.8 MHz clock, except that the clock stays low from the middle of the step's
+* P2 to the end of the run, so that P2 lasts 4.5 T in place of T/2 and int1's output there is the
+* settled value. Up to the instant at which the clock would have ended the step's P2, the circuit is the
+* modulator's own: the clock buffer's delay, read on the clock before, places that instant.
 * Warm-up: u = +0.8 V with D = 1, so that Cs1's bottom plates do not move between the phases. In the
 * middle of clock 47's P2 u steps to 0, clock 48 samples it, and P2D of clock 48 puts +0.8 V on the
-* bottom plates: the 0.8 V differential step. settle_err_pct = |y1A - y1B| over |y1B - y1 before|,
-* with y1A taken where copy A's clkgen input CLK rises to end the step's P2 (before P2 has moved, so no
-* charge injection is counted, and short of the P2 that clkgen's delay leaves), y1B at the end of copy B's
-* long P2, and y1 before where CLK ends clock 47's P2.
-* settle_slope_v_us: copy A's largest output slope in the step's direction over 0.5 ns windows, in the
+* bottom plates: the 0.8 V differential step. settle_err_pct = |y1(end of P2) - y1(settled)| over
+* |y1(settled) - y1 before|, with y1 at the end of P2 taken where clkgen's input CLK would rise to end
+* the step's P2 (before P2 has moved, so no charge injection is counted, and short of the P2 that
+* clkgen's delay leaves), y1 settled at the end of the long P2, and y1 before where CLK ends clock
+* 47's P2.
+* settle_slope_v_us: the largest output slope in the step's direction over 0.5 ns windows, in the
 * step's P2. P2D's edge first throws the output the other way through Ci (the virtual grounds jump by
 * Cs's share of the step), so this is the amplifier's own pull back, slewing. settle_slope_mean_v_us: the
 * mean slope from 10 % to 90 % of the step; settle_t90_ns: the time from P2's rise to 90 % of the step.
@@ -33,14 +35,13 @@ brefn rn 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
 
 * CLOCKS
 * D of int2's dacsel changes 10 ns into P1, as the SR latch's output does
-vcka  cka 0 pulse(0 {vdd} {t0} 0.5n 0.5n '0.5*tclk-0.5n' {tclk})
+vck   ck 0 pulse(0 {vdd} {t0} 0.5n 0.5n '0.5*tclk-0.5n' {tclk})
 vhold hold 0 pwl(0 0 {thold} 0 '{thold}+0.5n' 1)
-bckb  ckb 0 v = 'v(cka)*(1 - v(hold))'
+bckh  ckh 0 v = 'v(ck)*(1 - v(hold))'
 vtog  dtog 0 pulse(0 {vdd} '{t0}+10n' 0.5n 0.5n '{tclk}-0.5n' '2*{tclk}')
 
-* COPIES
-xa vdd vddx cka sigp sign rp rn dtog y1pa y1na p2a int1_loaded
-xb vdd vddx ckb sigp sign rp rn dtog y1pb y1nb p2b int1_loaded
+* INT1 AND ITS LOAD
+x vdd vddx ckh sigp sign rp rn dtog y1p y1n p2 int1_loaded
 
 .subckt int1_loaded VDD VDDX CK SIGP SIGN RP RN DTOG Y1P Y1N P2
 xck   CK CLK VDDX 0 src_clock
@@ -64,26 +65,25 @@ xw    P1 P1B P1D P1DB P2 P2B P2D P2DB SP SPB SN SNB VCMI VCMO IB1 IB2 VREFP VREF
 set num_threads=1
 * a 0.2 mV error is at stake: tighten the tolerance for this run
 option reltol=1e-4
-save v(y1pa) v(y1na) v(y1pb) v(y1nb) v(p2a) v(p2b) v(xa.clk) v(vdd)
+save v(y1p) v(y1n) v(p2) v(x.clk) v(vdd)
 let tclk = 78.125e-9
 let t0 = 16*tclk
 let tstopv = t0 + 53*tclk
 tran 0.1n $&tstopv 0 0.25n
-let ya = v(y1pa) - v(y1na)
-let yb = v(y1pb) - v(y1nb)
+let ya = v(y1p) - v(y1n)
 let vh = v(vdd)[length(v(vdd)) - 1]/2
-* the step's P2 in copy A: P2D rises after P2, so P2's rise opens the slope window
+* the step's P2: P2D rises after P2, so P2's rise opens the slope window. CLK's rise that ends clock
+* 47's P2 is read; the one that would end the step's P2 comes one period later.
 let tw0 = t0 + 48.25*tclk
-let tw1 = t0 + 48.9*tclk
 let tw2 = t0 + 47.9*tclk
-meas tran tp2r when v(p2a)=$&vh rise=1 td=$&tw0
-meas tran tp2f when v(xa.clk)=$&vh rise=1 td=$&tw1
-meas tran tp2f0 when v(xa.clk)=$&vh rise=1 td=$&tw2
+meas tran tp2r when v(p2)=$&vh rise=1 td=$&tw0
+meas tran tp2f0 when v(x.clk)=$&vh rise=1 td=$&tw2
+let tp2f = tp2f0 + tclk
 meas tran ya_end find ya at=$&tp2f
 meas tran y_before find ya at=$&tp2f0
 let tbend = tstopv - 0.5e-9
-meas tran yb_end find yb at=$&tbend
-meas tran p2b_level find v(p2b) at=$&tbend
+meas tran yb_end find ya at=$&tbend
+meas tran p2_level find v(p2) at=$&tbend
 let step = yb_end - y_before
 let y10 = y_before + 0.1*step
 let y90 = y_before + 0.9*step
@@ -108,7 +108,7 @@ let settle_slope_v_us = slope_max/1e6
 let settle_t90_ns = (t90 - tp2r)*1e9
 let settle_step_v = step
 let p2_long_ok = 0
-if p2b_level > vh
+if p2_level > vh
   let p2_long_ok = 1
 end
 * no reference, or no step: the figure fails

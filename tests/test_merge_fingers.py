@@ -1,0 +1,110 @@
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "layout" / "merge_fingers.py"
+SPEC = importlib.util.spec_from_file_location("merge_fingers", SCRIPT)
+mf = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(mf)
+
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+SCHEMATIC = ".subckt cell A B G VDD VSS\n.ends cell\n"
+
+
+def extracted(*lines, ports="VSS B A G VDD"):
+    return "\n".join(["* extracted", f".subckt cell_flat {ports}", *lines, ".ends"]) + "\n"
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def sizes(words):
+    return dict(w.split("=") for w in words[6:])
+
+
+def test_fingers_in_either_orientation_join_with_summed_diffusion():
+    # three fingers of one device, the middle one drawn turned (drain and source swapped)
+    text, fingers, count = mf.merge(extracted(
+        f"X0 A G B VSS {NFET} ad=1 pd=10 as=2 ps=20 w=4 l=0.5",
+        f"X1 B G A VSS {NFET} ad=3 pd=30 as=5 ps=50 w=4 l=0.5",
+        f"X2 A G B VSS {NFET} ad=7 pd=70 as=11 ps=110 w=4 l=0.5",
+    ), "cell", ["A", "B", "G", "VDD", "VSS"])
+    assert (fingers, count) == (3, 1)
+    [words] = devices(text)
+    assert words[1:6] == ["A", "G", "B", "VSS", NFET]
+    s = sizes(words)
+    assert float(s["w"]) == 12 and s["nf"] == "3" and s["l"] == "0.5"
+    # drain A: 1 + 5 + 7; source B: 2 + 3 + 11 (the turned finger's as is at A)
+    assert float(s["ad"]) == 13 and float(s["as"]) == 16
+    assert float(s["pd"]) == 130 and float(s["ps"]) == 160
+
+
+def test_devices_that_differ_stay_apart():
+    text, fingers, count = mf.merge(extracted(
+        f"X0 A G B VSS {NFET} ad=1 pd=1 as=1 ps=1 w=4 l=0.5",
+        f"X1 A G B VSS {NFET} ad=1 pd=1 as=1 ps=1 w=4 l=0.35",   # another length
+        f"X2 A G B VSS {NFET} ad=1 pd=1 as=1 ps=1 w=8 l=0.5",    # another finger width
+        f"X3 A B B VSS {NFET} ad=1 pd=1 as=1 ps=1 w=4 l=0.5",    # another gate
+        f"X4 A G VDD VSS {NFET} ad=1 pd=1 as=1 ps=1 w=4 l=0.5",  # another source
+        f"X5 A G B VDD {PFET} ad=1 pd=1 as=1 ps=1 w=4 l=0.5",    # another model and bulk
+    ), "cell", ["A", "B", "G", "VDD", "VSS"])
+    assert (fingers, count) == (6, 6)
+    assert all(sizes(w)["nf"] == "1" for w in devices(text))
+
+
+def test_other_devices_pass_and_ports_take_the_schematics_order():
+    text, _, _ = mf.merge(extracted(
+        f"X0 A G B VSS {NFET} ad=1 pd=1 as=1 ps=1 w=4 l=0.5",
+        "X1 A B sky130_fd_pr__cap_mim_m3_1 l=9.85 w=9.85",
+        "C0 A VSS 1.5f",
+    ), "cell", ["A", "B", "G", "VDD", "VSS"])
+    lines = text.splitlines()
+    assert ".subckt cell A B G VDD VSS" in lines
+    assert "X1 A B sky130_fd_pr__cap_mim_m3_1 l=9.85 w=9.85" in lines
+    assert "C0 A VSS 1.5f" in lines
+    assert lines[-1] == ".ends cell"
+
+
+@pytest.mark.parametrize("body,ports,message", [
+    ([f"X0 A G B VSS {NFET} ad=1 pd=1 as=1 w=4 l=0.5"], "VSS B A G VDD", "no ps"),
+    ([f"X0 A G B VSS {NFET} ad=1 pd=1 as=1 ps=x w=4 l=0.5"], "VSS B A G VDD", "unparsed size"),
+    ([f"X0 A G B VSS {NFET} ad=1 pd=1 as=1 ps=1 w=4 l=0.5 m=2"], "VSS B A G VDD", "with m"),
+    ([f"X0 A G B VSS {NFET} ad=1 pd=1 as=1 ps=1 w=4 l=0.5"], "VSS B A G", "not the schematic's"),
+])
+def test_garbled_extractions_fail(body, ports, message):
+    with pytest.raises(mf.MergeError, match=message):
+        mf.merge(extracted(*body, ports=ports), "cell", ["A", "B", "G", "VDD", "VSS"])
+
+
+def test_missing_ends_and_two_subcircuits_fail():
+    with pytest.raises(mf.MergeError, match="no .ends"):
+        mf.merge("* x\n.subckt cell_flat A\n", "cell", ["A"])
+    with pytest.raises(mf.MergeError, match="2 subcircuits"):
+        mf.merge(".subckt a A\n.ends\n.subckt b A\n.ends\n", "cell", ["A"])
+
+
+def test_command_line_writes_the_file_and_fails_without_output(tmp_path):
+    sch = tmp_path / "cell.spice"
+    sch.write_text(SCHEMATIC)
+    ext = tmp_path / "cell_flat.spice"
+    ext.write_text(extracted(
+        f"X0 A G B VSS {NFET} ad=1 pd=1 as=1 ps=1 w=4 l=0.5",
+        f"X1 B G A VSS {NFET} ad=1 pd=1 as=1 ps=1 w=4 l=0.5",
+    ))
+    out = tmp_path / "cell.out.spice"
+    run = subprocess.run([sys.executable, str(SCRIPT), "cell", str(sch), str(ext), str(out)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "2 extracted fingers joined into 1 transistors" in run.stdout
+    assert "nf=2" in out.read_text()
+    ext.write_text("")
+    out.unlink()
+    run = subprocess.run([sys.executable, str(SCRIPT), "cell", str(sch), str(ext), str(out)],
+                         capture_output=True, text=True)
+    assert run.returncode != 0 and not out.exists()

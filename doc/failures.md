@@ -260,3 +260,19 @@ four times slower, and with mod_dc's two windows at once thirteen ngspice runs s
 at tt and ss_cold passed the default 30-minute limit and were stopped, and mod_dc at ff_cold and mod_sine came
 near their 60 minutes. Fix: limits of 110 minutes for mod_dc and mod_sine, 100 for int_step, settle and overload
 and 60 for cm_step. CI now takes about 100 minutes on 8 cores by that run, over the 30-minute aim.
+
+## CI: the submission of 10b9481 did not finish within CI's two hours
+Raising the limits did not make the work smaller: CI's machine may have two cores, and the modulator benches
+on the extracted amplifier needed about 390 CPU-minutes (mod_dc 2.15 s a clock, 6,400 clocks over its five
+corners; settle's two copies at reltol 1e-4 over an hour a corner). Cause: Magic writes one device per gate
+stripe, so the amplifier's 70 transistors came out as 331 BSIM4 instances (the modulator 965 against 443 on
+the schematic), and ngspice spent three quarters of its time loading them. Fix: `make layout` extracts each
+drawn cell itself (layout/extract.tcl, the same capacitance as signoff's extraction, net pair by net pair)
+and layout/merge_fingers.py joins each transistor's fingers into one instance with W the sum, nf the count
+and the diffusion areas summed, as the schematic writes it; signoff/shamod.toml simulates that netlist
+(58 transistors in the amplifier). At tt the amplifier's figures agree with the fingers-apart extraction
+to the digits printed (gain 71.35 dB, UGF 107.7 MHz, PM 72.52 deg, CM PM 69.50 deg both ways), and a
+modulator clock costs 0.42 s in place of 1.32 s (48-clock runs, one at a time). signoff/ota.toml and
+signoff/crossing.toml keep signoff's own extraction, and ota.toml holds it to the UGF and margin bounds too.
+The settling bench's second copy was dropped: up to the instant the clock would end the step's P2, the
+held-clock copy is the same circuit, and the clock buffer's delay is read on the clock before.
