@@ -17,6 +17,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC  ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT ?= klayout
+# signoff's runs at once: the cores this process may use
+JOBS   ?= $(shell nproc)
 
 .PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png spectrum int1-fit clean
 
@@ -50,11 +52,11 @@ check:
 	  if [ $$rc -eq 5 ]; then echo "check: pytest found no tests" >&2; fi; exit $$rc
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 # Every configuration in signoff/ is run, whatever an earlier one gave.
 test: netlist-fresh check layout
-	@rc=0; for c in $(CONFIGS); do echo "---- signoff run $$c ----"; signoff run $$c || rc=1; done; \
+	@rc=0; for c in $(CONFIGS); do echo "---- signoff run $$c ----"; signoff run -j $(JOBS) $$c || rc=1; done; \
 	  echo "---- signoff/pending ----"; cat signoff/pending; exit $$rc
 
 # Magic runs in batch. A script that stops on an error writes no GDS, which the file check catches.
