@@ -73,7 +73,8 @@ about it and the run that covers it. A run marked "not built yet" is on the pend
    * - R12
      - mod_dc, a model comparison, a long sine run and 40 modulator transients need 2 to 10 hours.
      - medium
-     - One mod_dc run serves the DC row and the model comparison; mod_sine at tt only; block runs for the yield.
+     - One mod_dc run serves the DC row and the model comparison; mod_sine at tt only; block runs for the yield;
+       the drawn cells simulated with each transistor's fingers joined (three times faster).
      - CI wall time in the README
    * - C1
      - The resonator wired like Cs2 adds +g y2: the NTF zeros turn real and in-band noise rises 4.3 dB.

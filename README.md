@@ -57,85 +57,84 @@ What the IP expects of its sources; the benches model each in benches/sources.sp
 
 ## Results
 
-The figures below come from one run, `bash .ci/run` on a clean clone of commit 7e84206 with an empty HOME, on
-8 cores, started 2026-12-25 14:16, unless a row names another run. That run simulates the drawn amplifier and
-switch cells from their extraction (capacitance only) in every bench that holds them; the other cells are
-schematics with estimated wire loads. Schematic figures for the amplifier come from
-`signoff sim signoff/shamod.toml amp_loop --corner C --schematic` (and amp2_loop) on the same circuit.
-When this README was written that run had not ended, for the session's time. By then the tests,
-signoff/crossing.toml and signoff/ota.toml had passed (SIGNOFF PASS), and every amplifier bench, bias_start,
-cm_step, comp_pol, clk_nov, sw_ron and mod_dc at all five corners had finished. int_step at four corners had
-been stopped by the 30-minute limit that the configuration then gave it, and mod_sine by its 60 minutes, with
-thirteen runs sharing the eight cores and no error in their logs. The limits were raised after that run (mod_dc and mod_sine 110 minutes, int_step,
-settle and overload 100, cm_step 60); the final commit was not run in full again. A '-' marks a figure that the
-run had not produced; the block figures below the tables come from the earlier runs named there. By that run, CI
-takes about 100 minutes on 8 cores, over the 30-minute aim: the extracted amplifier has 331 devices against the
-schematic's 70, which makes every modulator bench about four times slower.
+The figures below come from one run, `bash .ci/run` on a clean clone of commit b84dc2b with an empty HOME,
+held to two of the machine's eight cores (`taskset -c 0,1`, as on a two-core CI machine), started
+2026-12-25 17:55: it ended with exit 0 after 4395 s (73 minutes). The 79 tests passed, signoff/crossing.toml and signoff/ota.toml ended SIGNOFF PASS, and signoff/shamod.toml SIGNOFF OPEN, with only rows on signoff/pending failing (the third release's rows, and amp_iq at ss_cold). That run simulates the drawn amplifier and switch cells from their extraction
+(capacitance only) in every bench that holds them; the other cells are schematics with estimated wire loads.
+In signoff/shamod.toml the extraction is `make layout`'s, with each transistor's fingers joined into one
+instance (layout/merge_fingers.py: 58 transistors in the amplifier in place of the 331 that Magic writes,
+which makes a modulator clock about three times cheaper to simulate); signoff/ota.toml and
+signoff/crossing.toml simulate signoff's own extraction of the same layouts, fingers apart. Schematic figures
+for the amplifier come from `signoff sim signoff/shamod.toml amp_loop --corner C --schematic` (and
+amp2_loop) on commit eaa899b, whose amplifier, bias cell and amplifier benches are those of this release.
 
 The modulator on transistors (benches mod_dc, mod_sine, overload):
 
 | figure | row, limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| sinc2 error, worse of +-0.4 V, % of full scale | mod_dc <= 1.5; mod_dc_typical | 0.061 | 0.076 | 0.079 | 0.046 | 0.082 |
-| sinc2 average at +0.4 V / -0.4 V, V | - | 0.3995 / -0.3996 | 0.3994 / -0.3994 | 0.3994 / -0.3994 | 0.3997 / -0.3996 | 0.3993 / -0.3993 |
+| sinc2 error, worse of +-0.4 V, % of full scale | mod_dc <= 1.5; mod_dc_typical | 0.067 | 0.079 | 0.082 | 0.046 | 0.088 |
+| sinc2 average at +0.4 V / -0.4 V, V | - | 0.3995 / -0.3996 | 0.3994 / -0.3994 | 0.3994 / -0.3993 | 0.3996 / -0.3997 | 0.3993 / -0.3993 |
 | power while converting, mW | mod_power <= 3.4 (tt) | 1.87 | 1.21 | 1.55 | 2.24 | 2.70 |
 | settle check at both windows (R10) | mod_dc_settled = 1 | 1 | 1 | 1 | 1 | 1 |
-| output / virtual-ground common modes from VCMO / VCMI, mV (R8) | mod_cm_out, mod_cm_in <= 20 | 1.8 / 3.4 | 3.8 / 4.2 | 1.7 / 3.3 | 8.2 / 3.2 | 9.2 / 7.2 |
-| overload recovery, transistors / ideal loop, clocks (R11) | overload_recovery: excess <= 2 | 14 / 14 | 14 / 13 | - | - | - |
-| common modes back after overload | overload_cm = 1 | 1 | 1 | - | - | - |
-| -6 dBFS 25 kHz sine, sinc3 error, % rms of full scale | mod_sine_err <= 0.5 (tt) | - | - | - | - | - |
+| output / virtual-ground common modes from VCMO / VCMI, mV (R8) | mod_cm_out, mod_cm_in <= 20 | 1.7 / 3.5 | 3.1 / 4.2 | 1.0 / 3.2 | 9.0 / 3.2 | 9.9 / 6.7 |
+| overload recovery, transistors / ideal loop, clocks (R11) | overload_recovery: excess <= 2 | 15 / 14 | 14 / 14 | 14 / 13 | 14 / 14 | 14 / 14 |
+| common modes back after overload | overload_cm = 1 | 1 | 1 | 1 | 1 | 1 |
+| -6 dBFS 25 kHz sine, sinc3 error, % rms of full scale | mod_sine_err <= 0.5 (tt) | 0.032 | - | - | - | - |
 
-The first-integrator amplifier with its integrator load (bench amp_loop), schematic / extracted, and the
-second amplifier on its own load (amp2_loop, extracted):
+The first-integrator amplifier with its integrator load (bench amp_loop), schematic / extracted with fingers
+joined, and the second amplifier on its own load (amp2_loop, extracted):
 
 | figure | row, limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| DC gain, dB | amp_gain >= 60; budget 66 | 71.3 / 71.4 | 71.1 / 71.1 | 70.5 / 70.6 | 72.6 / 72.6 | 66.6 / 66.5 |
-| UGF with the P2 load, MHz | amp_ugf >= 60; R7 100 at tt, 75 | 116.7 / 107.7 | 87.8 / 80.8 | 88.1 / 81.6 | 167.2 / 153.4 | 140.2 / 129.5 |
-| differential PM, worse phase, deg | amp_pm >= 55; budget 60 | 76.1 / 72.5 | 68.9 / 64.6 | 76.6 / 72.7 | 74.9 / 71.4 | 77.2 / 74.3 |
-| CM loop PM, deg | amp_cm_pm >= 45; budget 50 | 69.1 / 69.5 | 72.3 / 71.3 | 76.8 / 76.9 | 61.0 / 61.6 | 59.6 / 60.4 |
-| output quiescent current per side, uA (R6) | amp_iq 45.3 to 120.9 | 72.1 / 71.9 | 38.3 / 38.5 | 62.9 / 63.3 | 81.3 / 80.2 | 109.8 / 108.7 |
-| output common mode from VCMO, mV (R8) | amp_cm_out <= 20 | 2.4 | 2.7 | 2.7 | 1.2 | 7.2 |
-| int2 amplifier: PM / CM PM, deg | amp2_pm, amp2_cm_pm >= 45 | 77.6 / 70.5 | 65.7 / 75.8 | 76.0 / 75.9 | 78.2 / 63.5 | 82.0 / 62.4 |
-| int2 amplifier: UGF, MHz; gain, dB | - | 67.3; 70.8 | 48.3; 69.3 | 50.5; 69.9 | 95.9; 72.0 | 86.3; 67.1 |
-| amplifier power (int1's), uW | - | 1100 | 699 | 911 | 1310 | 1579 |
-| CM recovery from a 0.3 V push, clocks (R3) | cm_recovery <= 32 | 16 | 16 | 16 | - | 15 |
+| DC gain, dB | amp_gain >= 60; budget 66 | 71.3 / 71.4 | 71.1 / 71.2 | 70.5 / 70.5 | 72.6 / 72.7 | 66.6 / 66.6 |
+| UGF with the P2 load, MHz | amp_ugf >= 60; R7 100 at tt, 75 | 116.7 / 107.7 | 87.8 / 81.4 | 88.1 / 82.0 | 167.2 / 152.7 | 140.2 / 129.1 |
+| differential PM, worse phase, deg | amp_pm >= 55; budget 60 | 76.1 / 72.5 | 68.9 / 65.1 | 76.6 / 73.0 | 74.9 / 71.1 | 77.2 / 74.1 |
+| CM loop PM, deg | amp_cm_pm >= 45; budget 50 | 69.1 / 69.5 | 72.3 / 71.5 | 76.8 / 77.0 | 61.0 / 61.6 | 59.6 / 60.4 |
+| output quiescent current per side, uA (R6) | amp_iq 45.3 to 120.9 | 72.1 / 71.9 | 38.3 / 38.1 | 62.9 / 62.7 | 81.3 / 81.1 | 109.8 / 109.6 |
+| output common mode from VCMO, mV (R8) | amp_cm_out <= 20 | 2.4 | 2.1 | 3.2 | 0.6 | 6.6 |
+| int2 amplifier: PM / CM PM, deg | amp2_pm, amp2_cm_pm >= 45 | 77.6 / 70.5 | 66.3 / 75.8 | 76.4 / 75.9 | 77.8 / 63.5 | 81.7 / 62.4 |
+| int2 amplifier: UGF, MHz; gain, dB | - | 67.3; 70.8 | 48.6; 69.3 | 50.7; 70.0 | 95.4; 72.0 | 86.1; 67.1 |
+| amplifier power (int1's), uW | - | 1100 | 700 | 913 | 1307 | 1575 |
+| CM recovery from a 0.3 V push, clocks (R3) | cm_recovery <= 32 | 16 | 16 | 16 | 16 | 15 |
 
-Over 40 mismatch samples at ss_cold the extracted amplifier's lowest phase margin was 58.4 deg
-(amp_pm_mismatch >= 50; the schematic's lowest was 63.2 deg). At the crossing of slow devices with low R
-and C at 1.62 V and -40 C (signoff/crossing.toml, extracted) amp_loop gave 56.8 deg and a CM margin of
-49.2 deg, amp2_loop 57.2 and 55.2 deg. The other crossings are in Crossings (doc/), and the long spectra and
-int1's step fit in Linearity (doc/).
+The same amplifier on signoff's own extraction, fingers apart (signoff/ota.toml, the same run), against the
+table above. At tt the two agree to the digits printed. At the slow and fast corners they differ by up to 1 %
+(0.4 uA of quiescent current at ss_cold): the kit's model scales each corner's threshold shift by the
+instance's W, which is the whole device's width when the fingers are joined, as in the schematic, and one
+finger's when they are apart.
+
+| figure, fingers joined / apart | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DC gain, dB | 71.35 / 71.35 | 71.15 / 71.13 | 66.62 / 66.54 |
+| UGF with the P2 load, MHz | 107.7 / 107.7 | 81.4 / 80.8 | 129.1 / 129.5 |
+| differential PM, worse phase, deg | 72.52 / 72.51 | 65.09 / 64.56 | 74.10 / 74.28 |
+| CM loop PM, deg | 69.50 / 69.48 | 71.53 / 71.31 | 60.37 / 60.36 |
+| output quiescent current per side, uA | 71.89 / 71.89 | 38.14 / 38.54 | 109.60 / 108.66 |
+
+Over 40 mismatch samples at ss_cold the extracted amplifier's lowest phase margin was 61.0 deg
+(amp_pm_mismatch >= 50; the schematic's lowest was 63.2 deg). The fingers-apart extraction gave 58.4 deg in
+the CI run of 7e84206: there every finger takes its own draw, so its 40 samples are other samples of the
+same spread. At the crossing of slow devices with low R
+and C at 1.62 V and -40 C (signoff/crossing.toml, extracted, fingers apart) amp_loop gave 56.8 deg and a CM
+margin of 49.2 deg, amp2_loop 57.2 and 55.2 deg. The other crossings are in Crossings (doc/), and
+the long spectra and int1's step fit in Linearity (doc/).
 
 The guarding block runs:
 
 | figure | row, limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| int1 settling error at the end of P2, % (R5) | settle_err <= 0.1 | - | - | - | - | - |
-| int1 slope in the step, V/us | - | - | - | - | - | - |
-| int1 one-clock step / expected, D = 1, D = 0 (R4) | int1_step_* 0.95 to 1.05 | - | - | - | - | - |
-| int2 one-clock step / expected, D = 1, D = 0 (R4) | int2_step_* 0.95 to 1.05 | - | - | - | - | - |
-| resonator y2-to-y1 step / -g (C1) | res_step 0.8 to 1.25 | - | - | - | - | - |
+| int1 settling error at the end of P2, % (R5) | settle_err <= 0.1 | 0.00075 | 0.0028 | 0.0035 | 0.00015 | 0.00025 |
+| int1 slope in the step, V/us | - | 395 | 380 | 335 | 484 | 403 |
+| int1 one-clock step / expected, D = 1, D = 0 (R4) | int1_step_* 0.95 to 1.05 | 0.995, 0.994 | 0.994, 0.993 | 0.994, 0.994 | 0.995, 0.995 | 0.994, 0.994 |
+| int2 one-clock step / expected, D = 1, D = 0 (R4) | int2_step_* 0.95 to 1.05 | 1.003, 1.001 | 1.000, 1.000 | 1.001, 1.000 | 1.003, 1.001 | 1.002, 1.001 |
+| resonator y2-to-y1 step / -g (C1) | res_step 0.8 to 1.25 | 1.005 | 1.048 | 1.055 | 0.959 | 0.953 |
 | comparator: +-1 mV right (R4); delay, ns | comp_polarity = 1; comp_delay <= 5 | 1; 0.80 | 1; 1.79 | 1; 1.26 | 1; 0.55 | 1; 0.54 |
 | clock non-overlap, least / largest, ns | clk_nov_min >= 1, clk_nov_max <= 4 | 1.85 / 2.59 | 2.63 / 3.73 | 2.67 / 3.73 | 1.30 / 1.81 | 1.47 / 2.06 |
 | top plates open before bottom plates, ns | td_top_bottom >= 0.2 | 0.57 | 0.83 | 0.84 | 0.38 | 0.45 |
-| int1 switch on-resistance at VDD/2, Ohm (R5) | sw_ron <= 500 | 111 | 488 | 253 | 54 | 70 |
+| int1 switch on-resistance at VDD/2, Ohm (R5) | sw_ron <= 500 | 111 | 473 | 250 | 55 | 71 |
 | bias start-up, worst of three starts, us (R9) | startup <= 5 | 1.09 | 2.00 | 2.00 | 1.01 | 1.01 |
 | start-up branch after start, % of core (R9) | bias_branch <= 1 | 0.094 | 0.003 | 0.030 | 0.210 | 0.365 |
 | IB1, uA | - | 19.2 | 15.8 | 18.7 | 19.4 | 22.6 |
-
-Block figures from earlier runs, for those the run above had not produced (each `signoff sim` at the corners
-named, on the commits given; schematic unless marked extracted):
-
-| figure | runs | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| int1 settling error, % (settle_err <= 0.1) | settle, commit 18c2450 | 0.00005 | 0.0053 | 0.0021 | 0.00005 | 0 |
-| int1 slope in the step, V/us | settle, commit 18c2450 | 453 | 399 | 366 | 580 | 495 |
-| overload recovery, transistors / ideal, clocks (excess <= 2) | overload, commit db87f1c | 13 / 13 | 14 / 13 | 13 / 13 | 16 / 15 | 16 / 16 |
-| overload recovery, extracted | overload, commit 7e84206 | 14 / 14 | - | - | - | - |
-| int1 step / expected, D = 1, D = 0 | int_step, commit 1f6259f | 0.996, 0.994 | 0.994, 0.993 | - | - | - |
-| int1 step / expected, extracted | int_step, commit 380fb34 | 0.995, 0.994 | - | - | - | - |
-| int2 step / expected, D = 1, D = 0; resonator / -g | int_step, commit 1f6259f | 1.004, 1.000; 1.002 | 1.002, 0.999; 1.047 | - | - | - |
 
 The drawn amplifier (signoff/ota.toml, the same run): DRC clean and LVS matched for ota, tgate, tgate_wide
 and vcmi_switch; ota 24,171 um2 with 1972 fF of wiring. Its layout is doc/ota_layout.png.
@@ -159,8 +158,8 @@ power:
     make sim
 
 The tests: fresh netlists for the committed-netlist check, the measurement scripts' tests (pytest), the
-layout, then `signoff run` on each configuration in signoff/ (shamod, ota and crossing), then the pending
-list:
+layout and its extraction, then `signoff run` on each configuration in signoff/ (shamod, ota and crossing,
+with as many runs at once as the process has cores), then the pending list:
 
     make test
 
