@@ -276,3 +276,6 @@ modulator clock costs 0.42 s in place of 1.32 s (48-clock runs, one at a time). 
 signoff/crossing.toml keep signoff's own extraction, and ota.toml holds it to the UGF and margin bounds too.
 The settling bench's second copy was dropped: up to the instant the clock would end the step's P2, the
 held-clock copy is the same circuit, and the clock buffer's delay is read on the clock before.
+`bash .ci/run` on a clean clone of b84dc2b held to two cores (`taskset -c 0,1`) then ended in 73 minutes;
+its longest run was mod_dc at ff_cold, 20 minutes with four ngspice runs on the two cores, so the limits
+went back to the default 30 minutes, with 45 for mod_dc and mod_sine.
