@@ -42,6 +42,7 @@ g = Cg/Ci1 = 13 fF / 4 pF):
 | integrators | src/integrator.spice | int_shared (int1) and int_split (int2), MIM unit arrays |
 | shamod | src/shamod.spice | the top level, with the resonator and the reference decoupling (10 pF) |
 | wire loads | src/wires.spice | estimated capacitance on every net above the leaves, from a floorplan sketch |
+| extraction | layout/extract.tcl, layout/merge_fingers.py | the drawn cells extracted with Magic (capacitance only), each transistor's fingers joined, for the modulator's benches |
 
 ## Interface
 
