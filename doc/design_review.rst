@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before design: the R findings by three reviewers on the first plan, the C
-cases and the S findings on the plan for the second and third releases. S6 and S7 were found at the review
-of the first release by simulation. Each entry gives the failing case, its severity, what the design does
+The design was reviewed twice before it was drawn up: the R findings by three reviewers before the first
+release, the C cases and the S findings before the second and third releases. S6 and S7 were found at the
+review of the first release by simulation. Each entry gives the failing case, its severity, what the design does
 about it and the run that covers it. A run marked "not built yet" is on the pending list.
 
 .. list-table::
@@ -74,7 +74,8 @@ about it and the run that covers it. A run marked "not built yet" is on the pend
      - mod_dc, a model comparison, a long sine run and 40 modulator transients need 2 to 10 hours.
      - medium
      - One mod_dc run serves the DC row and the model comparison; mod_sine at tt only; block runs for the yield;
-       the drawn cells simulated with each transistor's fingers joined (three times faster).
+       the drawn cells simulated with each transistor's fingers joined (Design failures, "CI: the submission
+       of 10b9481 did not finish within CI's two hours").
      - CI wall time in the README
    * - C1
      - The resonator wired like Cs2 adds +g y2: the NTF zeros turn real and in-band noise rises 4.3 dB.
