@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 """Join the fingers of each extracted transistor into one instance, as the schematic writes it.
 
-Magic writes one device per gate stripe, so the drawn amplifier's 70 transistors come out as 331
-(a 224 um device drawn as ten 22.4 um fingers is ten BSIM4 instances), and every modulator bench
-spends most of its time evaluating them. Fingers of one kit transistor (same model, gate, bulk,
-finger width and length, and the same two diffusion nets in either order) become one instance with
-W the sum, nf the count, and AD, AS, PD, PS the sums of what each finger was extracted with, taken
-to the first finger's drain and source. The BSIM4 model bins and evaluates a multi-finger device on
-W/nf, so the model sees the drawn finger width. Capacitors, resistors and MIM capacitors pass
-unchanged; the subcircuit takes the cell's name and the port order of its schematic.
+Magic writes one device per gate stripe, so the drawn amplifier's 57 transistors and its dummies come
+out as 331 (a 224 um device drawn as ten 22.4 um fingers is ten BSIM4 instances), and every modulator
+bench spends most of its time evaluating them. Fingers of one kit transistor (same model, gate, bulk,
+finger width and length, and the same two diffusion nets in either order) become one instance with W
+the sum, nf the count, and AD, AS, PD, PS the sums of what each finger was extracted with, taken to the
+drain and source in the order of their names. The BSIM4 model bins and evaluates a multi-finger
+device on W/nf, so the model sees the drawn finger width. Capacitors between the same two nets are
+summed; resistors and MIM capacitors pass unchanged. The subcircuit takes the cell's name and the
+port order of its schematic, and every element is written in sorted order, so that one layout always
+gives the same netlist.
 
     merge_fingers.py CELL SCHEMATIC EXTRACTED OUT
 """
@@ -55,6 +57,19 @@ def parse_mos(words):
     return d, g, s, b, model, values
 
 
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
+def farads(value, line):
+    """A capacitance as Magic writes it (0, 1.5f, 2.3e-15)."""
+    try:
+        if value[-1:].lower() in SCALE:
+            return float(value[:-1]) * SCALE[value[-1].lower()]
+        return float(value)
+    except ValueError:
+        raise MergeError(f"unparsed capacitance on: {line}") from None
+
+
 def merge(text, cell, ports):
     """The merged netlist of one extracted flat subcircuit, as a string."""
     lines = text.splitlines()
@@ -65,26 +80,31 @@ def merge(text, cell, ports):
     found = head[2:]
     if sorted(p.lower() for p in found) != sorted(p.lower() for p in ports):
         raise MergeError(f"extracted ports {' '.join(found)} are not the schematic's {' '.join(ports)}")
-    body, groups, order = [], {}, []
+    groups, others, caps = {}, [], {}
     for line in lines[subckts[0] + 1:]:
-        words = line.split()
+        # Magic ends some lines with an inline comment ("$ **FLOATING" on a floating plate's net)
+        words = line.split(" $")[0].split()
         if words and words[0].lower() == ".ends":
             break
         if not words or words[0].startswith("*"):
             continue
+        if words[0][0] in "Cc":
+            if len(words) != 4:
+                raise MergeError(f"unparsed capacitor line: {line}")
+            pair = tuple(sorted(words[1:3]))
+            caps[pair] = caps.get(pair, 0.0) + farads(words[3], line)
+            continue
         mos = parse_mos(words)
         if mos is None:
-            body.append(line)
+            others.append(words[1:])
             continue
         d, g, s, b, model, v = mos
-        key = (model.lower(), g, b, frozenset((d, s)), v["w"], v["l"])
-        if key not in groups:
-            groups[key] = {"name": words[0], "d": d, "g": g, "s": s, "b": b, "model": model,
-                           "w": v["w"], "l": v["l"], "nf": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-            order.append(key)
-            body.append(key)
-        group = groups[key]
-        turned = d != group["d"]
+        # a transistor's diffusion nets in a fixed order: the first by name is its drain here
+        turned = d > s
+        if turned:
+            d, s = s, d
+        key = (model, d, g, s, b, v["w"], v["l"])
+        group = groups.setdefault(key, {"nf": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
         group["nf"] += 1
         group["ad"] += v["as"] if turned else v["ad"]
         group["as"] += v["ad"] if turned else v["as"]
@@ -92,20 +112,27 @@ def merge(text, cell, ports):
         group["ps"] += v["pd"] if turned else v["ps"]
     else:
         raise MergeError("the subcircuit has no .ends")
+    # Magic writes its elements in an order that changes from run to run, and ngspice's result moves
+    # with the order of its equations: every element is written sorted, so that one layout gives one
+    # netlist.
     out = [f"* {cell}: extracted by Magic (layout/extract.tcl), wiring capacitance only; the fingers of",
-           "* each transistor joined by layout/merge_fingers.py. Generated: do not edit.",
+           "* each transistor joined and every element sorted by layout/merge_fingers.py. Generated: do not edit.",
            f".subckt {cell} {' '.join(ports)}"]
-    for item in body:
-        if isinstance(item, tuple):
-            g = groups[item]
-            out.append(f"{g['name']} {g['d']} {g['g']} {g['s']} {g['b']} {g['model']} "
-                       f"w={g['w'] * g['nf']:.6g} l={g['l']:.6g} nf={g['nf']} "
-                       f"ad={g['ad']:.6g} as={g['as']:.6g} pd={g['pd']:.6g} ps={g['ps']:.6g}")
-        else:
-            out.append(item)
+    n = 0
+    for key in sorted(groups):
+        model, d, g, s, b, w, l = key
+        group = groups[key]
+        out.append(f"X{n} {d} {g} {s} {b} {model} w={w * group['nf']:.6g} l={l:.6g} nf={group['nf']} "
+                   f"ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}")
+        n += 1
+    for words in sorted(others):
+        out.append(f"X{n} {' '.join(words)}")
+        n += 1
+    for i, pair in enumerate(sorted(caps)):
+        out.append(f"C{i} {pair[0]} {pair[1]} {caps[pair] * 1e15:.6g}f")
     out.append(f".ends {cell}")
-    fingers = sum(groups[k]["nf"] for k in order)
-    return "\n".join(out) + "\n", fingers, len(order)
+    fingers = sum(group["nf"] for group in groups.values())
+    return "\n".join(out) + "\n", fingers, len(groups)
 
 
 def main(argv):

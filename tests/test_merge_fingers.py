@@ -108,3 +108,43 @@ def test_command_line_writes_the_file_and_fails_without_output(tmp_path):
     run = subprocess.run([sys.executable, str(SCRIPT), "cell", str(sch), str(ext), str(out)],
                          capture_output=True, text=True)
     assert run.returncode != 0 and not out.exists()
+
+
+def test_any_order_of_the_extraction_gives_one_netlist():
+    # Magic writes its elements in an order that changes between runs
+    body = [
+        f"X0 A G B VSS {NFET} ad=1 pd=10 as=2 ps=20 w=4 l=0.5",
+        f"X1 B G A VSS {NFET} ad=3 pd=30 as=5 ps=50 w=4 l=0.5",
+        f"X2 A B VDD VDD {PFET} ad=1 pd=1 as=1 ps=1 w=2 l=0.35",
+        "X3 A B sky130_fd_pr__cap_mim_m3_1 l=9.85 w=9.85",
+        "C0 A VSS 1.5f",
+        "C1 B G 0.25f",
+        "C2 G VDD 2e-15",
+    ]
+    ports = ["A", "B", "G", "VDD", "VSS"]
+    first, _, _ = mf.merge(extracted(*body), "cell", ports)
+    turned = [body[i] for i in (6, 3, 1, 5, 0, 4, 2)]
+    turned[2] = f"X9 A G B VSS {NFET} ad=5 pd=50 as=3 ps=30 w=4 l=0.5"   # the same finger, drawn turned
+    second, _, _ = mf.merge(extracted(*turned), "cell", ports)
+    assert first == second
+
+
+def test_capacitors_between_one_pair_of_nets_are_summed_in_either_order():
+    text, _, _ = mf.merge(extracted("C0 A B 1f", "C1 B A 2.5f", "C2 A VSS 0", "C3 B VSS 1e-15"),
+                          "cell", ["A", "B", "G", "VDD", "VSS"])
+    caps = [line for line in text.splitlines() if line.startswith("C")]
+    assert caps == ["C0 A B 3.5f", "C1 A VSS 0f", "C2 B VSS 1f"]
+
+
+@pytest.mark.parametrize("line,message", [
+    ("C0 A B 1x", "unparsed capacitance"),
+    ("C0 A B", "unparsed capacitor line"),
+])
+def test_garbled_capacitors_fail(line, message):
+    with pytest.raises(mf.MergeError, match=message):
+        mf.merge(extracted(line), "cell", ["A", "B", "G", "VDD", "VSS"])
+
+
+def test_inline_comments_are_dropped():
+    text, _, _ = mf.merge(extracted("C0 A B 6.5f $ **FLOATING"), "cell", ["A", "B", "G", "VDD", "VSS"])
+    assert "C0 A B 6.5f" in text.splitlines()

@@ -279,3 +279,11 @@ held-clock copy is the same circuit, and the clock buffer's delay is read on the
 `bash .ci/run` on a clean clone of b84dc2b held to two cores (`taskset -c 0,1`) then ended in 73 minutes;
 its longest run was mod_dc at ff_cold, 20 minutes with four ngspice runs on the two cores, so the limits
 went back to the default 30 minutes, with 45 for mod_dc and mod_sine.
+
+## Extraction: two runs of one layout gave two netlists (CI runs of b84dc2b and f4beac1)
+The same circuits gave mod_dc at ff_cold 0.0458 % in one run and 0.0488 % in the next, and cm_step at
+ff_cold 16 clocks against 15. Cause: Magic writes the extracted capacitors in an order that changes from
+run to run, and ngspice's rounding follows the order of its equations, which the modulator's loop and a
+clock count at a threshold turn into visible differences. Fix: layout/merge_fingers.py writes every
+element sorted (transistors by model and nets, capacitors by their two nets, summed where Magic gives
+one pair twice), so both runs' extractions now give the same netlist, byte for byte.
