@@ -58,29 +58,36 @@ What the IP expects of its sources; the benches model each in benches/sources.sp
 
 ## Results
 
-The figures below come from one run, `bash .ci/run` on a clean clone of commit b84dc2b with an empty HOME,
-held to two of the machine's eight cores (`taskset -c 0,1`, as on a two-core CI machine), started
-2026-12-25 17:55: it ended with exit 0 after 4395 s (73 minutes). The 79 tests passed, signoff/crossing.toml and signoff/ota.toml ended SIGNOFF PASS, and signoff/shamod.toml SIGNOFF OPEN, with only rows on signoff/pending failing (the third release's rows, and amp_iq at ss_cold). That run simulates the drawn amplifier and switch cells from their extraction
-(capacitance only) in every bench that holds them; the other cells are schematics with estimated wire loads.
-In signoff/shamod.toml the extraction is `make layout`'s, with each transistor's fingers joined into one
-instance (layout/merge_fingers.py: 58 transistors in the amplifier in place of the 331 that Magic writes,
-which makes a modulator clock about three times cheaper to simulate); signoff/ota.toml and
-signoff/crossing.toml simulate signoff's own extraction of the same layouts, fingers apart. Schematic figures
-for the amplifier come from `signoff sim signoff/shamod.toml amp_loop --corner C --schematic` (and
-amp2_loop) on commit eaa899b, whose amplifier, bias cell and amplifier benches are those of this release.
+The figures below come from one run, `bash .ci/run` on a clean clone of commit 9f98799 with an empty HOME, on
+the machine's eight cores, started 2026-12-25 20:43: it ended with exit 0 after 1253 s (21 minutes). The 84
+tests passed, signoff/crossing.toml and signoff/ota.toml ended SIGNOFF PASS, and signoff/shamod.toml SIGNOFF
+OPEN, with only rows on signoff/pending failing (the third release's rows, and amp_iq at ss_cold). Held to two
+of the cores (`taskset -c 0,1`, as on a two-core CI machine), the CI runs of b84dc2b and f4beac1, whose
+benches are these but for the order of the extracted netlist's lines, took 4395 s and 4775 s (73 and 80
+minutes, the second with another run on the other six cores for its first 28 minutes), their longest run
+mod_dc at ff_cold (20 minutes with four ngspice runs on the two cores). CI aims at 30 minutes. That run
+simulates the drawn amplifier and switch cells from their extraction (capacitance only) in every bench that
+holds them; the other cells are schematics with estimated wire loads. In signoff/shamod.toml the extraction is
+`make layout`'s, with each transistor's fingers joined into one instance (layout/merge_fingers.py: 58
+transistors in the amplifier in place of the 331 that Magic writes, which makes a modulator clock about three
+times cheaper to simulate: Design failures, "CI: the submission of 10b9481 did not finish within CI's two
+hours"); signoff/ota.toml and signoff/crossing.toml simulate signoff's own extraction of the same layouts,
+fingers apart. Schematic figures for the amplifier come from `signoff sim signoff/shamod.toml amp_loop
+--corner C --schematic` (and amp2_loop) on commit eaa899b, whose amplifier, bias cell and amplifier benches
+are those of this release.
 
 The modulator on transistors (benches mod_dc, mod_sine, overload):
 
 | figure | row, limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| sinc2 error, worse of +-0.4 V, % of full scale | mod_dc <= 1.5; mod_dc_typical | 0.067 | 0.079 | 0.082 | 0.046 | 0.088 |
-| sinc2 average at +0.4 V / -0.4 V, V | - | 0.3995 / -0.3996 | 0.3994 / -0.3994 | 0.3994 / -0.3993 | 0.3996 / -0.3997 | 0.3993 / -0.3993 |
+| sinc2 error, worse of +-0.4 V, % of full scale | mod_dc <= 1.5; mod_dc_typical | 0.061 | 0.082 | 0.073 | 0.058 | 0.082 |
+| sinc2 average at +0.4 V / -0.4 V, V | - | 0.3995 / -0.3995 | 0.3993 / -0.3994 | 0.3994 / -0.3994 | 0.3995 / -0.3996 | 0.3993 / -0.3994 |
 | power while converting, mW | mod_power <= 3.4 (tt) | 1.87 | 1.21 | 1.55 | 2.24 | 2.70 |
 | settle check at both windows (R10) | mod_dc_settled = 1 | 1 | 1 | 1 | 1 | 1 |
-| output / virtual-ground common modes from VCMO / VCMI, mV (R8) | mod_cm_out, mod_cm_in <= 20 | 1.7 / 3.5 | 3.1 / 4.2 | 1.0 / 3.2 | 9.0 / 3.2 | 9.9 / 6.7 |
-| overload recovery, transistors / ideal loop, clocks (R11) | overload_recovery: excess <= 2 | 15 / 14 | 14 / 14 | 14 / 13 | 14 / 14 | 14 / 14 |
+| output / virtual-ground common modes from VCMO / VCMI, mV (R8) | mod_cm_out, mod_cm_in <= 20 | 1.9 / 3.4 | 3.1 / 4.2 | 1.0 / 3.2 | 8.9 / 3.2 | 9.9 / 6.8 |
+| overload recovery, transistors / ideal loop, clocks (R11) | overload_recovery: excess <= 2 | 14 / 14 | 14 / 14 | 14 / 13 | 15 / 14 | 14 / 14 |
 | common modes back after overload | overload_cm = 1 | 1 | 1 | 1 | 1 | 1 |
-| -6 dBFS 25 kHz sine, sinc3 error, % rms of full scale | mod_sine_err <= 0.5 (tt) | 0.032 | - | - | - | - |
+| -6 dBFS 25 kHz sine, sinc3 error, % rms of full scale | mod_sine_err <= 0.5 (tt) | 0.031 | - | - | - | - |
 
 The first-integrator amplifier with its integrator load (bench amp_loop), schematic / extracted with fingers
 joined, and the second amplifier on its own load (amp2_loop, extracted):
@@ -96,7 +103,7 @@ joined, and the second amplifier on its own load (amp2_loop, extracted):
 | int2 amplifier: PM / CM PM, deg | amp2_pm, amp2_cm_pm >= 45 | 77.6 / 70.5 | 66.3 / 75.8 | 76.4 / 75.9 | 77.8 / 63.5 | 81.7 / 62.4 |
 | int2 amplifier: UGF, MHz; gain, dB | - | 67.3; 70.8 | 48.6; 69.3 | 50.7; 70.0 | 95.4; 72.0 | 86.1; 67.1 |
 | amplifier power (int1's), uW | - | 1100 | 700 | 913 | 1307 | 1575 |
-| CM recovery from a 0.3 V push, clocks (R3) | cm_recovery <= 32 | 16 | 16 | 16 | 16 | 15 |
+| CM recovery from a 0.3 V push, clocks (R3) | cm_recovery <= 32 | 16 | 16 | 16 | 15 | 15 |
 
 The same amplifier on signoff's own extraction, fingers apart (signoff/ota.toml, the same run), against the
 table above. At tt the two agree to the digits printed. At the slow and fast corners they differ by up to 1 %
@@ -112,23 +119,22 @@ finger's when they are apart.
 | CM loop PM, deg | 69.50 / 69.48 | 71.53 / 71.31 | 60.37 / 60.36 |
 | output quiescent current per side, uA | 71.89 / 71.89 | 38.14 / 38.54 | 109.60 / 108.66 |
 
-Over 40 mismatch samples at ss_cold the extracted amplifier's lowest phase margin was 61.0 deg
+Over 40 mismatch samples at ss_cold the extracted amplifier's lowest phase margin was 58.3 deg
 (amp_pm_mismatch >= 50; the schematic's lowest was 63.2 deg). The fingers-apart extraction gave 58.4 deg in
-the CI run of 7e84206: there every finger takes its own draw, so its 40 samples are other samples of the
-same spread. At the crossing of slow devices with low R
-and C at 1.62 V and -40 C (signoff/crossing.toml, extracted, fingers apart) amp_loop gave 56.8 deg and a CM
-margin of 49.2 deg, amp2_loop 57.2 and 55.2 deg. The other crossings are in Crossings (doc/), and
-the long spectra and int1's step fit in Linearity (doc/).
+the CI run of 7e84206: there every finger takes its own draw, so its 40 samples are other samples of the same
+spread. At the crossing of slow devices with low R and C at 1.62 V and -40 C (signoff/crossing.toml,
+extracted, fingers apart) amp_loop gave 56.8 deg and a CM margin of 49.2 deg, amp2_loop 57.2 and 55.2 deg. The
+other crossings are in Crossings (doc/), and the long spectra and int1's step fit in Linearity (doc/).
 
 The guarding block runs:
 
 | figure | row, limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| int1 settling error at the end of P2, % (R5) | settle_err <= 0.1 | 0.00075 | 0.0028 | 0.0035 | 0.00015 | 0.00025 |
-| int1 slope in the step, V/us | - | 395 | 380 | 335 | 484 | 403 |
+| int1 settling error at the end of P2, % (R5) | settle_err <= 0.1 | 0.00075 | 0.0029 | 0.0035 | 0.00015 | 0.0004 |
+| int1 slope in the step, V/us | - | 396 | 380 | 335 | 484 | 401 |
 | int1 one-clock step / expected, D = 1, D = 0 (R4) | int1_step_* 0.95 to 1.05 | 0.995, 0.994 | 0.994, 0.993 | 0.994, 0.994 | 0.995, 0.995 | 0.994, 0.994 |
 | int2 one-clock step / expected, D = 1, D = 0 (R4) | int2_step_* 0.95 to 1.05 | 1.003, 1.001 | 1.000, 1.000 | 1.001, 1.000 | 1.003, 1.001 | 1.002, 1.001 |
-| resonator y2-to-y1 step / -g (C1) | res_step 0.8 to 1.25 | 1.005 | 1.048 | 1.055 | 0.959 | 0.953 |
+| resonator y2-to-y1 step / -g (C1) | res_step 0.8 to 1.25 | 1.005 | 1.048 | 1.055 | 0.958 | 0.953 |
 | comparator: +-1 mV right (R4); delay, ns | comp_polarity = 1; comp_delay <= 5 | 1; 0.80 | 1; 1.79 | 1; 1.26 | 1; 0.55 | 1; 0.54 |
 | clock non-overlap, least / largest, ns | clk_nov_min >= 1, clk_nov_max <= 4 | 1.85 / 2.59 | 2.63 / 3.73 | 2.67 / 3.73 | 1.30 / 1.81 | 1.47 / 2.06 |
 | top plates open before bottom plates, ns | td_top_bottom >= 0.2 | 0.57 | 0.83 | 0.84 | 0.38 | 0.45 |
