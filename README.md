@@ -65,16 +65,16 @@ OPEN, with only rows on signoff/pending failing (the third release's rows, and a
 of the cores (`taskset -c 0,1`, as on a two-core CI machine), the CI runs of b84dc2b and f4beac1, whose
 benches are these but for the order of the extracted netlist's lines, took 4395 s and 4775 s (73 and 80
 minutes, the second with another run on the other six cores for its first 28 minutes), their longest run
-mod_dc at ff_cold (20 minutes with four ngspice runs on the two cores). CI aims at 30 minutes. That run
-simulates the drawn amplifier and switch cells from their extraction (capacitance only) in every bench that
-holds them; the other cells are schematics with estimated wire loads. In signoff/shamod.toml the extraction is
-`make layout`'s, with each transistor's fingers joined into one instance (layout/merge_fingers.py: 58
-transistors in the amplifier in place of the 331 that Magic writes, which makes a modulator clock about three
-times cheaper to simulate: Design failures, "CI: the submission of 10b9481 did not finish within CI's two
-hours"); signoff/ota.toml and signoff/crossing.toml simulate signoff's own extraction of the same layouts,
-fingers apart. Schematic figures for the amplifier come from `signoff sim signoff/shamod.toml amp_loop
---corner C --schematic` (and amp2_loop) on commit eaa899b, whose amplifier, bias cell and amplifier benches
-are those of this release.
+mod_dc at ff_cold (20 minutes with four ngspice runs on the two cores). CI aims at 30 minutes. The run of
+9f98799 simulates the drawn amplifier and switch cells from their extraction (capacitance only) in every bench
+that holds them; the other cells are schematics with estimated wire loads. In signoff/shamod.toml the
+extraction is `make layout`'s, with each transistor's fingers joined into one instance
+(layout/merge_fingers.py: 58 transistors in the amplifier in place of the 331 that Magic writes, which makes a
+modulator clock about three times cheaper to simulate: Design failures, "CI: the submission of 10b9481 did not
+finish within CI's two hours"); signoff/ota.toml and signoff/crossing.toml simulate signoff's own extraction
+of the same layouts, fingers apart. Schematic figures for the amplifier come from `signoff sim
+signoff/shamod.toml amp_loop --corner C --schematic` (and amp2_loop) on commit eaa899b, whose amplifier, bias
+cell and amplifier benches are those of this release.
 
 The modulator on transistors (benches mod_dc, mod_sine, overload):
 
