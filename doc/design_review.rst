@@ -3,8 +3,8 @@ Design review
 
 The design was reviewed twice before it was drawn up: the R findings by three reviewers before the first
 release, the C cases and the S findings before the second and third releases. S6 and S7 were found at the
-review of the first release by simulation. Each entry gives the failing case, its severity, what the design does
-about it and the run that covers it. A run marked "not built yet" is on the pending list.
+review of the first release by simulation. Each entry gives the failing case, its severity, what the design
+does about it and the run that covers it. A run marked "not built yet" is on the pending list.
 
 .. list-table::
    :header-rows: 1

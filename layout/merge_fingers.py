@@ -96,7 +96,8 @@ def merge(text, cell, ports):
             continue
         mos = parse_mos(words)
         if mos is None:
-            others.append(words[1:])
+            # kept with its element letter (X for the kit's MIM capacitors and resistors)
+            others.append((words[0][0].upper(), words[1:]))
             continue
         d, g, s, b, model, v = mos
         # a transistor's diffusion nets in a fixed order: the first by name is its drain here
@@ -125,8 +126,8 @@ def merge(text, cell, ports):
         out.append(f"X{n} {d} {g} {s} {b} {model} w={w * group['nf']:.6g} l={l:.6g} nf={group['nf']} "
                    f"ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}")
         n += 1
-    for words in sorted(others):
-        out.append(f"X{n} {' '.join(words)}")
+    for letter, words in sorted(others):
+        out.append(f"{letter}{n} {' '.join(words)}")
         n += 1
     for i, pair in enumerate(sorted(caps)):
         out.append(f"C{i} {pair[0]} {pair[1]} {caps[pair] * 1e15:.6g}f")

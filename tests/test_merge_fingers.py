@@ -148,3 +148,10 @@ def test_garbled_capacitors_fail(line, message):
 def test_inline_comments_are_dropped():
     text, _, _ = mf.merge(extracted("C0 A B 6.5f $ **FLOATING"), "cell", ["A", "B", "G", "VDD", "VSS"])
     assert "C0 A B 6.5f" in text.splitlines()
+
+
+def test_other_elements_keep_their_letter():
+    text, _, _ = mf.merge(extracted("R7 A B 100", "X2 A B sky130_fd_pr__cap_mim_m3_1 l=4 w=4"),
+                          "cell", ["A", "B", "G", "VDD", "VSS"])
+    lines = text.splitlines()
+    assert "R0 A B 100" in lines and "X1 A B sky130_fd_pr__cap_mim_m3_1 l=4 w=4" in lines

@@ -144,7 +144,7 @@ The guarding block runs:
 | IB1, uA | - | 19.2 | 15.8 | 18.7 | 19.4 | 22.6 |
 
 The drawn amplifier (signoff/ota.toml, the same run): DRC clean and LVS matched for ota, tgate, tgate_wide
-and vcmi_switch; ota 24,171 um2 with 1972 fF of wiring. Its layout is doc/ota_layout.png.
+and vcmi_switch; ota 24,171 um2 with 1983 fF of wiring capacitance in signoff's extraction. Its layout is doc/ota_layout.png.
 
 Planted faults, each applied to a copy by signoff: tests/faults/no_startup.patch (the bias start-up removed)
 fails startup; tests/faults/no_cmfb_inversion.patch (the CMFB's added inversion dropped in the schematic)

@@ -265,7 +265,7 @@ and 60 for cm_step. CI now takes about 100 minutes on 8 cores by that run, over 
 Raising the limits did not make the work smaller: CI's machine may have two cores, and the modulator benches
 on the extracted amplifier needed about 390 CPU-minutes (mod_dc 2.15 s a clock, 6,400 clocks over its five
 corners; settle's two copies at reltol 1e-4 over an hour a corner). Cause: Magic writes one device per gate
-stripe, so the amplifier's 70 transistors came out as 331 BSIM4 instances (the modulator 965 against 443 on
+stripe, so the amplifier's 57 transistors and its dummies came out as 331 BSIM4 instances (the modulator 965 against 443 on
 the schematic), and ngspice spent three quarters of its time loading them. Fix: `make layout` extracts each
 drawn cell itself (layout/extract.tcl, the same capacitance as signoff's extraction, net pair by net pair)
 and layout/merge_fingers.py joins each transistor's fingers into one instance with W the sum, nf the count
