@@ -8,6 +8,8 @@
 #   make layout    draw the amplifier and its switch cells with Magic (build/layout/*.gds) and extract
 #                  them for the modulator's benches (build/layout/CELL.spice, fingers joined)
 #   make layout-png  the amplifier's layout as doc/ota_layout.png, with KLayout
+#   make cases     write the decimator's test bitstreams, tests/cases/decim_*.bits (committed, generated files)
+#   make decim     the decimator's bench alone (Icarus against the model), through signoff sim
 PDKX   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem
 XSCHEM ?= xschem
 CELLS  := ota tgate tgate_wide vcmi_switch comparator clkgen dacsel bias
@@ -20,7 +22,7 @@ KLAYOUT ?= klayout
 # signoff's runs at once: the cores this process may use
 JOBS   ?= $(shell nproc)
 
-.PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png spectrum int1-fit clean
+.PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png spectrum int1-fit cases decim clean
 
 # xschem writes the netlist, then the absolute sch_path line is replaced by a fixed header, so
 # that a netlist written in any clone equals the committed one.
@@ -75,6 +77,14 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT) -zz -rd gds=build/layout/ota.gds -rd png=doc/ota_layout.png -r layout/png.py
+
+cases:
+	python3 model/cases.py
+
+# signoff sim refuses a folder that holds an earlier run.
+decim:
+	@rm -rf build/decim
+	signoff sim $(CONFIG) decim --out build/decim
 
 clean:
 	rm -rf build

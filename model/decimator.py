@@ -32,11 +32,14 @@ def signs(bits):
     return x
 
 
-def sinc3(bits, taps=TAPS, decimation=DECIMATION):
-    """Words y[64 k + 63], y[n] = sum over j of h[j] x[n - j], with x = 0 before the first bit."""
-    x = signs(bits)
+def decimate(x, taps=TAPS, decimation=DECIMATION):
+    """Words y[64 k + 63], y[n] = sum over j of h[j] x[n - j], with x = 0 before x[0]."""
     words = []
     for n in range(decimation - 1, len(x), decimation):
         reach = min(len(taps), n + 1)
         words.append(sum(taps[j] * x[n - j] for j in range(reach)))
     return words
+
+
+def sinc3(bits):
+    return decimate(signs(bits))
