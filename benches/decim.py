@@ -54,9 +54,10 @@ def main():
         fail("no $SIGNOFF_NETLIST: this bench runs under signoff")
     folder = Path(folder)
 
-    # With no cell listed, $SIGNOFF_NETLIST is the run's cells.spice holding a title line alone, as the
-    # decimator is logic and runs in Icarus. signoff takes a command bench's figures only once it is read.
-    Path(netlist).read_text()
+    # With no cell listed, $SIGNOFF_NETLIST is the run's cells.spice with a title line alone. The
+    # decimator is logic and runs in Icarus, so a subcircuit there would go unsimulated: fail on one.
+    if ".subckt" in Path(netlist).read_text().lower():
+        fail(f"{netlist} holds a subcircuit, which this logic bench cannot simulate")
 
     # COMPILE
     simulation = folder / "decim_tb.vvp"
