@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import mod_main  # noqa: E402
+import mod_model  # noqa: E402
 import mod_post  # noqa: E402
+import model_main  # noqa: E402
+from blocks import BlockError  # noqa: E402
+from model.params import ParameterError  # noqa: E402
 
 
 def main():
@@ -13,7 +18,19 @@ def main():
     if missing:
         mod_main.fail(f"no $SIGNOFF_{', $SIGNOFF_'.join(missing)}: this bench runs under signoff")
     header = f'.include "{given["HEADER"]}"\n.include "{given["NETLIST"]}"'
-    figures = mod_main.run_windows(given["DIR"], header, progress=False)
+    # MODEL'S BLOCK RUNS
+    # Alongside the windows, the model's integrators get their parameters from their own block runs at this
+    # corner, never from the windows they are compared with (R10).
+    with ThreadPoolExecutor(1) as pool:
+        blocks = pool.submit(model_main.block_runs, os.path.join(given["DIR"], "model"), given["HEADER"],
+                             given["NETLIST"], False)
+        figures, windows = mod_main.run_windows(given["DIR"], header, progress=False)
+        try:
+            runs = blocks.result()
+            model, _ = model_main.derive(runs, float(os.environ["SIGNOFF_TEMP"]))
+        except (BlockError, ParameterError, KeyError, ValueError) as error:
+            mod_main.fail(f"the model's block runs: {error}")
+    figures.update(mod_model.figures(model, windows))
     mod_post.show(figures)
 
 

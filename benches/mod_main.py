@@ -147,7 +147,8 @@ def power_mw(folder, vin):
 
 
 def run_windows(base, header, progress):
-    """Both DC runs at once, one thread each; their figures as mod_post gives them, and the mean power."""
+    """Both DC runs at once, one thread each: their figures as mod_post gives them with the mean power, and
+    the windows (label, samples, first counted clock, input)."""
     runs = {}
     for label, vin in INPUTS:
         folder = os.path.join(base, label)
@@ -180,7 +181,7 @@ def run_windows(base, header, progress):
         windows.append((label, mod_post.load(os.path.join(folder, "window.dat")), WARMUP, vin))
     figures = mod_post.dc_window_figures(windows)
     figures["power_mw"] = sum(power) / len(power)
-    return figures
+    return figures, windows
 
 
 def main():
@@ -189,7 +190,7 @@ def main():
     base = os.path.join(ROOT, "build", "sim")
     print(f"make sim: shamod at tt (1.8 V, 27 C), DC inputs of +0.4 V and -0.4 V differential: two runs of "
           f"{CLOCKS} clocks ({WARMUP} to settle, then {WINDOW} counted), in {base}", flush=True)
-    figures = run_windows(base, tt_header(), progress=True)
+    figures, _ = run_windows(base, tt_header(), progress=True)
 
     # RESULT
     print()

@@ -24,6 +24,7 @@ class Integrator:
     feedback: float = 0.0          # resonator, from y2 (int1 only)
     pole: float = 1.0              # 1 - leak
     offset: float = 0.0            # step at zero input, V per clock
+    memory: float = 0.0            # coefficient of the previous clock's reference (input line settling)
     tau: float = 0.0               # linear settling, s (0: settled)
     slew: float = math.inf         # V/s
     window: float = 0.5 / FS       # time to settle in the integrating phase, s
@@ -65,11 +66,12 @@ def _settled(integrator):
     return integrator.tau <= 0.0 and math.isinf(integrator.slew)
 
 
-def run(loop, u, start=(0.0, 0.0), bits=None, seed=1):
+def run(loop, u, start=(0.0, 0.0), bits=None, seed=1, previous=1.0):
     """The loop on input u (V differential, one sample a clock).
 
     With bits given (1/0) the comparator is replaced by them, as when the integrators are driven by
-    another run's bitstream. Returns v (+-1), y1 and y2, each y holding the state before each clock.
+    another run's bitstream; `previous` is the bit (+-1) of the clock before the first. Returns v (+-1),
+    y1 and y2, each y holding the state before each clock.
     """
     u = np.asarray(u, dtype=float)
     n = len(u)
@@ -87,7 +89,7 @@ def run(loop, u, start=(0.0, 0.0), bits=None, seed=1):
     y1 = np.empty(n)
     y2 = np.empty(n)
     s1, s2 = float(start[0]), float(start[1])
-    last = 1.0
+    last = float(previous)
     for k in range(n):
         y1[k], y2[k] = s1, s2
 
@@ -97,11 +99,13 @@ def run(loop, u, start=(0.0, 0.0), bits=None, seed=1):
         else:
             threshold = comparator.offset - math.copysign(comparator.hysteresis / 2, last)
             out = 1.0 if s2 > threshold else -1.0
-        v[k] = last = out
+        v[k] = out
 
         # INTEGRATORS
-        step1 = i1.gain * u[k] - i1.dac * VREF * out - i1.feedback * s2 + i1.offset + noise1[k]
-        step2 = i2.gain * s1 - i2.dac * VREF * out + i2.offset + noise2[k]
+        step1 = (i1.gain * u[k] - i1.dac * VREF * out + i1.memory * VREF * last - i1.feedback * s2 + i1.offset
+                 + noise1[k])
+        step2 = i2.gain * s1 - i2.dac * VREF * out + i2.memory * VREF * last + i2.offset + noise2[k]
+        last = out
         if not plain1:
             step1 = settle(step1, i1.tau, i1.slew, i1.window)
         if not plain2:

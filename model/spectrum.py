@@ -36,3 +36,27 @@ def sndr(x, cycles, band=BAND, fs=FS):
     signal = spectrum[cycles - SIDE:cycles + SIDE + 1].sum()
     noise = spectrum[DC_BINS:edge + 1].sum() - signal
     return 10 * math.log10(signal / noise)
+
+
+# BITSTREAM FILES
+
+def write_bits(path, bits, origin, per_line=64):
+    """1/0 bits, 64 a line, after a comment line naming where they come from."""
+    text = "".join("1" if b else "0" for b in bits)
+    with open(path, "w") as f:
+        f.write(f"# {origin}\n")
+        for k in range(0, len(text), per_line):
+            f.write(text[k:k + per_line] + "\n")
+
+
+def read_bits(path, count):
+    """The first `count` bits of a bitstream file as 1/0; a short file or any other character fails."""
+    with open(path) as f:
+        lines = [line.strip() for line in f if not line.startswith("#")]
+    text = "".join(lines)
+    bad = set(text) - {"0", "1"}
+    if bad:
+        raise ValueError(f"{path}: not a bitstream (holds {''.join(sorted(bad))[:10]!r})")
+    if len(text) < count:
+        raise ValueError(f"{path}: {len(text)} bits, {count} wanted")
+    return np.array([1 if c == "1" else 0 for c in text[:count]])

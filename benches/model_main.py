@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import blocks  # noqa: E402
+import loop_post  # noqa: E402
+from blocks import ROOT, BlockError  # noqa: E402
+from model import loop, params, spectrum  # noqa: E402
+from model.params import ParameterError  # noqa: E402
+
+RECORD = 1 << 16          # clocks of the model's run
+TONE_BIN = 127            # 24.8 kHz, whole cycles in the record
+LEVEL = 0.4               # -6 dBFS, V peak differential
+SNDR_ROW = 70.0
+
+
+def fail(message):
+    print(f"model_main.py: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# BLOCK RUNS
+
+def amplifier(folder, deck, header, netlist):
+    """An amplifier bench's AC run: gain, loop crossover and phase margin in the integrating phase (P2)."""
+    blocks.run(folder, blocks.compose(deck, header, netlist), "loop")
+    phases = {}
+    for tag in ("p1", "p2"):
+        path = os.path.join(folder, f"loop_{tag}.dat")
+        if not os.path.exists(path):
+            raise BlockError(f"{path} is missing: the AC run wrote no loop data")
+        phases[tag] = loop_post.phase_figures(*loop_post.load(path))
+    try:
+        fc, pm, gain = loop_post.known(phases["p2"]["fc"], phases["p2"]["pm"], phases["p2"]["gain_db"])
+    except loop_post.Unmeasured as reason:
+        raise BlockError(f"{deck}: {reason}")
+    return {"gain_db": gain, "crossover_hz": fc, "pm_deg": pm}
+
+
+def noise(folder, header, netlist):
+    text = blocks.run(folder, blocks.compose("benches/amp_noise.sp", header, netlist), "noise")
+    return {name: blocks.figure(text, name) for name in ("x1_sampled_uv", "x2_sampled_uv", "y1_hold_sampled_uv")}
+
+
+def block_runs(base, header, netlist, with_noise=True):
+    jobs = {
+        "steps": lambda: blocks.int_seq(os.path.join(base, "int_seq"), header, netlist),
+        "amp1": lambda: amplifier(os.path.join(base, "amp_loop"), "benches/amp_loop.sp", header, netlist),
+        "amp2": lambda: amplifier(os.path.join(base, "amp2_loop"), "benches/amp2_loop.sp", header, netlist),
+    }
+    if with_noise:
+        jobs["noise"] = lambda: noise(os.path.join(base, "amp_noise"), header, netlist)
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+# PARAMETERS
+
+def derive(runs, temperature_c):
+    """The model's loop from the block runs, and the figures it was built from."""
+    seq = runs["steps"]
+    data, u, bits = seq["data"], seq["u"], seq["bits"]
+    clocks = len(u)
+    p1 = blocks.per_clock(data, clocks, 0.25)
+    vdd = p1["v(vdd)"]
+    read = (p1["v(d)"] > vdd / 2).astype(int)
+    if not np.array_equal(read, bits):
+        raise BlockError("the DAC's D does not follow the bitstream the bench drove")
+    y1 = p1["v(y1p)"] - p1["v(y1n)"]
+    y2 = p1["v(y2p)"] - p1["v(y2n)"]
+    v = np.where(bits > 0, 1.0, -1.0)
+    first = blocks.WARM
+    amp1, amp2 = runs["amp1"], runs["amp2"]
+
+    # leak first from the ideal ratios, then from the fitted ones
+    steps = params.integrator_steps(y1[first:], y2[first:], u[first:], v[first:])
+    pole1 = 1 - (steps["a1"] + abs(steps["g"])) / 10 ** (amp1["gain_db"] / 20)
+    pole2 = 1 - (steps["a2"] + steps["ba2"]) / 10 ** (amp2["gain_db"] / 20)
+    steps = params.integrator_steps(y1[first:], y2[first:], u[first:], v[first:], pole1, pole2)
+
+    # comparator
+    span = slice(blocks.STAIR_START, blocks.STAIR_START + 2 * blocks.STAIR_STEPS)
+    decided = (p1["v(cq)"] > vdd / 2).astype(int)
+    comparator = params.threshold(seq["stairs"][span], decided[span])
+
+    # integrating phase and slew: P2's width, and the steepest output slope of the largest step
+    window = phase_width(data)
+    slew1 = steepest(data, "v(y1p)", "v(y1n)", y1, first)
+    slew2 = steepest(data, "v(y2p)", "v(y2n)", y2, first)
+
+    model = params.build(steps, amp1, amp2, runs.get("noise", NO_NOISE), comparator, seq["cunit_ff"],
+                         temperature_c, window, slew1, slew2)
+    figures = dict(steps)
+    figures.update({
+        "gain1_db": amp1["gain_db"], "crossover1_mhz": amp1["crossover_hz"] / 1e6, "pm1_deg": amp1["pm_deg"],
+        "gain2_db": amp2["gain_db"], "crossover2_mhz": amp2["crossover_hz"] / 1e6, "pm2_deg": amp2["pm_deg"],
+        "tau1_ns": model.int1.tau * 1e9, "tau2_ns": model.int2.tau * 1e9,
+        "slew1_v_us": slew1 / 1e6, "slew2_v_us": slew2 / 1e6, "window_ns": window * 1e9,
+        "comparator_offset_mv": comparator[0] * 1e3, "comparator_hysteresis_mv": comparator[1] * 1e3,
+        "cunit_ff": seq["cunit_ff"], "noise1_uv": model.int1.noise * 1e6, "noise2_uv": model.int2.noise * 1e6,
+    })
+    if "noise" in runs:
+        figures.update(runs["noise"])
+    return model, figures
+
+
+NO_NOISE = {"x1_sampled_uv": 0.0, "x2_sampled_uv": 0.0, "y1_hold_sampled_uv": 0.0}
+
+
+def phase_width(data):
+    """Mean width of P2 (half VDD to half VDD) over the fitted clocks: the integrating phase."""
+    t, p2, vdd = data["time"], data["v(p2)"], data["v(vdd)"]
+    high = p2 > vdd / 2
+    start = blocks.T0 + blocks.WARM * blocks.T
+    edges = np.flatnonzero(np.diff(high.astype(int)) != 0)
+    edges = edges[t[edges] > start]
+    rises = [t[k] for k in edges if not high[k]]
+    falls = [t[k] for k in edges if high[k]]
+    widths = [f - r for r in rises for f in falls if 0 < f - r < blocks.T]
+    if len(widths) < 8:
+        raise BlockError(f"P2 toggled {len(widths)} times in the fitted clocks")
+    return float(np.median(widths))
+
+
+def steepest(data, plus, minus, y, first):
+    """Steepest slope of an integrator's output in the P2 of its largest step (V/s)."""
+    steps = np.abs(np.diff(y[first:]))
+    n = first + int(np.argmax(steps))
+    start = blocks.T0 + (n + 0.5) * blocks.T
+    return params.max_slope(data["time"], data[plus] - data[minus], start)
+
+
+# SNDR
+
+def sndr(model, seed=1):
+    u = loop.tone(LEVEL, TONE_BIN, RECORD)
+    v, _, _ = loop.run(model, u, seed=seed)
+    return spectrum.sndr(v * loop.VREF, TONE_BIN)
+
+
+def main():
+    given = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST")}
+    missing = [name for name, value in given.items() if not value or not os.path.exists(value)]
+    if missing:
+        fail(f"no $SIGNOFF_{', $SIGNOFF_'.join(missing)}: this bench runs under signoff")
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        fail("no $SIGNOFF_TEMP")
+    try:
+        runs = block_runs(given["DIR"], given["HEADER"], given["NETLIST"])
+        model, figures = derive(runs, temperature)
+    except (BlockError, ParameterError) as error:
+        fail(str(error))
+    value = sndr(model)
+    figures["sndr_db"] = value
+    figures["sndr_ok"] = 1 if value >= SNDR_ROW else 0
+    for name, x in figures.items():
+        print(f"{name} = {x:.6g}")
+
+
+if __name__ == "__main__":
+    main()
