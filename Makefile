@@ -10,6 +10,7 @@
 #   make layout-png  the amplifier's layout as doc/ota_layout.png, with KLayout
 #   make cases     write the decimator's test bitstreams, tests/cases/decim_*.bits (committed, generated files)
 #   make decim     the decimator's bench alone (Icarus against the model), through signoff sim
+#   make model-level, model-spectrum, model-versus   records too long for CI, on the model (build/records/)
 PDKX   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem
 XSCHEM ?= xschem
 CELLS  := ota tgate tgate_wide vcmi_switch comparator clkgen dacsel bias
@@ -22,7 +23,8 @@ KLAYOUT ?= klayout
 # signoff's runs at once: the cores this process may use
 JOBS   ?= $(shell nproc)
 
-.PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png spectrum int1-fit cases decim clean
+.PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png spectrum int1-fit cases decim clean \
+	model-level model-spectrum model-versus
 
 # xschem writes the netlist, then the absolute sch_path line is replaced by a fixed header, so
 # that a netlist written in any clone equals the committed one.
@@ -101,3 +103,14 @@ spectrum:
 # int1's step fitted per clock on a bounded random sequence (outside CI), at reltol 1e-4 and 1e-5
 int1-fit:
 	python3 benches/int1_fit.py 1e-4 200 && python3 benches/int1_fit.py 1e-5 200
+
+# Records on the model (outside CI), its parameters from block runs at tt and ss_hot: SNDR against input level
+# and the output spectrum on the extracted cells, and the model with its noise off against make spectrum's runs
+model-level: layout
+	python3 benches/model_records.py level
+
+model-spectrum: layout
+	python3 benches/model_records.py spectrum
+
+model-versus:
+	python3 benches/model_records.py versus
