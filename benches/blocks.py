@@ -14,7 +14,7 @@ from model import loop  # noqa: E402
 T = 78.125e-9
 T0 = 32 * T
 WARM, COUNT = 36, 44            # clocks at rest, then clocks fitted
-STAIR_START, STAIR_STEPS, STAIR_SPAN = 8, 24, 0.024
+STAIR_START, STAIR_STEPS, STAIR_SPAN = 8, 24, 0.04
 
 
 class BlockError(Exception):
@@ -58,7 +58,8 @@ def drive_text(u, bits, stairs):
     # the input changes in the middle of the previous clock's P2, when Cs1 sits on the reference; the bits
     # 2 ns after P1 rises, as the latch gives them; the staircase in the middle of the previous P2
     lines = [pwl("u", u, 0.75), pwl("ds", bits, 1.0 + 2e-9 / T), pwl("cs", stairs, 0.75),
-             f".csparam tstopv = {T0 + (clocks + 1) * T:.6e}", f".csparam nclk = {clocks}"]
+             f".param t0 = {T0:.6e}", f".csparam tstopv = {T0 + (clocks + 1) * T:.6e}",
+             f".csparam nclk = {clocks}"]
     return "\n".join(lines) + "\n"
 
 

@@ -5,12 +5,11 @@ int_seq: the integrators driven by a known input and bitstream, and the comparat
 * g with their signs (design review S1). The comparator under test sits on its own input, a staircase up
 * and down, and one MIM unit is charged from a known current to read the corner's capacitance.
 * int_seq_drive.spice is written beside the deck by benches/model.py: the PWL sources vu (input), vds
-* (bitstream) and vcs (comparator staircase), and the parameters tstopv and nclk.
+* (bitstream) and vcs (comparator staircase), the clock's start t0, and tstopv and nclk for the control section.
 .include src/shamod.spice
 .include benches/sources.spice
 .include int_seq_drive.spice
 .param tclk = 78.125n
-.param t0 = '32*tclk'
 
 * SUPPLY, REFERENCE AND CLOCK
 vdd   vdd 0 pwl(0 0 1u {vdd})

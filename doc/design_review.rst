@@ -4,7 +4,7 @@ Design review
 The design was reviewed twice before it was drawn up: the R findings by three reviewers before the first
 release, the C cases and the S findings before the second and third releases. S6 and S7 were found at the
 review of the first release by simulation. Each entry gives the failing case, its severity, what the design
-does about it and the run that covers it. A run marked "not built yet" is on the pending list.
+does about it and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -19,12 +19,12 @@ does about it and the run that covers it. A run marked "not built yet" is on the
      - The ideal loop gives 69.7 dB SQNR at -6 dBFS in 100 kHz, under the 70 dB row before any circuit noise.
      - high
      - Resonator from y2 into int1 puts the NTF zeros at +-fB/sqrt(3) (73.5 dB ideal).
-     - int_step (res_step); the model's ideal-loop test, not built yet
+     - int_step (res_step); the model's test of the ideal loop (69.7 and 73.5 dB); model (model_sndr)
    * - R2
      - Wideband amplifier noise sampled at the end of P2 folds into the band, about 10 dB above the .noise density.
      - medium
      - Miller capacitance 1 pF per output. The model takes the sampled noise.
-     - noise bench and transient-noise cross-check, not built yet
+     - make noise (the .noise bench and its seeded transient cross-check, in Noise); model (its noise figures)
    * - R3
      - The passive SC CMFB and two inverting stages make the CM loop positive; the outputs run to a rail.
      - high
@@ -64,7 +64,7 @@ does about it and the run that covers it. A run marked "not built yet" is on the
      - Bias and CMFB settle inside the 512-clock windows; 31 wrong bits cost 1.5 % of full scale.
      - high
      - Sources ramp with VDD, 128 warm-up clocks and a settle check at each window's start.
-     - mod_dc (mod_dc_settled)
+     - mod_dc (mod_dc_settled, model_vs_transistors)
    * - R11
      - With stage 2 clipped, the negative Miller pair closes a positive loop around stage 1.
      - medium
@@ -96,12 +96,12 @@ does about it and the run that covers it. A run marked "not built yet" is on the
      - Sinc3 by 64 reaches +262144, which a 19-bit word reads as -262144.
      - high
      - 20-bit two's complement output, tested with runs of ones and zeros.
-     - decimator bench, not built yet
+     - decim (decimator_selfcheck, decim_full_pos, decim_full_neg), fault sinc3_short_comb
    * - S1
      - A model that reads a1, a2, b and g from capacitor values cannot see a resonator wired like Cs2.
      - high
      - The model measures its coefficients from one-clock steps on transistors.
-     - model bench with a resonator-polarity fault, not built yet
+     - model (model_sndr), fault resonator_like_cs2
    * - S2
      - No loop recovers from overload in 10 clocks: even an ideal clipped loop needs about 11.
      - medium
@@ -111,7 +111,7 @@ does about it and the run that covers it. A run marked "not built yet" is on the
      - A run of 192 ones reaches full scale in only 3 of 64 decimation phases, so a 19-bit output can pass.
      - medium
      - Runs of at least 256 ones and zeros, and counts of full-scale words compared.
-     - decimator bench, not built yet
+     - decim (decim_full_pos, decim_full_neg)
    * - S4
      - Repeating four tgate instances in int1 adds 24 % of the transistors and 5 minutes to CI.
      - low

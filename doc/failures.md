@@ -287,3 +287,26 @@ run to run, and ngspice's rounding follows the order of its equations, which the
 clock count at a threshold turn into visible differences. Fix: layout/merge_fingers.py writes every
 element sorted (transistors by model and nets, capacitors by their two nets, summed where Magic gives
 one pair twice), so both runs' extractions now give the same netlist, byte for byte.
+
+## int_seq: the integrators' common mode at the rail for the first 25 clocks (model block run, tt)
+Cause: before the clock starts the switched-capacitor CMFB cannot act, so both integrators' outputs sit at VDD
+when the first clock comes, and they need about 40 clocks to come back to VCMO (0.84 V at clock 40, 0.90 V at
+clock 80). The first cut fitted the integrators' steps from clock 12, and gave a1 = 0.216 and g = 0.44 with a
+residual of 80 mV a clock.
+Fix: the fit starts at clock 36, with the clock started at 32 T, after the bias is up (a1 = 0.2499,
+g = 0.0032, residual 0.05 mV a clock). The modulator itself shows the same power-up, which mod_dc's 128
+warm-up clocks and settle check already cover (R10).
+
+## int_seq: int1's steps fitted 0.3 mV a clock off without the previous bit (model block run, tt)
+Cause: the input line's 20 pF still holds part of Cs1's kick from the previous clock when P1D opens, and that
+kick depends on which reference the bottom plate held, so each step carries 0.38 mV times the previous bit.
+Left out of the fit, it biased the input and DAC coefficients apart by 4e-5, a DC gain error that builds up
+over mod_dc's 512 clocks.
+Fix: the model's integrators carry a memory term in the previous bit (model/loop.py), fitted with the others;
+int1's residual fell from 0.30 to 0.02 mV a clock. The same term appeared in int1's fit in Linearity.
+
+## int_seq: a 0.1 ns maximum step made the block run 3.5 minutes
+Cause: the step limit forced about 63,000 points over 80 clocks, where the switching edges already set the step.
+Fix: the transient's print step is T/8 with no maximum step (55 s under the same load). int1's fitted residual
+rose from 0.02 to 0.12 mV a clock, far inside what the model's comparison with mod_dc needs (0.05 % against 2 %
+at tt).
