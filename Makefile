@@ -8,6 +8,8 @@
 #   make layout    draw the amplifier and its switch cells with Magic (build/layout/*.gds) and extract
 #                  them for the modulator's benches (build/layout/CELL.spice, fingers joined)
 #   make layout-png  the amplifier's layout as doc/ota_layout.png, with KLayout
+#   make flow      the decimator through the stock OpenROAD flow in build/flow, with its slack and violations
+#   make flow-png  the decimator's routed layout as doc/sinc3_layout.png, with KLayout
 PDKX   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem
 XSCHEM ?= xschem
 CELLS  := ota tgate tgate_wide vcmi_switch comparator clkgen dacsel bias
@@ -20,7 +22,7 @@ KLAYOUT ?= klayout
 # signoff's runs at once: the cores this process may use
 JOBS   ?= $(shell nproc)
 
-.PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png spectrum int1-fit clean
+.PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png flow flow-png spectrum int1-fit clean
 
 # xschem writes the netlist, then the absolute sch_path line is replaced by a fixed header, so
 # that a netlist written in any clone equals the committed one.
@@ -75,6 +77,12 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT) -zz -rd gds=build/layout/ota.gds -rd png=doc/ota_layout.png -r layout/png.py
+
+flow:
+	python3 benches/flow.py build/flow
+
+flow-png: flow
+	$(KLAYOUT) -zz -rd gds=build/flow/results/sky130hd/sinc3/base/6_final.gds -rd png=doc/sinc3_layout.png -r flow/png.py
 
 clean:
 	rm -rf build
