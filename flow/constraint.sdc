@@ -6,9 +6,9 @@ set io_share 0.2
 create_clock -name clk -period $clock_period [get_ports clk]
 
 # INPUTS AND OUTPUTS
-# The modulator's bit changes a few ns after the clock's rising edge at the earliest and is checked
-# here from the edge itself. rst_n is released by a reset synchroniser on the same clock, so its
-# recovery and removal are timed like din.
+# The least input delay is 0: din's hold is checked as if the comparator's bit changed at the clock edge,
+# with none of its clock-to-output delay. rst_n's recovery and removal are timed like din, so its
+# release must come from a register on the same clock.
 set inputs [all_inputs -no_clocks]
 set_input_delay -max [expr {$clock_period * $io_share}] -clock clk $inputs
 set_input_delay -min 0 -clock clk $inputs

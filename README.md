@@ -173,3 +173,8 @@ with as many runs at once as the process has cores), then the pending list:
 `bash .ci/run` installs what the run uses and then runs `make test`. Records too long for CI are make
 targets whose results are in doc/: `make crossings` (Crossings), `make spectrum` and `make int1-fit`
 (Linearity). `make layout-png` redraws doc/ota_layout.png from the layout.
+
+`make flow` takes the decimator (rtl/sinc3.sv) through the stock OpenROAD flow on sky130hd in build/flow,
+with the constraints and settings in flow/, and prints the worst setup and hold slack at the slow and fast
+corners with a 5 % derate, the router's DRC violations and the unrouted nets. signoff runs the same script
+as the bench flow. `make flow-png` redraws doc/sinc3_layout.png from the flow's GDS.
