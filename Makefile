@@ -11,6 +11,8 @@
 #   make cases     write the decimator's test bitstreams, tests/cases/decim_*.bits (committed, generated files)
 #   make decim     the decimator's bench alone (Icarus against the model), through signoff sim
 #   make model-level, model-spectrum, model-versus   records too long for CI, on the model (build/records/)
+#   make flow      the decimator through the stock OpenROAD flow in build/flow, with its slack and violations
+#   make flow-png  the decimator's routed layout as doc/sinc3_layout.png, with KLayout
 PDKX   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem
 XSCHEM ?= xschem
 CELLS  := ota tgate tgate_wide vcmi_switch comparator clkgen dacsel bias
@@ -23,8 +25,8 @@ KLAYOUT ?= klayout
 # signoff's runs at once: the cores this process may use
 JOBS   ?= $(shell nproc)
 
-.PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png spectrum int1-fit cases decim clean \
-	model-level model-spectrum model-versus
+.PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png flow flow-png spectrum int1-fit \
+	cases decim clean model-level model-spectrum model-versus
 
 # xschem writes the netlist, then the absolute sch_path line is replaced by a fixed header, so
 # that a netlist written in any clone equals the committed one.
@@ -87,6 +89,12 @@ cases:
 decim:
 	@rm -rf build/decim
 	signoff sim $(CONFIG) decim --out build/decim
+
+flow:
+	python3 benches/flow.py build/flow
+
+flow-png: flow
+	$(KLAYOUT) -zz -rd gds=build/flow/results/sky130hd/sinc3/base/6_final.gds -rd png=doc/sinc3_layout.png -r flow/png.py
 
 clean:
 	rm -rf build
