@@ -289,13 +289,13 @@ element sorted (transistors by model and nets, capacitors by their two nets, sum
 one pair twice), so both runs' extractions now give the same netlist, byte for byte.
 
 ## int_seq: the integrators' common mode at the rail for the first 25 clocks (model block run, tt)
-Cause: before the clock starts the switched-capacitor CMFB cannot act, so both integrators' outputs sit at VDD
-when the first clock comes, and they need about 40 clocks to come back to VCMO (0.84 V at clock 40, 0.90 V at
-clock 80). The first cut fitted the integrators' steps from clock 12, and gave a1 = 0.216 and g = 0.44 with a
-residual of 80 mV a clock.
-Fix: the fit starts at clock 36, with the clock started at 32 T, after the bias is up (a1 = 0.2499,
-g = 0.0032, residual 0.05 mV a clock). The modulator itself shows the same power-up, which mod_dc's 128
-warm-up clocks and settle check already cover (R10).
+Cause: when the bias cell's currents come up, about 1.5 us after VDD starts, both integrators' outputs run to
+VDD, and the switched-capacitor CMFB needs about 20 clocks to bring them back to VCMO (0.90 V at clock 36 with
+the clock started at 32 T; the same event at the same instant with the clock started at 4 T). The first cut
+fitted the integrators' steps from clock 12 and gave a1 = 0.216 and g = 0.44 with a residual of 80 mV a clock.
+Fix: the fit starts at clock 36, with the clock started at 32 T, since the clocks before the bias is up cost
+run time and show nothing (a1 = 0.2499, g = 0.0032, residual 0.05 mV a clock). The modulator shows the same
+power-up, which mod_dc's 128 warm-up clocks and settle check cover (R10).
 
 ## int_seq: int1's steps fitted 0.3 mV a clock off without the previous bit (model block run, tt)
 Cause: the input line's 20 pF still holds part of Cs1's kick from the previous clock when P1D opens, and that
