@@ -129,11 +129,17 @@ def phase_width(data):
 
 
 def steepest(data, plus, minus, y, first):
-    """Steepest slope of an integrator's output in the P2 of its largest step (V/s)."""
-    steps = np.abs(np.diff(y[first:]))
-    n = first + int(np.argmax(steps))
-    start = blocks.T0 + (n + 0.5) * blocks.T
-    return params.max_slope(data["time"], data[plus] - data[minus], start)
+    """Steepest slope of an integrator's output in the P2 of its largest step (V/s), from P2's rise and in the
+    step's direction: when the top plates connect, the output is first thrown the other way through Ci, and
+    that throw is not the amplifier slewing."""
+    steps = np.diff(y[first:])
+    k = int(np.argmax(np.abs(steps)))
+    n = first + k
+    t, p2, vdd = data["time"], data["v(p2)"], data["v(vdd)"]
+    after = np.flatnonzero((t > blocks.T0 + (n + 0.3) * blocks.T) & (p2 > vdd / 2))
+    if len(after) == 0 or t[after[0]] > blocks.T0 + (n + 0.7) * blocks.T:
+        raise BlockError(f"no P2 rise in clock {n}")
+    return params.max_slope(t, data[plus] - data[minus], t[after[0]], direction=steps[k])
 
 
 # SNDR

@@ -85,12 +85,14 @@ def settling_tau(crossover_hz, margin_deg):
     return 2.0 / (pole - math.sqrt(disc))
 
 
-def max_slope(time, y, start, span=20e-9, width=0.5e-9):
-    """Largest |dy/dt| over windows of `width` from `start` for `span` (V/s)."""
+def max_slope(time, y, start, direction=0.0, span=20e-9, width=0.5e-9):
+    """Largest slope over windows of `width` from `start` for `span` (V/s): in the direction of the sign
+    of `direction`, or either way when it is 0."""
     t = np.arange(start, start + span - width, width / 2)
-    y0 = np.interp(t, time, y)
-    y1 = np.interp(t + width, time, y)
-    return float(np.max(np.abs(y1 - y0)) / width)
+    rise = (np.interp(t + width, time, y) - np.interp(t, time, y)) / width
+    if direction:
+        return float(np.max(math.copysign(1.0, direction) * rise))
+    return float(np.max(np.abs(rise)))
 
 
 # NOISE

@@ -325,7 +325,10 @@ def test_ktc():
 def test_largest_slope_either_order():
     t = np.linspace(0, 40e-9, 4001)
     early = np.where(t < 10e-9, 0, np.minimum((t - 10e-9) * 300e6, 0.3))
-    late = np.where(t < 20e-9, 0, np.minimum((t - 20e-9) * 100e6, 0.1)) - early
+    late = np.where(t < 15e-9, 0, np.minimum((t - 15e-9) * 100e6, 0.1)) - early
     assert params.max_slope(t, early, 0) == pytest.approx(300e6, rel=0.02)
     assert params.max_slope(t, -early, 0) == pytest.approx(300e6, rel=0.02)
     assert params.max_slope(t, late, 0) == pytest.approx(300e6, rel=0.02)
+    # in a given direction only: the throw the other way is left out
+    assert params.max_slope(t, late, 0, direction=1.0) == pytest.approx(100e6, rel=0.02)
+    assert params.max_slope(t, late, 0, direction=-1.0) == pytest.approx(300e6, rel=0.02)
