@@ -20,7 +20,7 @@ KLAYOUT ?= klayout
 # signoff's runs at once: the cores this process may use
 JOBS   ?= $(shell nproc)
 
-.PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png spectrum int1-fit clean
+.PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png spectrum int1-fit noise clean
 
 # xschem writes the netlist, then the absolute sch_path line is replaced by a fixed header, so
 # that a netlist written in any clone equals the committed one.
@@ -91,3 +91,7 @@ spectrum:
 # int1's step fitted per clock on a bounded random sequence (outside CI), at reltol 1e-4 and 1e-5
 int1-fit:
 	python3 benches/int1_fit.py 1e-4 200 && python3 benches/int1_fit.py 1e-5 200
+
+# The integrators' noise (outside CI): amp_noise at tt and ss_hot, then int1's seeded transient-noise run
+noise:
+	python3 benches/noise_main.py

@@ -1,0 +1,322 @@
+* amp_noise: int1 and int2 with their integrator loads in each phase, .noise (R2)
+* ngspice has no periodic noise analysis, so each phase is frozen with its switches held on or off and
+* its noise taken by .noise: every figure is an estimate from .noise. What a capacitor keeps when a phase
+* ends is the noise integrated over all frequencies (the sampled figures, 1 kHz to 10 GHz), not the
+* in-band density. Above about 1 GHz the switches' noise rolls off slowly; the phase edges (about 0.35 ns)
+* cannot sample faster noise, so the integration stops at 10 GHz and the share above 1 GHz is checked.
+* The title line is a comment so that another deck can .include this one.
+.include cells/bias.spice
+.include cells/comparator.spice
+.include src/shamod.spice
+.include benches/sources.spice
+* refresh resistor R = 1/(fs Cr), fs = 12.8 MHz, Cr = 100 fF (the amplifier's CRA/CRB)
+.param req = 781.25k
+
+* SUPPLY, BIAS AND REFERENCES
+vdd   vdd 0 {vdd}
+xbias vdd 0 ib1 ib2 vcmi vcmo bias
+vrp   rp 0 {vdd/2+0.4}
+vrn   rn 0 {vdd/2-0.4}
+xref  rp rn vrefp vrefn src_ref
+xcref vrefp vrefn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=80 m=80
+vsig  sig 0 {vdd/2}
+xin   sig sig inp inn 0 src_input
+btk   tk 0 v = temper
+
+* PHASES
+* P2 with D = 1 here; the control section turns them to P1. The comparator stays in reset: it loads only
+* int2's output, which no P1 figure reads.
+vp1   p1 0 0
+vp1b  p1b 0 {vdd}
+vp1d  p1d 0 0
+vp1db p1db 0 {vdd}
+vp2   p2 0 {vdd}
+vp2b  p2b 0 0
+vp2d  p2d 0 {vdd}
+vp2db p2db 0 0
+vsp   sp 0 {vdd}
+vspb  spb 0 0
+vsn   sn 0 0
+vsnb  snb 0 {vdd}
+vck   ck 0 0
+
+* INT1
+* As int_shared, with the amplifier's inputs brought out to the probes
+xs1p  b1p   inp   p1d p1db vdd 0 tgate_wide
+xsrpp b1p   vrefp sp  spb  vdd 0 tgate_wide
+xsrnp b1p   vrefn sn  snb  vdd 0 tgate_wide
+xt1p  t1p   vcmi  p1  0 vcmi_switch
+xt2p  t1p   x1n   p2  p2b  vdd 0 tgate_wide
+xcs1p t1p   b1p   sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=8 m=8
+xci1p x1n   y1p   sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=32 m=32
+xs1n  b1n   inn   p1d p1db vdd 0 tgate_wide
+xsrpn b1n   vrefn sp  spb  vdd 0 tgate_wide
+xsrnn b1n   vrefp sn  snb  vdd 0 tgate_wide
+xt1n  t1n   vcmi  p1  0 vcmi_switch
+xt2n  t1n   x1p   p2  p2b  vdd 0 tgate_wide
+xcs1n t1n   b1n   sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=8 m=8
+xci1n x1p   y1n   sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=32 m=32
+xamp1 vdd 0 a1p a1n y1p y1n vcmo ib1 p1 p1b p2 p2b ota
+xw1   x1p x1n y1p y1n t1p t1n b1p b1n 0 wire_int_shared CS=8 CI=32
+
+* RESONATOR
+xres  vdd 0 y2p y2n x1p x1n vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db resonator
+
+* INT2
+* As int_split, with the amplifier's inputs brought out to the probes
+xs21pa bs2p y1p   p1d p1db vdd 0 tgate
+xs21pb bs2p y1p   p1d p1db vdd 0 tgate
+xs22pa bs2p vcmo  p2d p2db vdd 0 tgate
+xs22pb bs2p vcmo  p2d p2db vdd 0 tgate
+xd21p  bd2p vcmo  p1d p1db vdd 0 tgate
+xd2rpp bd2p vrefp sp  spb  vdd 0 tgate
+xd2rnp bd2p vrefn sn  snb  vdd 0 tgate
+xt21p  t2p  vcmi  p1  0 vcmi_switch
+xt22pa t2p  x2n   p2  p2b  vdd 0 tgate
+xt22pb t2p  x2n   p2  p2b  vdd 0 tgate
+xcs2p  t2p  bs2p  sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=2 m=2
+xcd2p  t2p  bd2p  sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=1 m=1
+xci2p  x2n  y2p   sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=8 m=8
+xs21na bs2n y1n   p1d p1db vdd 0 tgate
+xs21nb bs2n y1n   p1d p1db vdd 0 tgate
+xs22na bs2n vcmo  p2d p2db vdd 0 tgate
+xs22nb bs2n vcmo  p2d p2db vdd 0 tgate
+xd21n  bd2n vcmo  p1d p1db vdd 0 tgate
+xd2rpn bd2n vrefn sp  spb  vdd 0 tgate
+xd2rnn bd2n vrefp sn  snb  vdd 0 tgate
+xt21n  t2n  vcmi  p1  0 vcmi_switch
+xt22na t2n  x2p   p2  p2b  vdd 0 tgate
+xt22nb t2n  x2p   p2  p2b  vdd 0 tgate
+xcs2n  t2n  bs2n  sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=2 m=2
+xcd2n  t2n  bd2n  sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=1 m=1
+xci2n  x2p  y2n   sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=8 m=8
+xamp2  vdd 0 a2p a2n y2p y2n vcmo ib2 p1 p1b p2 p2b ota
+xw2    x2p x2n y2p y2n t2p t2n bs2p bs2n bd2p bd2n 0 wire_int_split CS=2 CI=8 CD=1
+
+* COMPARATOR
+xcmp  vdd 0 y2p y2n ck dout doutb comparator
+cdo   dout 0 50f
+cdob  doutb 0 50f
+
+* WIRES ABOVE THE INTEGRATORS
+xw    p1 p1b p1d p1db p2 p2b p2d p2db sp spb sn snb vcmi vcmo ib1 ib2 vrefp vrefn
++ dout doutb y1p y1n y2p y2n x1p x1n 0 wire_top
+
+* PROBES
+* Each amplifier's inputs sit behind a differential test source (noiseless VCVS), where its own
+* input-referred noise would be; inoise is referred to it. ecs1 reads the voltage across both Cs1.
+vtst1 tst1 0 dc 0 ac 1
+etp1  a1p x1p tst1 0 0.5
+etn1  a1n x1n tst1 0 -0.5
+vtst2 tst2 0 dc 0 ac 1
+etp2  a2p x2p tst2 0 0.5
+etn2  a2n x2n tst2 0 -0.5
+ecs1p cs1a 0 t1p b1p 1
+ecs1n cs1 cs1a t1n b1n -1
+
+* DC-ONLY BIAS (R8)
+* The virtual grounds see only capacitors: each is held at VCMI through 1 TH from a differential servo on
+* the outputs (gain 50 behind a 0.2 nHz low-pass built of a VCCS and 1 F). Inductors and controlled sources
+* make no noise, and 1 TH is open from 1 Hz up. The refresh resistors that bias each CMFB control node
+* (as in amp_loop) do make noise, but into that node alone: common mode, absent from the differential
+* figures. So is the bias cell's noise, which reaches both sides alike through IB, VCMI and VCMO.
+bo1   o1 0 v = v(y1p) - v(y1n)
+gl1   0 l1 o1 l1 1n
+cl1   l1 0 1
+bs1p  s1p 0 v = v(vcmi) - 50*v(l1)
+bs1n  s1n 0 v = v(vcmi) + 50*v(l1)
+ls1p  s1p x1p 1e12
+ls1n  s1n x1n 1e12
+bo2   o2 0 v = v(y2p) - v(y2n)
+gl2   0 l2 o2 l2 1n
+cl2   l2 0 1
+bs2p  s2p 0 v = v(vcmi) - 50*v(l2)
+bs2n  s2n 0 v = v(vcmi) + 50*v(l2)
+ls2p  s2p x2p 1e12
+ls2n  s2n x2n 1e12
+ec1p  y1p rc1p vcmo xamp1.vbc 1
+rc1p  rc1p xamp1.vctrl {req}
+ec1n  y1n rc1n vcmo xamp1.vbc 1
+rc1n  rc1n xamp1.vctrl {req}
+ec2p  y2p rc2p vcmo xamp2.vbc 1
+rc2p  rc2p xamp2.vctrl {req}
+ec2n  y2n rc2n vcmo xamp2.vbc 1
+rc2n  rc2n xamp2.vctrl {req}
+
+.control
+set num_threads=1
+* KLU refuses .noise. A header may ask for it (signoff's does), and the last option given wins, so the
+* sparse solver is set here, ahead of every analysis.
+option sparse
+let vv = @vdd[dc]
+set vddval = $&vv
+set wr_singlescale
+set wr_vecnames
+
+* Each figure starts at -1 and takes the value of a run that gave one. Every run is preceded by destroy
+* all, so that a run that fails leaves no older plot for its figure to be read from.
+set tk = -1
+set dm1 = 1
+set cm1 = 1
+set dm2 = 1
+set cm2 = 1
+set x1s = -1
+set x1g = -1
+set x1b = -1
+set x1d = -1
+set x2s = -1
+set x2g = -1
+set y1s = -1
+set y1g = -1
+set cs1 = -1
+set rpoly = -1
+set rdiff = -1
+
+* P2: INT1 AND INT2 INTEGRATING
+destroy all
+op
+let val = v(tk) + 273.15
+set tk = $&val
+let val = max(abs(v(y1p) - v(y1n)), abs(v(y2p) - v(y2n)))
+set dm2 = $&val
+let val = max(abs((v(y1p) + v(y1n))/2 - v(vcmo)), abs((v(y2p) + v(y2n))/2 - v(vcmo)))
+set cm2 = $&val
+
+destroy all
+noise v(x1p,x1n) vtst1 dec 20 1k 10g
+let val = 1e6*onoise_total
+set x1s = $&val
+setplot previous
+* input-referred density at 1 MHz (point 60)
+let val = 1e9*inoise_spectrum[60]
+set x1d = $&val
+wrdata amp_noise_x1.dat inoise_spectrum onoise_spectrum
+destroy all
+noise v(x1p,x1n) vtst1 dec 20 1k 1g
+let val = 1e6*onoise_total
+set x1g = $&val
+* in band: the input-referred density from 1 Hz to 100 kHz, the estimate that R2 warns against
+destroy all
+noise v(x1p,x1n) vtst1 dec 20 1 100k
+let val = 1e6*inoise_total
+set x1b = $&val
+
+destroy all
+noise v(x2p,x2n) vtst2 dec 20 1k 10g
+let val = 1e6*onoise_total
+set x2s = $&val
+destroy all
+noise v(x2p,x2n) vtst2 dec 20 1k 1g
+let val = 1e6*onoise_total
+set x2g = $&val
+
+* BIAS RESISTORS
+* a poly resistor of the VCMI ladder and the diffusion resistor of the beta multiplier
+destroy all
+noise v(vcmi) vtst1 dec 10 1k 10g 1
+let val = 1e6*onoise_total_r.xbias.xrl5.x0.rbody
+set rpoly = $&val
+destroy all
+noise v(ib1) vtst1 dec 10 1k 10g 1
+let val = 1e6*onoise_total_r.xbias.xrs.r0
+set rdiff = $&val
+
+* P1: INT1 HOLDING, CS2 SAMPLING Y1
+alter @vp1[dc] = $vddval
+alter @vp1b[dc] = 0
+alter @vp1d[dc] = $vddval
+alter @vp1db[dc] = 0
+alter @vp2[dc] = 0
+alter @vp2b[dc] = $vddval
+alter @vp2d[dc] = 0
+alter @vp2db[dc] = $vddval
+alter @vsp[dc] = 0
+alter @vspb[dc] = $vddval
+destroy all
+op
+let val = max(abs(v(y1p) - v(y1n)), abs(v(y2p) - v(y2n)))
+set dm1 = $&val
+let val = max(abs((v(y1p) + v(y1n))/2 - v(vcmo)), abs((v(y2p) + v(y2n))/2 - v(vcmo)))
+set cm1 = $&val
+
+destroy all
+noise v(y1p,y1n) vtst1 dec 20 1k 10g
+let val = 1e6*onoise_total
+set y1s = $&val
+destroy all
+noise v(y1p,y1n) vtst1 dec 20 1k 1g
+let val = 1e6*onoise_total
+set y1g = $&val
+
+* Cs1 between its switches: kT/C from the switches, or far less if they made none
+destroy all
+noise v(cs1) vtst1 dec 20 1k 10g
+let val = 1e6*onoise_total
+set cs1 = $&val
+
+* CHECKS
+destroy all
+let failed = 0
+foreach value $x1s $x1g $x1b $x1d $x2s $x2g $y1s $y1g $cs1 $rpoly $rdiff $tk
+  let bad = 1
+  if $value > 0
+    if $value < 1e6
+      let bad = 0
+    end
+  end
+  let failed = failed + bad
+end
+if failed > 0
+  echo "amp_noise: $&failed noise runs gave no figure, nan or zero"
+  quit 1
+end
+
+let op_dm_mv = 1e3*max($dm1, $dm2)
+let op_cm_mv = 1e3*max($cm1, $cm2)
+let x1_above_1ghz_pct = 100*(1 - ($x1g/$x1s)^2)
+let x2_above_1ghz_pct = 100*(1 - ($x2g/$x2s)^2)
+let y1_above_1ghz_pct = 100*(1 - ($y1g/$y1s)^2)
+let above = max(max(x1_above_1ghz_pct, x2_above_1ghz_pct), y1_above_1ghz_pct)
+let cs1_ktc_ratio = $cs1/(1e6*sqrt(2*boltz*$tk/1e-12))
+echo "info: estimates from .noise with each phase frozen (ngspice has no periodic noise analysis)"
+echo "info: outputs within $&op_dm_mv mV of zero differential, common modes within $&op_cm_mv mV of VCMO"
+echo "info: share above 1 GHz: x1 $&x1_above_1ghz_pct %, x2 $&x2_above_1ghz_pct %, y1 $&y1_above_1ghz_pct %"
+echo "info: across both Cs1 in P1 $cs1 uV, $&cs1_ktc_ratio of sqrt(2kT/1 pF)"
+echo "info: bias ladder poly resistor $rpoly uV at VCMI, diffusion resistor $rdiff uV at IB1"
+let failed = 0
+if op_dm_mv > 10
+  echo "amp_noise: an output is off zero differential by more than 10 mV"
+  let failed = 1
+end
+if op_cm_mv > 20
+  echo "amp_noise: an output common mode is off VCMO by more than 20 mV"
+  let failed = 1
+end
+if above > 20
+  echo "amp_noise: more than 20 % of a sampled figure lies above 1 GHz"
+  let failed = 1
+end
+if cs1_ktc_ratio < 0.7
+  echo "amp_noise: the switches make too little noise"
+  let failed = 1
+end
+if cs1_ktc_ratio > 1.3
+  echo "amp_noise: Cs1 holds more than its switches' noise"
+  let failed = 1
+end
+if failed > 0
+  quit 1
+end
+
+let x1_sampled_uv = $x1s
+let x1_inband_uv = $x1b
+let x1_density_nv = $x1d
+let y1_hold_sampled_uv = $y1s
+let x2_sampled_uv = $x2s
+echo "x1_sampled_uv = $&x1_sampled_uv"
+echo "x1_inband_uv = $&x1_inband_uv"
+echo "x1_density_nv = $&x1_density_nv"
+echo "y1_hold_sampled_uv = $&y1_hold_sampled_uv"
+echo "x2_sampled_uv = $&x2_sampled_uv"
+.endc
+.end
