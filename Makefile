@@ -13,6 +13,7 @@
 #   make model-level, model-spectrum, model-versus   records too long for CI, on the model (build/records/)
 #   make flow      the decimator through the stock OpenROAD flow in build/flow, with its slack and violations
 #   make flow-png  the decimator's routed layout as doc/sinc3_layout.png, with KLayout
+#   make noise     the integrators' noise from .noise at tt and ss_hot, with a seeded transient cross-check
 PDKX   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem
 XSCHEM ?= xschem
 CELLS  := ota tgate tgate_wide vcmi_switch comparator clkgen dacsel bias
@@ -26,7 +27,7 @@ KLAYOUT ?= klayout
 JOBS   ?= $(shell nproc)
 
 .PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png flow flow-png spectrum int1-fit \
-	cases decim clean model-level model-spectrum model-versus
+	cases decim clean model-level model-spectrum model-versus noise
 
 # xschem writes the netlist, then the absolute sch_path line is replaced by a fixed header, so
 # that a netlist written in any clone equals the committed one.
@@ -122,3 +123,7 @@ model-spectrum: layout
 
 model-versus:
 	python3 benches/model_records.py versus
+
+# The integrators' noise (outside CI): amp_noise at tt and ss_hot, then int1's seeded transient-noise run
+noise:
+	python3 benches/noise_main.py
