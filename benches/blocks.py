@@ -13,7 +13,7 @@ from model import loop  # noqa: E402
 
 T = 78.125e-9
 T0 = 32 * T
-WARM, COUNT = 36, 44            # clocks at rest, then clocks fitted
+WARM, COUNT = 36, 24            # clocks at rest, then clocks fitted
 STAIR_START, STAIR_STEPS, STAIR_SPAN = 8, 24, 0.04
 
 
