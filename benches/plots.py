@@ -83,7 +83,7 @@ def level():
     names, data = read_csv("level.csv")
     figure, axis = plt.subplots(figsize=SIZE)
     for k, name in enumerate(names[1:], start=1):
-        axis.plot(data[:, 0], data[:, k], marker="o", markersize=3, label=name.split("_")[1])
+        axis.plot(data[:, 0], data[:, k], marker="o", markersize=3, label=name[len("sndr_"):-len("_db")])
     axis.axhline(70, color="tab:red", linewidth=0.8)
     axis.set_xlabel("input, dBFS")
     axis.set_ylabel("SNDR in 100 kHz, dB")
@@ -97,12 +97,13 @@ def model_spectrum():
     names, data = read_csv("spectrum.csv")
     figure, axis = plt.subplots(figsize=SIZE)
     for k, name in enumerate(names[1:], start=1):
-        axis.semilogx(data[1:, 0], 10 * np.log10(data[1:, k] / 0.08 + 1e-30), linewidth=0.6,
-                      label=name.split("_")[1])
+        # 0 dBFS: a full-scale sine, 0.8 V peak
+        axis.semilogx(data[1:, 0], 10 * np.log10(data[1:, k] / 0.32 + 1e-30), linewidth=0.6,
+                      label=name[len("power_"):-len("_v2")])
     axis.axvline(100e3, color="grey", linewidth=0.8)
     axis.set_ylim(-160, 5)
     axis.set_xlabel("frequency, Hz")
-    axis.set_ylabel("dBFS (bin power)")
+    axis.set_ylabel("bin power, dBFS")
     axis.legend(fontsize=8)
     axis.set_title("model output, -6 dBFS at 24.8 kHz, 65536 clocks, Blackman-Harris", fontsize=9)
     save(figure, "model_spectrum.png")
