@@ -28,6 +28,12 @@ SIGNOFF_OPTIONS = "reltol=1e-3 klu"
 PLAIN_OPTIONS = "reltol=1e-3"
 SPECTRUM = "amp_noise_x1.dat"
 
+# CAPACITORS (one MIM unit 125 fF; Cg one 2.4 x 2.4 um plate)
+UNIT = 125e-15
+CS1, CI1, CG = 8 * UNIT, 32 * UNIT, 13e-15
+CS2, CI2, CD2 = 2 * UNIT, 8 * UNIT, UNIT
+OSR = 64
+
 # TRANSIENT RUN
 # int1 in P2 with the devices silent and the input-referred density of the .noise run put in at the
 # amplifier's inputs, shaped up to BAND. 2^16 points 100 ps apart (6.6 us); the loop settles in about 2 ns.
@@ -38,6 +44,8 @@ POINTS = 2 ** 16
 BAND = 2e9
 SKIP = 200e-9
 SIGMAS = 3.0
+# the transient against .noise's gain on this seed's own samples: numerical agreement only
+AGREEMENT = 0.02
 
 # KLU stopped this transient at 7 ns (time step too small at VCMO), so it runs on the sparse solver too.
 TRANSIENT_CONTROL = """.control
@@ -194,6 +202,16 @@ def record_rms(path, skip):
     return float(np.std(kept)), len(kept)
 
 
+def model_terms(values, frequency, inputs):
+    """What the loop model takes from a corner's figures (uV): the charge each integrator keeps per clock, as
+    V on its output, int1's referred to the modulator's input and spread evenly over fs/2, and int1's
+    input-referred density integrated over 1 kHz to 100 kHz."""
+    return {"int1_step_uv": (CS1 + CG) / CI1 * values["x1_sampled_uv"],
+            "int2_step_uv": (CS2 + CD2) / CI2 * values["x2_sampled_uv"],
+            "int1_input_inband_uv": (CS1 + CG) / CS1 * values["x1_sampled_uv"] / math.sqrt(OSR),
+            "x1_inband_from_1khz_uv": 1e6 * band_rms(frequency, inputs, 1e3, 1e5)}
+
+
 # RUNS
 
 class Run:
@@ -260,12 +278,13 @@ def main():
     tt = noise_run(base, "tt", SIGNOFF_OPTIONS, title, body)
     hot = noise_run(base, "ss_hot", SIGNOFF_OPTIONS, title, body)
     wait(tt, hot)
-    results = {}
+    results, terms = {}, {}
     for corner, run in (("tt", tt), ("ss_hot", hot)):
         try:
             results[corner] = figures(run.output(), FIGURES)
+            terms[corner] = model_terms(results[corner], *spectrum(os.path.join(run.folder, SPECTRUM))[:2])
         except ValueError as error:
-            mod_main.fail(f"{run.name}: {error}: see {run.folder}/run.log")
+            mod_main.fail(f"{run.name}: {error}: see {run.folder}")
     frequency, inputs, outputs = spectrum(os.path.join(tt.folder, SPECTRUM))
 
     # TT WITHOUT KLU, AND THE TRANSIENT RUN
@@ -283,7 +302,7 @@ def main():
         mod_main.fail(f"{plain.name}: {error}: see {plain.folder}/run.log")
     if same != results["tt"]:
         mod_main.fail(f"the figures at tt differ between .option {SIGNOFF_OPTIONS} and .option {PLAIN_OPTIONS}: "
-             f"{results['tt']} against {same}")
+                      f"{results['tt']} against {same}")
     measured, count = record_rms(os.path.join(transient_folder, "transient.dat"), SKIP)
     realized, expected, spread = expected_rms(values, STEP, BAND, frequency, inputs, outputs)
     low = 1 / (POINTS * STEP)
@@ -295,6 +314,8 @@ def main():
     print("|---|---|---|")
     for name in FIGURES:
         print(f"| {name} | {results['tt'][name]:.1f} | {results['ss_hot'][name]:.1f} |")
+    for name in terms["tt"]:
+        print(f"| {name} | {terms['tt'][name]:.1f} | {terms['ss_hot'][name]:.1f} |")
     print(f"\nThe tt figures with .option {PLAIN_OPTIONS} are the same as with .option {SIGNOFF_OPTIONS}.")
     sampled = results["tt"]["x1_sampled_uv"]
     deviation = (1e6 * measured - 1e6 * expected) / (1e6 * spread)
@@ -307,6 +328,9 @@ def main():
           f"{100 * (1e6 * inside / sampled) ** 2:.1f} % of the variance of x1_sampled_uv ({sampled:.1f} uV)")
     if abs(deviation) > SIGMAS:
         mod_main.fail(f"the transient's rms lies {deviation:+.2f} standard deviations from .noise's")
+    if abs(measured / realized - 1) > AGREEMENT:
+        mod_main.fail(f"the transient's rms lies {100 * (measured / realized - 1):+.1f} % from .noise's gain on the "
+                      f"same samples")
 
 
 if __name__ == "__main__":

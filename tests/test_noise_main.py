@@ -107,6 +107,15 @@ def test_band_rms_of_a_flat_density():
     assert noise_main.band_rms(FREQUENCY, flat(4e-9), 1e6, 1e9) == pytest.approx(4e-9 * math.sqrt(1e9 - 1e6), rel=1e-3)
 
 
+def test_model_terms():
+    values = {"x1_sampled_uv": 200.0, "x2_sampled_uv": 100.0}
+    terms = noise_main.model_terms(values, FREQUENCY, flat(10e-9))
+    assert terms["int1_step_uv"] == pytest.approx(200 * 1.013 / 4)
+    assert terms["int2_step_uv"] == pytest.approx(100 * 3 / 8)
+    assert terms["int1_input_inband_uv"] == pytest.approx(200 * 1.013 / 8)
+    assert terms["x1_inband_from_1khz_uv"] == pytest.approx(10e-3 * math.sqrt(99e3), rel=1e-3)
+
+
 # THE RUN'S PRINTED FIGURES
 
 GOOD = """Circuit: * amp_noise
