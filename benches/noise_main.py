@@ -47,6 +47,18 @@ SIGMAS = 3.0
 # the transient against .noise's gain on this seed's own samples: numerical agreement only
 AGREEMENT = 0.02
 
+BREAKDOWN_CONTROL = """.control
+set num_threads=1
+option sparse
+noise v(x1p,x1n) vtst1 dec 20 1k 10g 1
+print all
+.endc
+.end
+"""
+GROUPS = ((("xamp1.",), "amplifier"), (("xt2p.", "xt2n."), "top-plate switches"),
+          (("xsrpp.", "xsrpn.", "xsrnp.", "xsrnn."), "reference switches"), (("xref.",), "reference lines"),
+          (("xres.",), "resonator"), (("xbias.",), "bias cell"))
+
 # KLU stopped this transient at 7 ns (time step too small at VCMO), so it runs on the sparse solver too.
 TRANSIENT_CONTROL = """.control
 set num_threads=1
@@ -93,6 +105,11 @@ def split_deck(text):
     return title, body
 
 
+def breakdown_deck(body):
+    """The deck's circuit with one .noise run of int1 in P2 that prints every device's share."""
+    return body[:body.index(".control")] + BREAKDOWN_CONTROL
+
+
 def transient_deck(body, source, step, stop):
     """The deck's circuit with the test source vtst1 replaced by the lines in `source`, and a transient."""
     netlist = body[:body.index(".control")].split("\n")
@@ -126,6 +143,30 @@ def figures(text, names):
             raise ValueError(f"{name} = {value}")
         values[name] = number
     return values
+
+
+def contributions(text):
+    """Each device's and each group's share of x1's sampled noise (uV), from ngspice's print of the totals."""
+    total, devices = None, {}
+    for name, value in re.findall(r"^onoise_total(\S*) = (\S+)$", text, flags=re.M):
+        if name == "":
+            total = float(value)
+        elif name.startswith(".m."):
+            if not re.search(r"\.m[^.]*$", name):
+                continue
+            devices[name[3:].rsplit(".m", 1)[0]] = float(value)
+        elif name.startswith("_r.") and not name.endswith(("_1overf", "_thermal")):
+            devices[name[3:]] = float(value)
+    if total is None or not devices:
+        raise ValueError("no per-device noise totals")
+    groups = {}
+    for device, value in devices.items():
+        group = next((label for prefixes, label in GROUPS if device.startswith(prefixes)), "other")
+        groups[group] = groups.get(group, 0.0) + value ** 2
+    if not math.isclose(math.sqrt(sum(groups.values())), total, rel_tol=0.01):
+        raise ValueError(f"the devices' shares add to {math.sqrt(sum(groups.values())):.4g} V, not {total:.4g} V")
+    return (1e6 * total, {name: 1e6 * value for name, value in devices.items()},
+            {name: 1e6 * math.sqrt(value) for name, value in groups.items()})
 
 
 def spectrum(path):
@@ -295,11 +336,15 @@ def main():
     transient = Run("int1 transient at tt", transient_folder,
                     f"{title}\n{header('tt', SIGNOFF_OPTIONS)}\n{transient_deck(body, '.include source.inc', STEP, stop)}",
                     {"source.inc": pwl_source("vtst1", "tst1 0", values, STEP)})
-    wait(plain, transient)
+    wait(plain)
+    breakdown = Run("int1's noise by device at tt", os.path.join(base, "breakdown"),
+                    f"{title}\n{header('tt', SIGNOFF_OPTIONS)}\n{breakdown_deck(body)}")
+    wait(breakdown, transient)
     try:
         same = figures(plain.output(), FIGURES)
+        total, devices, groups = contributions(breakdown.output())
     except ValueError as error:
-        mod_main.fail(f"{plain.name}: {error}: see {plain.folder}/run.log")
+        mod_main.fail(f"{error}: see {base}")
     if same != results["tt"]:
         mod_main.fail(f"the figures at tt differ between .option {SIGNOFF_OPTIONS} and .option {PLAIN_OPTIONS}: "
                       f"{results['tt']} against {same}")
@@ -318,6 +363,12 @@ def main():
         print(f"| {name} | {terms['tt'][name]:.1f} | {terms['ss_hot'][name]:.1f} |")
     print(f"\nThe tt figures with .option {PLAIN_OPTIONS} are the same as with .option {SIGNOFF_OPTIONS}.")
     sampled = results["tt"]["x1_sampled_uv"]
+    print(f"\nx1 at tt by source ({total:.1f} uV), share of the variance:")
+    for name, value in sorted(groups.items(), key=lambda item: -item[1]):
+        print(f"  {name}: {value:.1f} uV, {100 * (value / total) ** 2:.1f} %")
+    print("  the amplifier's largest, by extracted device:")
+    for name, value in sorted(devices.items(), key=lambda item: -item[1])[:8]:
+        print(f"    {name}: {value:.1f} uV, {100 * (value / total) ** 2:.1f} %")
     deviation = (1e6 * measured - 1e6 * expected) / (1e6 * spread)
     print(f"\nint1 at tt, transient with the input-referred density shaped from {low / 1e3:.0f} kHz to "
           f"{BAND / 1e9:g} GHz (seed {SEED}, {POINTS} points {STEP * 1e12:g} ps apart, {count} read):")

@@ -144,6 +144,36 @@ def test_a_missing_or_garbled_figure_fails(text):
         noise_main.figures(text, ("x1_sampled_uv", "x1_inband_uv"))
 
 
+TOTALS = """inoise_total = 1.0e-03
+onoise_total = 5.000000e-05
+onoise_total.m.xamp1.x7.msky130_fd_pr__nfet_01v8_lvt = 3.000000e-05
+onoise_total.m.xamp1.x7.msky130_fd_pr__nfet_01v8_lvt.id = 2.990000e-05
+onoise_total.m.xamp1.x7.msky130_fd_pr__nfet_01v8_lvt.1overf = 1.000000e-06
+onoise_total.m.xt2p.x0.msky130_fd_pr__nfet_01v8_lvt = 2.400000e-05
+onoise_total_r.xamp1.x69.x0.rbody = 3.200000e-05
+onoise_total_r.xamp1.x69.x0.rbody_thermal = 3.200000e-05
+onoise_total_r.xamp1.x69.x0.rbody_1overf = 0.000000e+00
+"""
+
+
+def test_contributions_by_device_and_group():
+    total, devices, groups = noise_main.contributions(TOTALS)
+    assert total == pytest.approx(50)
+    assert devices == pytest.approx({"xamp1.x7": 30, "xt2p.x0": 24, "xamp1.x69.x0.rbody": 32})
+    assert groups["amplifier"] == pytest.approx(math.hypot(30, 32))
+    assert groups["top-plate switches"] == pytest.approx(24)
+
+
+@pytest.mark.parametrize("text", [
+    TOTALS.replace("onoise_total.m.xt2p.x0.msky130_fd_pr__nfet_01v8_lvt = 2.400000e-05\n", ""),
+    TOTALS.replace("onoise_total = 5.000000e-05\n", ""),
+    "onoise_total = 5.000000e-05\n",
+])
+def test_contributions_that_do_not_add_up_fail(text):
+    with pytest.raises(ValueError):
+        noise_main.contributions(text)
+
+
 def test_spectrum_file(tmp_path):
     path = tmp_path / "x1.dat"
     path.write_text("frequency inoise_spectrum onoise_spectrum\n" +
@@ -178,6 +208,13 @@ def test_record_rms(tmp_path):
 
 
 # THE DECK
+
+def test_the_breakdown_deck_keeps_the_circuit_and_prints_the_totals():
+    body = "vdd vdd 0 1.8\nvtst1 tst1 0 dc 0 ac 1\n.control\nnoise v(x1p,x1n) vtst1 dec 20 1 100k\n.endc\n.end\n"
+    deck = noise_main.breakdown_deck(body)
+    assert deck.startswith("vdd vdd 0 1.8\nvtst1 tst1 0 dc 0 ac 1\n.control")
+    assert "option sparse" in deck and "dec 20 1k 10g 1" in deck and "print all" in deck and "1 100k" not in deck
+
 
 def test_the_transient_deck_replaces_the_test_source():
     body = "vdd vdd 0 1.8\nvtst1 tst1 0 dc 0 ac 1\netp1 a1p x1p tst1 0 0.5\n.control\nnoise v(x1p,x1n) vtst1\n.endc\n.end\n"

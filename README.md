@@ -172,4 +172,4 @@ with as many runs at once as the process has cores), then the pending list:
 
 `bash .ci/run` installs what the run uses and then runs `make test`. Records too long for CI are make
 targets whose results are in doc/: `make crossings` (Crossings), `make spectrum` and `make int1-fit`
-(Linearity). `make layout-png` redraws doc/ota_layout.png from the layout.
+(Linearity), `make noise` (Integrator noise). `make layout-png` redraws doc/ota_layout.png from the layout.
