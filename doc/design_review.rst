@@ -24,7 +24,7 @@ does about it and the run that covers it. A run marked "not built yet" is on the
      - Wideband amplifier noise sampled at the end of P2 folds into the band, about 10 dB above the .noise density.
      - medium
      - Miller capacitance 1 pF per output. The model takes the sampled noise.
-     - noise bench and transient-noise cross-check, not built yet
+     - amp_noise and its seeded transient-noise cross-check (make noise); the model's use of the sampled figure, not built yet
    * - R3
      - The passive SC CMFB and two inverting stages make the CM loop positive; the outputs run to a rail.
      - high
