@@ -1,9 +1,9 @@
 * amp_noise: int1 and int2 with their integrator loads in each phase, .noise (R2)
-* ngspice has no periodic noise analysis, so each phase is frozen with its switches held on or off and
-* its noise taken by .noise: every figure is an estimate from .noise. What a capacitor keeps when a phase
-* ends is the noise integrated over all frequencies (the sampled figures, 1 kHz to 10 GHz), not the
-* in-band density. Above about 1 GHz the switches' noise rolls off slowly; the phase edges (about 0.35 ns)
-* cannot sample faster noise, so the integration stops at 10 GHz and the share above 1 GHz is checked.
+* ngspice has no periodic noise analysis, so each phase is frozen with its switches held on or off, and
+* every figure is an estimate from .noise. What a capacitor keeps when a phase ends is the noise integrated
+* over all frequencies (the sampled figures, 1 kHz to 10 GHz), not the in-band density. The switches' noise
+* rolls off slowly above 1 GHz. The phase edges (about 0.35 ns) cannot sample faster noise, so the
+* integration stops at 10 GHz and the share above 1 GHz is checked.
 * The title line is a comment so that another deck can .include this one.
 .include cells/bias.spice
 .include cells/comparator.spice
@@ -24,8 +24,8 @@ xin   sig sig inp inn 0 src_input
 btk   tk 0 v = temper
 
 * PHASES
-* P2 with D = 1 here; the control section turns them to P1. The comparator stays in reset: it loads only
-* int2's output, which no P1 figure reads.
+* P2 with D = 1 here, turned to P1 by the control section. The comparator stays in reset, since it loads
+* only int2's output, which no P1 figure reads.
 vp1   p1 0 0
 vp1b  p1b 0 {vdd}
 vp1d  p1d 0 0
@@ -115,11 +115,11 @@ ecs1p cs1a 0 t1p b1p 1
 ecs1n cs1 cs1a t1n b1n -1
 
 * DC-ONLY BIAS (R8)
-* The virtual grounds see only capacitors: each is held at VCMI through 1 TH from a differential servo on
-* the outputs (gain 50 behind a 0.2 nHz low-pass built of a VCCS and 1 F). Inductors and controlled sources
-* make no noise, and 1 TH is open from 1 Hz up. The refresh resistors that bias each CMFB control node
-* (as in amp_loop) do make noise, but into that node alone: common mode, absent from the differential
-* figures. So is the bias cell's noise, which reaches both sides alike through IB, VCMI and VCMO.
+* The virtual grounds see only capacitors, so each is held at VCMI through 1 TH from a differential servo
+* on the outputs (gain 50 behind a 0.2 nHz low-pass built of a VCCS and 1 F). Inductors and controlled
+* sources make no noise, and 1 TH is open from 1 Hz up. The refresh resistors that bias each CMFB control
+* node (as in amp_loop) do make noise, but only into that node, which moves the common mode and not the
+* differential figures. The bias cell's noise reaches both sides alike through IB, VCMI and VCMO.
 bo1   o1 0 v = v(y1p) - v(y1n)
 gl1   0 l1 o1 l1 1n
 cl1   l1 0 1
@@ -155,71 +155,71 @@ set wr_vecnames
 
 * Each figure starts at -1 and takes the value of a run that gave one. Every run is preceded by destroy
 * all, so that a run that fails leaves no older plot for its figure to be read from.
-set tk = -1
-set dm1 = 1
-set cm1 = 1
-set dm2 = 1
-set cm2 = 1
-set x1s = -1
-set x1g = -1
-set x1b = -1
-set x1d = -1
-set x2s = -1
-set x2g = -1
-set y1s = -1
-set y1g = -1
-set cs1 = -1
-set rpoly = -1
-set rdiff = -1
+set kelvins = -1
+set differential_p1 = 1
+set common_p1 = 1
+set differential_p2 = 1
+set common_p2 = 1
+set x1_sampled = -1
+set x1_to_1ghz = -1
+set x1_inband = -1
+set x1_density = -1
+set x2_sampled = -1
+set x2_to_1ghz = -1
+set y1_sampled = -1
+set y1_to_1ghz = -1
+set cs1_noise = -1
+set poly_noise = -1
+set diffusion_noise = -1
 
 * P2: INT1 AND INT2 INTEGRATING
 destroy all
 op
 let val = v(tk) + 273.15
-set tk = $&val
+set kelvins = $&val
 let val = max(abs(v(y1p) - v(y1n)), abs(v(y2p) - v(y2n)))
-set dm2 = $&val
+set differential_p2 = $&val
 let val = max(abs((v(y1p) + v(y1n))/2 - v(vcmo)), abs((v(y2p) + v(y2n))/2 - v(vcmo)))
-set cm2 = $&val
+set common_p2 = $&val
 
 destroy all
 noise v(x1p,x1n) vtst1 dec 20 1k 10g
 let val = 1e6*onoise_total
-set x1s = $&val
+set x1_sampled = $&val
 setplot previous
 * input-referred density at 1 MHz (point 60)
 let val = 1e9*inoise_spectrum[60]
-set x1d = $&val
+set x1_density = $&val
 wrdata amp_noise_x1.dat inoise_spectrum onoise_spectrum
 destroy all
 noise v(x1p,x1n) vtst1 dec 20 1k 1g
 let val = 1e6*onoise_total
-set x1g = $&val
+set x1_to_1ghz = $&val
 * in band: the input-referred density from 1 Hz to 100 kHz, the estimate that R2 warns against
 destroy all
 noise v(x1p,x1n) vtst1 dec 20 1 100k
 let val = 1e6*inoise_total
-set x1b = $&val
+set x1_inband = $&val
 
 destroy all
 noise v(x2p,x2n) vtst2 dec 20 1k 10g
 let val = 1e6*onoise_total
-set x2s = $&val
+set x2_sampled = $&val
 destroy all
 noise v(x2p,x2n) vtst2 dec 20 1k 1g
 let val = 1e6*onoise_total
-set x2g = $&val
+set x2_to_1ghz = $&val
 
 * BIAS RESISTORS
 * a poly resistor of the VCMI ladder and the diffusion resistor of the beta multiplier
 destroy all
 noise v(vcmi) vtst1 dec 10 1k 10g 1
 let val = 1e6*onoise_total_r.xbias.xrl5.x0.rbody
-set rpoly = $&val
+set poly_noise = $&val
 destroy all
 noise v(ib1) vtst1 dec 10 1k 10g 1
 let val = 1e6*onoise_total_r.xbias.xrs.r0
-set rdiff = $&val
+set diffusion_noise = $&val
 
 * P1: INT1 HOLDING, CS2 SAMPLING Y1
 alter @vp1[dc] = $vddval
@@ -235,29 +235,29 @@ alter @vspb[dc] = $vddval
 destroy all
 op
 let val = max(abs(v(y1p) - v(y1n)), abs(v(y2p) - v(y2n)))
-set dm1 = $&val
+set differential_p1 = $&val
 let val = max(abs((v(y1p) + v(y1n))/2 - v(vcmo)), abs((v(y2p) + v(y2n))/2 - v(vcmo)))
-set cm1 = $&val
+set common_p1 = $&val
 
 destroy all
 noise v(y1p,y1n) vtst1 dec 20 1k 10g
 let val = 1e6*onoise_total
-set y1s = $&val
+set y1_sampled = $&val
 destroy all
 noise v(y1p,y1n) vtst1 dec 20 1k 1g
 let val = 1e6*onoise_total
-set y1g = $&val
+set y1_to_1ghz = $&val
 
 * Cs1 between its switches: kT/C from the switches, or far less if they made none
 destroy all
 noise v(cs1) vtst1 dec 20 1k 10g
 let val = 1e6*onoise_total
-set cs1 = $&val
+set cs1_noise = $&val
 
 * CHECKS
 destroy all
 let failed = 0
-foreach value $x1s $x1g $x1b $x1d $x2s $x2g $y1s $y1g $cs1 $rpoly $rdiff $tk
+foreach value $x1_sampled $x1_to_1ghz $x1_inband $x1_density $x2_sampled $x2_to_1ghz $y1_sampled $y1_to_1ghz $cs1_noise $poly_noise $diffusion_noise $kelvins
   let bad = 1
   if $value > 0
     if $value < 1e6
@@ -271,18 +271,18 @@ if failed > 0
   quit 1
 end
 
-let op_dm_mv = 1e3*max($dm1, $dm2)
-let op_cm_mv = 1e3*max($cm1, $cm2)
-let x1_above_1ghz_pct = 100*(1 - ($x1g/$x1s)^2)
-let x2_above_1ghz_pct = 100*(1 - ($x2g/$x2s)^2)
-let y1_above_1ghz_pct = 100*(1 - ($y1g/$y1s)^2)
+let op_dm_mv = 1e3*max($differential_p1, $differential_p2)
+let op_cm_mv = 1e3*max($common_p1, $common_p2)
+let x1_above_1ghz_pct = 100*(1 - ($x1_to_1ghz/$x1_sampled)^2)
+let x2_above_1ghz_pct = 100*(1 - ($x2_to_1ghz/$x2_sampled)^2)
+let y1_above_1ghz_pct = 100*(1 - ($y1_to_1ghz/$y1_sampled)^2)
 let above = max(max(x1_above_1ghz_pct, x2_above_1ghz_pct), y1_above_1ghz_pct)
-let cs1_ktc_ratio = $cs1/(1e6*sqrt(2*boltz*$tk/1e-12))
+let cs1_ktc_ratio = $cs1_noise/(1e6*sqrt(2*boltz*$kelvins/1e-12))
 echo "info: estimates from .noise with each phase frozen (ngspice has no periodic noise analysis)"
 echo "info: outputs within $&op_dm_mv mV of zero differential, common modes within $&op_cm_mv mV of VCMO"
 echo "info: share above 1 GHz: x1 $&x1_above_1ghz_pct %, x2 $&x2_above_1ghz_pct %, y1 $&y1_above_1ghz_pct %"
-echo "info: across both Cs1 in P1 $cs1 uV, $&cs1_ktc_ratio of sqrt(2kT/1 pF)"
-echo "info: bias ladder poly resistor $rpoly uV at VCMI, diffusion resistor $rdiff uV at IB1"
+echo "info: across both Cs1 in P1 $cs1_noise uV, $&cs1_ktc_ratio of sqrt(2kT/1 pF)"
+echo "info: bias ladder poly resistor $poly_noise uV at VCMI, diffusion resistor $diffusion_noise uV at IB1"
 let failed = 0
 if op_dm_mv > 10
   echo "amp_noise: an output is off zero differential by more than 10 mV"
@@ -308,11 +308,11 @@ if failed > 0
   quit 1
 end
 
-let x1_sampled_uv = $x1s
-let x1_inband_uv = $x1b
-let x1_density_nv = $x1d
-let y1_hold_sampled_uv = $y1s
-let x2_sampled_uv = $x2s
+let x1_sampled_uv = $x1_sampled
+let x1_inband_uv = $x1_inband
+let x1_density_nv = $x1_density
+let y1_hold_sampled_uv = $y1_sampled
+let x2_sampled_uv = $x2_sampled
 echo "x1_sampled_uv = $&x1_sampled_uv"
 echo "x1_inband_uv = $&x1_inband_uv"
 echo "x1_density_nv = $&x1_density_nv"
