@@ -28,6 +28,12 @@ SIGNOFF_OPTIONS = "reltol=1e-3 klu"
 PLAIN_OPTIONS = "reltol=1e-3"
 SPECTRUM = "amp_noise_x1.dat"
 
+# CAPACITORS (one MIM unit 125 fF; Cg one 2.4 x 2.4 um plate)
+UNIT = 125e-15
+CS1, CI1, CG = 8 * UNIT, 32 * UNIT, 13e-15
+CS2, CI2, CD2 = 2 * UNIT, 8 * UNIT, UNIT
+OSR = 64
+
 # TRANSIENT RUN
 # int1 in P2 with the devices silent and the input-referred density of the .noise run put in at the
 # amplifier's inputs, shaped up to BAND. 2^16 points 100 ps apart (6.6 us); the loop settles in about 2 ns.
@@ -38,6 +44,20 @@ POINTS = 2 ** 16
 BAND = 2e9
 SKIP = 200e-9
 SIGMAS = 3.0
+# the transient against .noise's gain on this seed's own samples: numerical agreement only
+AGREEMENT = 0.02
+
+BREAKDOWN_CONTROL = """.control
+set num_threads=1
+option sparse
+noise v(x1p,x1n) vtst1 dec 20 1k 10g 1
+print all
+.endc
+.end
+"""
+GROUPS = ((("xamp1.",), "amplifier"), (("xt2p.", "xt2n."), "top-plate switches"),
+          (("xsrpp.", "xsrpn.", "xsrnp.", "xsrnn."), "reference switches"), (("xref.",), "reference lines"),
+          (("xres.",), "resonator"), (("xbias.",), "bias cell"))
 
 # KLU stopped this transient at 7 ns (time step too small at VCMO), so it runs on the sparse solver too.
 TRANSIENT_CONTROL = """.control
@@ -85,6 +105,11 @@ def split_deck(text):
     return title, body
 
 
+def breakdown_deck(body):
+    """The deck's circuit with one .noise run of int1 in P2 that prints every device's share."""
+    return body[:body.index(".control")] + BREAKDOWN_CONTROL
+
+
 def transient_deck(body, source, step, stop):
     """The deck's circuit with the test source vtst1 replaced by the lines in `source`, and a transient."""
     netlist = body[:body.index(".control")].split("\n")
@@ -118,6 +143,30 @@ def figures(text, names):
             raise ValueError(f"{name} = {value}")
         values[name] = number
     return values
+
+
+def contributions(text):
+    """Each device's and each group's share of x1's sampled noise (uV), from ngspice's print of the totals."""
+    total, devices = None, {}
+    for name, value in re.findall(r"^onoise_total(\S*) = (\S+)$", text, flags=re.M):
+        if name == "":
+            total = float(value)
+        elif name.startswith(".m."):
+            if not re.search(r"\.m[^.]*$", name):
+                continue
+            devices[name[3:].rsplit(".m", 1)[0]] = float(value)
+        elif name.startswith("_r.") and not name.endswith(("_1overf", "_thermal")):
+            devices[name[3:]] = float(value)
+    if total is None or not devices:
+        raise ValueError("no per-device noise totals")
+    groups = {}
+    for device, value in devices.items():
+        group = next((label for prefixes, label in GROUPS if device.startswith(prefixes)), "other")
+        groups[group] = groups.get(group, 0.0) + value ** 2
+    if not math.isclose(math.sqrt(sum(groups.values())), total, rel_tol=0.01):
+        raise ValueError(f"the devices' shares add to {math.sqrt(sum(groups.values())):.4g} V, not {total:.4g} V")
+    return (1e6 * total, {name: 1e6 * value for name, value in devices.items()},
+            {name: 1e6 * math.sqrt(value) for name, value in groups.items()})
 
 
 def spectrum(path):
@@ -194,6 +243,16 @@ def record_rms(path, skip):
     return float(np.std(kept)), len(kept)
 
 
+def model_terms(values, frequency, inputs):
+    """What the loop model takes from a corner's figures (uV): the charge each integrator keeps per clock, as
+    V on its output, int1's referred to the modulator's input and spread evenly over fs/2, and int1's
+    input-referred density integrated over 1 kHz to 100 kHz."""
+    return {"int1_step_uv": (CS1 + CG) / CI1 * values["x1_sampled_uv"],
+            "int2_step_uv": (CS2 + CD2) / CI2 * values["x2_sampled_uv"],
+            "int1_input_inband_uv": (CS1 + CG) / CS1 * values["x1_sampled_uv"] / math.sqrt(OSR),
+            "x1_inband_from_1khz_uv": 1e6 * band_rms(frequency, inputs, 1e3, 1e5)}
+
+
 # RUNS
 
 class Run:
@@ -260,12 +319,13 @@ def main():
     tt = noise_run(base, "tt", SIGNOFF_OPTIONS, title, body)
     hot = noise_run(base, "ss_hot", SIGNOFF_OPTIONS, title, body)
     wait(tt, hot)
-    results = {}
+    results, terms = {}, {}
     for corner, run in (("tt", tt), ("ss_hot", hot)):
         try:
             results[corner] = figures(run.output(), FIGURES)
+            terms[corner] = model_terms(results[corner], *spectrum(os.path.join(run.folder, SPECTRUM))[:2])
         except ValueError as error:
-            mod_main.fail(f"{run.name}: {error}: see {run.folder}/run.log")
+            mod_main.fail(f"{run.name}: {error}: see {run.folder}")
     frequency, inputs, outputs = spectrum(os.path.join(tt.folder, SPECTRUM))
 
     # TT WITHOUT KLU, AND THE TRANSIENT RUN
@@ -276,14 +336,18 @@ def main():
     transient = Run("int1 transient at tt", transient_folder,
                     f"{title}\n{header('tt', SIGNOFF_OPTIONS)}\n{transient_deck(body, '.include source.inc', STEP, stop)}",
                     {"source.inc": pwl_source("vtst1", "tst1 0", values, STEP)})
-    wait(plain, transient)
+    wait(plain)
+    breakdown = Run("int1's noise by device at tt", os.path.join(base, "breakdown"),
+                    f"{title}\n{header('tt', SIGNOFF_OPTIONS)}\n{breakdown_deck(body)}")
+    wait(breakdown, transient)
     try:
         same = figures(plain.output(), FIGURES)
+        total, devices, groups = contributions(breakdown.output())
     except ValueError as error:
-        mod_main.fail(f"{plain.name}: {error}: see {plain.folder}/run.log")
+        mod_main.fail(f"{error}: see {base}")
     if same != results["tt"]:
         mod_main.fail(f"the figures at tt differ between .option {SIGNOFF_OPTIONS} and .option {PLAIN_OPTIONS}: "
-             f"{results['tt']} against {same}")
+                      f"{results['tt']} against {same}")
     measured, count = record_rms(os.path.join(transient_folder, "transient.dat"), SKIP)
     realized, expected, spread = expected_rms(values, STEP, BAND, frequency, inputs, outputs)
     low = 1 / (POINTS * STEP)
@@ -295,8 +359,16 @@ def main():
     print("|---|---|---|")
     for name in FIGURES:
         print(f"| {name} | {results['tt'][name]:.1f} | {results['ss_hot'][name]:.1f} |")
+    for name in terms["tt"]:
+        print(f"| {name} | {terms['tt'][name]:.1f} | {terms['ss_hot'][name]:.1f} |")
     print(f"\nThe tt figures with .option {PLAIN_OPTIONS} are the same as with .option {SIGNOFF_OPTIONS}.")
     sampled = results["tt"]["x1_sampled_uv"]
+    print(f"\nx1 at tt by source ({total:.1f} uV), share of the variance:")
+    for name, value in sorted(groups.items(), key=lambda item: -item[1]):
+        print(f"  {name}: {value:.1f} uV, {100 * (value / total) ** 2:.1f} %")
+    print("  the amplifier's largest, by extracted device:")
+    for name, value in sorted(devices.items(), key=lambda item: -item[1])[:8]:
+        print(f"    {name}: {value:.1f} uV, {100 * (value / total) ** 2:.1f} %")
     deviation = (1e6 * measured - 1e6 * expected) / (1e6 * spread)
     print(f"\nint1 at tt, transient with the input-referred density shaped from {low / 1e3:.0f} kHz to "
           f"{BAND / 1e9:g} GHz (seed {SEED}, {POINTS} points {STEP * 1e12:g} ps apart, {count} read):")
@@ -307,6 +379,9 @@ def main():
           f"{100 * (1e6 * inside / sampled) ** 2:.1f} % of the variance of x1_sampled_uv ({sampled:.1f} uV)")
     if abs(deviation) > SIGMAS:
         mod_main.fail(f"the transient's rms lies {deviation:+.2f} standard deviations from .noise's")
+    if abs(measured / realized - 1) > AGREEMENT:
+        mod_main.fail(f"the transient's rms lies {100 * (measured / realized - 1):+.1f} % from .noise's gain on the "
+                      f"same samples")
 
 
 if __name__ == "__main__":

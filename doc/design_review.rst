@@ -24,7 +24,7 @@ does about it and the run that covers it.
      - Wideband amplifier noise sampled at the end of P2 folds into the band, about 10 dB above the .noise density.
      - medium
      - Miller capacitance 1 pF per output. The model takes the sampled noise.
-     - make noise (the .noise bench and its seeded transient cross-check, in Noise); model (its noise figures)
+     - amp_noise and its seeded transient-noise cross-check (make noise, in Integrator noise); model (its noise figures)
    * - R3
      - The passive SC CMFB and two inverting stages make the CM loop positive; the outputs run to a rail.
      - high
