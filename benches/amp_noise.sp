@@ -191,10 +191,12 @@ setplot previous
 let val = 1e9*inoise_spectrum[60]
 set x1_density = $&val
 wrdata amp_noise_x1.dat inoise_spectrum onoise_spectrum
+if $?amp_noise_lean = 0
 destroy all
 noise v(x1p,x1n) vtst1 dec 20 1k 1g
 let val = 1e6*onoise_total
 set x1_to_1ghz = $&val
+end
 * in band: the input-referred density from 1 Hz to 100 kHz, the estimate that R2 warns against
 destroy all
 noise v(x1p,x1n) vtst1 dec 20 1 100k
@@ -205,11 +207,14 @@ destroy all
 noise v(x2p,x2n) vtst2 dec 20 1k 10g
 let val = 1e6*onoise_total
 set x2_sampled = $&val
+if $?amp_noise_lean = 0
 destroy all
 noise v(x2p,x2n) vtst2 dec 20 1k 1g
 let val = 1e6*onoise_total
 set x2_to_1ghz = $&val
+end
 
+if $?amp_noise_lean = 0
 * BIAS RESISTORS
 * a poly resistor of the VCMI ladder and the diffusion resistor of the beta multiplier
 destroy all
@@ -220,6 +225,7 @@ destroy all
 noise v(ib1) vtst1 dec 10 1k 10g 1
 let val = 1e6*onoise_total_r.xbias.xrs.r0
 set diffusion_noise = $&val
+end
 
 * P1: INT1 HOLDING, CS2 SAMPLING Y1
 alter @vp1[dc] = $vddval
@@ -243,21 +249,32 @@ destroy all
 noise v(y1p,y1n) vtst1 dec 20 1k 10g
 let val = 1e6*onoise_total
 set y1_sampled = $&val
+if $?amp_noise_lean = 0
 destroy all
 noise v(y1p,y1n) vtst1 dec 20 1k 1g
 let val = 1e6*onoise_total
 set y1_to_1ghz = $&val
+end
 
+if $?amp_noise_lean = 0
 * Cs1 between its switches: kT/C from the switches, or far less if they made none
 destroy all
 noise v(cs1) vtst1 dec 20 1k 10g
 let val = 1e6*onoise_total
 set cs1_noise = $&val
+end
 
 * CHECKS
+* A lean run (the model bench sets amp_noise_lean) makes only the figures the model takes; the checks of
+* the share above 1 GHz and of the switches' noise stay with the full run (make noise).
 destroy all
 let failed = 0
-foreach value $x1_sampled $x1_to_1ghz $x1_inband $x1_density $x2_sampled $x2_to_1ghz $y1_sampled $y1_to_1ghz $cs1_noise $poly_noise $diffusion_noise $kelvins
+if $?amp_noise_lean
+  set figures = ( $x1_sampled $x1_inband $x1_density $x2_sampled $y1_sampled $kelvins )
+else
+  set figures = ( $x1_sampled $x1_to_1ghz $x1_inband $x1_density $x2_sampled $x2_to_1ghz $y1_sampled $y1_to_1ghz $cs1_noise $poly_noise $diffusion_noise $kelvins )
+end
+foreach value $figures
   let bad = 1
   if $value > 0
     if $value < 1e6
@@ -273,16 +290,8 @@ end
 
 let op_dm_mv = 1e3*max($differential_p1, $differential_p2)
 let op_cm_mv = 1e3*max($common_p1, $common_p2)
-let x1_above_1ghz_pct = 100*(1 - ($x1_to_1ghz/$x1_sampled)^2)
-let x2_above_1ghz_pct = 100*(1 - ($x2_to_1ghz/$x2_sampled)^2)
-let y1_above_1ghz_pct = 100*(1 - ($y1_to_1ghz/$y1_sampled)^2)
-let above = max(max(x1_above_1ghz_pct, x2_above_1ghz_pct), y1_above_1ghz_pct)
-let cs1_ktc_ratio = $cs1_noise/(1e6*sqrt(2*boltz*$kelvins/1e-12))
 echo "info: estimates from .noise with each phase frozen (ngspice has no periodic noise analysis)"
 echo "info: outputs within $&op_dm_mv mV of zero differential, common modes within $&op_cm_mv mV of VCMO"
-echo "info: share above 1 GHz: x1 $&x1_above_1ghz_pct %, x2 $&x2_above_1ghz_pct %, y1 $&y1_above_1ghz_pct %"
-echo "info: across both Cs1 in P1 $cs1_noise uV, $&cs1_ktc_ratio of sqrt(2kT/1 pF)"
-echo "info: bias ladder poly resistor $poly_noise uV at VCMI, diffusion resistor $diffusion_noise uV at IB1"
 let failed = 0
 if op_dm_mv > 10
   echo "amp_noise: an output is off zero differential by more than 10 mV"
@@ -292,17 +301,29 @@ if op_cm_mv > 20
   echo "amp_noise: an output common mode is off VCMO by more than 20 mV"
   let failed = 1
 end
-if above > 20
-  echo "amp_noise: more than 20 % of a sampled figure lies above 1 GHz"
-  let failed = 1
-end
-if cs1_ktc_ratio < 0.7
-  echo "amp_noise: the switches make too little noise"
-  let failed = 1
-end
-if cs1_ktc_ratio > 1.3
-  echo "amp_noise: Cs1 holds more than its switches' noise"
-  let failed = 1
+if $?amp_noise_lean
+  echo "info: lean run: no share above 1 GHz, switch noise or bias resistor figures"
+else
+  let x1_above_1ghz_pct = 100*(1 - ($x1_to_1ghz/$x1_sampled)^2)
+  let x2_above_1ghz_pct = 100*(1 - ($x2_to_1ghz/$x2_sampled)^2)
+  let y1_above_1ghz_pct = 100*(1 - ($y1_to_1ghz/$y1_sampled)^2)
+  let above = max(max(x1_above_1ghz_pct, x2_above_1ghz_pct), y1_above_1ghz_pct)
+  let cs1_ktc_ratio = $cs1_noise/(1e6*sqrt(2*boltz*$kelvins/1e-12))
+  echo "info: share above 1 GHz: x1 $&x1_above_1ghz_pct %, x2 $&x2_above_1ghz_pct %, y1 $&y1_above_1ghz_pct %"
+  echo "info: across both Cs1 in P1 $cs1_noise uV, $&cs1_ktc_ratio of sqrt(2kT/1 pF)"
+  echo "info: bias ladder poly resistor $poly_noise uV at VCMI, diffusion resistor $diffusion_noise uV at IB1"
+  if above > 20
+    echo "amp_noise: more than 20 % of a sampled figure lies above 1 GHz"
+    let failed = 1
+  end
+  if cs1_ktc_ratio < 0.7
+    echo "amp_noise: the switches make too little noise"
+    let failed = 1
+  end
+  if cs1_ktc_ratio > 1.3
+    echo "amp_noise: Cs1 holds more than its switches' noise"
+    let failed = 1
+  end
 end
 if failed > 0
   quit 1

@@ -43,8 +43,11 @@ def amplifier(folder, deck, header, netlist):
 
 
 def noise(folder, header, netlist):
-    text = blocks.run(folder, blocks.compose("benches/amp_noise.sp", header, netlist), "noise")
-    return {name: blocks.figure(text, name) for name in ("x1_sampled_uv", "x2_sampled_uv", "y1_hold_sampled_uv")}
+    """The integrators' noise from .noise, the lean run of amp_noise: only the figures the model takes."""
+    text = blocks.run(folder, blocks.compose("benches/amp_noise.sp", header, netlist), "noise",
+                      extra_init="set amp_noise_lean\n")
+    return {name: blocks.figure(text, name)
+            for name in ("x1_sampled_uv", "x1_inband_uv", "x2_sampled_uv", "y1_hold_sampled_uv")}
 
 
 def block_runs(base, header, netlist, with_noise=True):
@@ -104,13 +107,14 @@ def derive(runs, temperature_c):
         "slew1_v_us": slew1 / 1e6, "slew2_v_us": slew2 / 1e6, "window_ns": window * 1e9,
         "comparator_offset_mv": comparator[0] * 1e3, "comparator_hysteresis_mv": comparator[1] * 1e3,
         "cunit_ff": seq["cunit_ff"], "noise1_uv": model.int1.noise * 1e6, "noise2_uv": model.int2.noise * 1e6,
+        "input_noise_uv": model.int1.input_noise * 1e6,
     })
     if "noise" in runs:
         figures.update(runs["noise"])
     return model, figures
 
 
-NO_NOISE = {"x1_sampled_uv": 0.0, "x2_sampled_uv": 0.0, "y1_hold_sampled_uv": 0.0}
+NO_NOISE = {"x1_sampled_uv": 0.0, "x1_inband_uv": 0.0, "x2_sampled_uv": 0.0, "y1_hold_sampled_uv": 0.0}
 
 
 def phase_width(data):

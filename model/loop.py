@@ -29,6 +29,7 @@ class Integrator:
     slew: float = math.inf         # V/s
     window: float = 0.5 / FS       # time to settle in the integrating phase, s
     noise: float = 0.0             # rms charge noise per clock, as V on the output
+    input_noise: float = 0.0       # rms per clock added to the input sample, V
     clip: float = math.inf         # output limit, V differential
 
 
@@ -78,6 +79,7 @@ def run(loop, u, start=(0.0, 0.0), bits=None, seed=1, previous=1.0):
     rng = np.random.default_rng(seed)
     noise1 = rng.standard_normal(n) * loop.int1.noise
     noise2 = rng.standard_normal(n) * loop.int2.noise
+    input1 = rng.standard_normal(n) * loop.int1.input_noise
     if bits is not None:
         bits = np.asarray(bits)
         if len(bits) != n:
@@ -102,8 +104,8 @@ def run(loop, u, start=(0.0, 0.0), bits=None, seed=1, previous=1.0):
         v[k] = out
 
         # INTEGRATORS
-        step1 = (i1.gain * u[k] - i1.dac * VREF * out + i1.memory * VREF * last - i1.feedback * s2 + i1.offset
-                 + noise1[k])
+        step1 = (i1.gain * (u[k] + input1[k]) - i1.dac * VREF * out + i1.memory * VREF * last - i1.feedback * s2
+                 + i1.offset + noise1[k])
         step2 = i2.gain * s1 - i2.dac * VREF * out + i2.memory * VREF * last + i2.offset + noise2[k]
         last = out
         if not plain1:

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from model.loop import BOLTZMANN, FS, VREF, Comparator, Integrator, Loop
+from model.loop import BOLTZMANN, OSR, VREF, Comparator, Integrator, Loop
 
 CUNIT_NOMINAL_FF = 125.0      # one 7.75 x 7.75 um MIM unit
 CS1, CG, CS2, CD2 = 8, 13.0 / 125.0, 2, 1      # sampling capacitors, in units
@@ -129,6 +129,10 @@ def build(steps, amp1, amp2, noise, comparator, cunit_ff, temperature_c, window_
     # per-clock charge noise as V on each output: kT/C of every sampling capacitor, and the amplifier's
     # sampled virtual-ground noise times the capacitors that leave with it
     x1, x2, y1h = (noise[k] * 1e-6 for k in ("x1_sampled_uv", "x2_sampled_uv", "y1_hold_sampled_uv"))
+
+    # the amplifier's in-band input-referred noise, mostly flicker, which the per-clock samples above spread
+    # over fs/2: added at the input, white, with that much in the band
+    inband = noise["x1_inband_uv"] * 1e-6 * (a1 + abs(g)) / a1 * math.sqrt(OSR)
     noise1 = state_noise([(a1, math.sqrt(ktc(CS1 * unit, temperature_c))),
                           (g, math.sqrt(ktc(CG * unit, temperature_c))),
                           (a1 + abs(g), x1)])
@@ -139,7 +143,7 @@ def build(steps, amp1, amp2, noise, comparator, cunit_ff, temperature_c, window_
     int1 = Integrator(gain=a1, dac=steps["a1_dac"], feedback=g, pole=pole1, offset=steps["offset1"],
                       memory=steps["memory1"],
                       tau=settling_tau(amp1["crossover_hz"], amp1["pm_deg"]), slew=slew1, window=window_s,
-                      noise=noise1)
+                      noise=noise1, input_noise=inband)
     int2 = Integrator(gain=a2, dac=ba2, pole=pole2, offset=steps["offset2"], memory=steps["memory2"],
                       tau=settling_tau(amp2["crossover_hz"], amp2["pm_deg"]), slew=slew2, window=window_s,
                       noise=noise2)

@@ -144,8 +144,9 @@ TONES = (101, 127, 151, 173)
 
 
 def mean_tone_sndr(model):
-    """SNDR with its noise averaged over four tones: one tone's quantization pattern moves it by about 1 dB."""
-    ratios = [10 ** (-ideal_sndr(model, cycles=k) / 10) for k in TONES]
+    """SNDR with its noise averaged over four tones and noise seeds: one tone's quantization pattern moves it by
+    about 1 dB, and one record's in-band noise by about 0.3 dB rms."""
+    ratios = [10 ** (-ideal_sndr(model, cycles=k, seed=k) / 10) for k in TONES]
     return -10 * math.log10(np.mean(ratios))
 
 
@@ -184,15 +185,27 @@ def test_slew_limit_lowers_sndr(reference):
     assert ideal_sndr(with_int1(tau=1e-9, slew=1e9)) == pytest.approx(reference, abs=0.1)
 
 
-def test_input_noise_adds_as_its_equation_says(reference):
+def test_state_noise_adds_as_its_equation_says():
     # white state noise of rms s on y1 is input noise of rms s / a1; in 100 kHz it is 1/64 of its power
     s = 4e-4
     model = with_int1(noise=s)
     signal = 0.4 ** 2 / 2
-    quantization = signal / 10 ** (reference / 10)
+    quantization = signal / 10 ** (mean_tone_sndr(loop.ideal()) / 10)
     added = (s / loop.A1) ** 2 / loop.OSR
     expected = 10 * math.log10(signal / (quantization + added))
-    assert ideal_sndr(model) == pytest.approx(expected, abs=0.5)
+    assert mean_tone_sndr(model) == pytest.approx(expected, abs=0.4)
+
+
+def test_input_noise_in_band_share():
+    # white noise of rms s on the input sample puts s^2 / OSR in the band (here twice the quantization noise,
+    # so that the quantization pattern's own spread matters little)
+    s = 8e-4
+    model = loop.ideal()
+    model.int1.input_noise = s
+    signal = 0.4 ** 2 / 2
+    quantization = signal / 10 ** (mean_tone_sndr(loop.ideal()) / 10)
+    expected = 10 * math.log10(signal / (quantization + s ** 2 / loop.OSR))
+    assert mean_tone_sndr(model) == pytest.approx(expected, abs=0.4)
 
 
 def test_second_integrator_noise_is_shaped(reference):

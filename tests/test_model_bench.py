@@ -59,7 +59,7 @@ def test_amplifier_run_without_loop_data_fails(tmp_path, monkeypatch):
 
 
 def test_noise_run_without_its_figures_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(blocks, "run", lambda folder, text, name: "x1_sampled_uv = 20\n")
+    monkeypatch.setattr(blocks, "run", lambda folder, text, name, extra_init="": "x1_sampled_uv = 20\n")
     monkeypatch.setattr(blocks, "compose", lambda deck, header, netlist: "")
     with pytest.raises(blocks.BlockError):
         model_main.noise(str(tmp_path), "h", "n")
