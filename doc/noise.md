@@ -44,8 +44,8 @@ KLU header, which is why its title line is a comment.
 
 ## Results
 
-`make noise` (benches/noise_main.py) on commit 09e0c3c, drawn amplifier and switches from `make layout`, 8 min
-53 s in all. Each .noise run took 26 s and the transient 506 s. Corners are tt (1.8 V, 27 C) and ss_hot (ss,
+`make noise` (benches/noise_main.py) on commit 0057d8d, drawn amplifier and switches from `make layout`, 9 min
+5 s in all. Each .noise run took 24 s and the transient 520 s. Corners are tt (1.8 V, 27 C) and ss_hot (ss,
 1.62 V, 85 C, high R and C). All figures are differential, in uV rms unless named otherwise.
 
 | figure | what it is | tt | ss_hot |
