@@ -310,3 +310,46 @@ Cause: the step limit forced about 63,000 points over 80 clocks, where the switc
 Fix: the transient's print step is T/8 with no maximum step (55 s under the same load). int1's fitted residual
 rose from 0.02 to 0.12 mV a clock, far inside what the model's comparison with mod_dc needs (0.05 % against 2 %
 at tt).
+
+## amp_noise: the title line became a device when the deck was included
+Cause: a title line "amp_noise: ..." is read as an XSPICE instance when another deck includes the file ("MIF-ERROR
+- unable to find definition of model title").
+Fix: the title line is a comment; included after a KLU header, the deck prints the same figures.
+
+## amp_noise: Cs1's switch-noise check read 2.2 times kT/C (tt)
+Cause: the noise across one Cs1 in P1 also carries VCMI's noise, which y1 feeds through int2's Cs2 on the same
+node: 144 uV against 64 uV.
+Fix: the check reads across both Cs1 (a pair of controlled sources), where VCMI's share cancels: 80.7 uV, 0.89
+of sqrt(2kT/1 pF).
+
+## amp_noise: figures lost between plots in the control section
+Cause: `let const.x = ...` makes a vector named "const.x" in the current plot, not one in plot const, so figures
+set after a noise run were gone at the end; `>` inside `let` is taken as output redirection.
+Fix: figures are shell variables that start at -1 and are set from a run's vector; every run follows `destroy
+all`, so a failed run leaves no older plot to read, and the checks use `if`.
+
+## noise cross-check: a white source at the 1 MHz density read 2.6 % over x1_sampled_uv (tt)
+Cause: a voltage source at the amplifier's pins drives their capacitance straight into the virtual ground (gain
+0.15 to 0.2 from 3 to 100 GHz), which the devices' own noise does not do: 238.7 uV against 232.7 uV.
+Fix: the source is shaped to the .noise run's input-referred density up to 2 GHz and compared with .noise over
+the same bins: 219.8 uV against 218.9 uV on the same samples.
+
+## noise cross-check: KLU stopped the transient at 7 ns
+Cause: with signoff's options (reltol 1e-3, KLU) the transient stopped with "Timestep too small ... trouble
+with node vcmo" at 7.3 ns.
+Fix: the transient runs on the sparse solver.
+
+## noise cross-check: 50 ps PWL points put the run near half an hour
+Cause: ngspice cuts its step at every PWL corner, about 4.4 steps between corners; 2^18 points at 50 ps reached
+6 of 13 us in 15 minutes. An XSPICE filesource, with no breakpoints, ran four times faster but read 4 % low
+(209.9 against 218.2 uV on the same samples), its corners falling between the solver's steps.
+Fix: 2^16 points 100 ps apart (6.6 us): 520 s, 219.8 against 218.9 uV on the same samples.
+
+## The model's noise: int1's sampled noise 2.5 times the budget's estimate (make noise, tt)
+Cause: the architecture's budget took OTA1's sampled noise as 2kT gamma beta/(Cc OSR), about 12 uV in band,
+as for an amplifier whose input pair sets the noise. The four NMOS sinks under the folding nodes carry more
+current than the pair and make 52 % of the virtual ground's variance; the folded figure is 29.5 uV in band at
+tt and 30.9 uV at ss_hot, and the flicker noise in band adds 20 uV that white per-clock noise does not carry.
+Fix: none to the circuit; the model takes the sampled figure per clock and adds the in-band input-referred
+figure at int1's input, and still meets the 70 dB row (bench model at ss_hot). The sinks are where noise
+would be cut if more margin were wanted.
