@@ -69,9 +69,9 @@ folded figure is 29.5 uV at tt and 30.9 uV at ss_hot.
 
 The in-band estimate is not only smaller but also of another kind. The input-referred density is 158 nV/rtHz
 at 1 kHz and still 22 nV/rtHz at 100 kHz, so flicker noise makes most of x1_inband_uv (the white part alone is
-5.3 uV). That noise lies in the band already and is not spread over fs/2. A loop model that adds only white
-charge noise per clock misses it, so it has to be added on its own, between 11.5 and 19.8 uV depending on the
-lowest frequency counted. Added to the ideal loop's quantization noise (60 uV in band at -6 dBFS, R1), int1's
+5.3 uV). That noise lies in the band already and is not spread over fs/2. White charge noise per clock
+misses it, so the model adds x1_inband_uv at int1's input as well (between 11.5 and 19.8 uV at tt, depending on
+the lowest frequency counted; the model takes the larger). Added to the ideal loop's quantization noise (60 uV in band at -6 dBFS, R1), int1's
 kT/C of 4kT/(Cs1 OSR) (18 uV at ss_hot) and 10 uV for int2, the resonator and the comparator, int1's 30.9 uV
 folded and 20.8 uV of flicker at ss_hot give 73.5 uV, or 71.7 dB at -6 dBFS, where the specification's 70 dB
 row allows 89 uV. The model's own run is what decides.
