@@ -126,7 +126,8 @@ def model_spectrum():
 
 def versus():
     models = both(schematic=True)
-    print("| corner | SNDR transistors, dB | SNDR model, dB | H2 transistors / model, dBc | H3 transistors / model, dBc |")
+    print("| corner | SNDR transistors, dB | SNDR model, dB (over 40 starting states) | H2 transistors / model, dBc | "
+          "H3 transistors / model, dBc |")
     print("|---|---|---|---|---|")
     for corner, (model, _) in models.items():
         folder = os.path.join(ROOT, "build", "spectrum", f"{corner}_2048_1e-4")
@@ -148,8 +149,17 @@ def versus():
         v = v[start:]
         transistors, harmonics = spectrum_post.analyse(bits, cycles)
         modelled, model_harmonics = spectrum_post.analyse(v, cycles)
-        print(f"| {corner} | {transistors:.1f} | {modelled:.1f} | {harmonics[2]:.1f} / {model_harmonics[2]:.1f} | "
-              f"{harmonics[3]:.1f} / {model_harmonics[3]:.1f} |")
+
+        # one record of 2048 clocks holds 16 bins in the band: the spread of the model's own reading over
+        # 40 starting states of y1 (-20 to +19 mV) shows how far one record can be read
+        spread = []
+        for k in range(40):
+            w, _, _ = loop.run(quiet, u, start=(1e-3 * (k - 20), 0.0))
+            spread.append(spectrum_post.analyse(w[start:], cycles)[0])
+        below = sum(x <= transistors for x in spread)
+        print(f"| {corner} | {transistors:.1f} | {modelled:.1f} ({min(spread):.1f} to {max(spread):.1f}, median "
+              f"{np.median(spread):.1f}; {below} of 40 at or below the transistors) | {harmonics[2]:.1f} / "
+              f"{model_harmonics[2]:.1f} | {harmonics[3]:.1f} / {model_harmonics[3]:.1f} |")
 
 
 def main():
