@@ -116,20 +116,22 @@ ecs1n cs1 cs1a t1n b1n -1
 
 * DC-ONLY BIAS (R8)
 * The virtual grounds see only capacitors, so each is held at VCMI through 1 TH from a differential servo
-* on the outputs (gain 50 behind a 0.2 nHz low-pass built of a VCCS and 1 F). Inductors and controlled
-* sources make no noise, and 1 TH is open from 1 Hz up. The refresh resistors that bias each CMFB control
-* node (as in amp_loop) do make noise, but only into that node, which moves the common mode and not the
-* differential figures. The bias cell's noise reaches both sides alike through IB, VCMI and VCMO.
+* on the outputs (gain 50 behind a 0.16 nHz low-pass, a VCCS of 1 S into 1e9 F). Inductors and controlled
+* sources make no noise, and 1 TH is open from 1 Hz up. The low-pass was first 1 nS into 1 F, which left the
+* operating point's matrix so ill-conditioned that Newton failed on some mismatch samples at ss_hot. The
+* refresh resistors that bias each CMFB control node (as in amp_loop) do make noise, but only into that node,
+* which moves the common mode and not the differential figures. The bias cell's noise reaches both sides
+* alike through IB, VCMI and VCMO.
 bo1   o1 0 v = v(y1p) - v(y1n)
-gl1   0 l1 o1 l1 1n
-cl1   l1 0 1
+gl1   0 l1 o1 l1 1
+cl1   l1 0 1e9
 bs1p  s1p 0 v = v(vcmi) - 50*v(l1)
 bs1n  s1n 0 v = v(vcmi) + 50*v(l1)
 ls1p  s1p x1p 1e12
 ls1n  s1n x1n 1e12
 bo2   o2 0 v = v(y2p) - v(y2n)
-gl2   0 l2 o2 l2 1n
-cl2   l2 0 1
+gl2   0 l2 o2 l2 1
+cl2   l2 0 1e9
 bs2p  s2p 0 v = v(vcmi) - 50*v(l2)
 bs2n  s2n 0 v = v(vcmi) + 50*v(l2)
 ls2p  s2p x2p 1e12
@@ -142,6 +144,11 @@ ec2p  y2p rc2p vcmo xamp2.vbc 1
 rc2p  rc2p xamp2.vctrl {req}
 ec2n  y2n rc2n vcmo xamp2.vbc 1
 rc2n  rc2n xamp2.vctrl {req}
+
+* Start the operating point's search at the levels the bias and the servos hold, VCMI at the virtual grounds
+* and VCMO at the outputs: from zero, Newton failed on some mismatch samples at ss_hot.
+.nodeset v(x1p)={0.2778*vdd} v(x1n)={0.2778*vdd} v(x2p)={0.2778*vdd} v(x2n)={0.2778*vdd}
+.nodeset v(y1p)={vdd/2} v(y1n)={vdd/2} v(y2p)={vdd/2} v(y2n)={vdd/2}
 
 .control
 set num_threads=1

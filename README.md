@@ -8,12 +8,14 @@ Incorporating Negative Miller and Miller Compensation" (2018), carried to 1.8 V 
 input common mode into a folded summing circuit, the cross-coupled negative Miller pair, class-AB outputs with
 the floating class-AB control, and a switched-capacitor common-mode feedback.
 
-This is the second release. The whole modulator runs on transistors at five corners of process, supply and
+This is the third release. The whole modulator runs on transistors at five corners of process, supply and
 temperature, fed through real source impedances with estimated wire loads, and with every block biased by the
 bias cell. The first-integrator amplifier and its switch cells are drawn in Magic Tcl (DRC and LVS clean), and
-every bench that holds them simulates their extraction. The model of errors and noise, the sinc3 decimator,
-its flow and the datasheet come with the third release. What is not met or not built yet is listed, with its
-figure or reason, in signoff/pending.
+every bench that holds them simulates their extraction. A Python model of the loop's errors and noise takes its
+parameters from block runs at each corner and mismatch sample, and a sinc3 decimator by 64 in SystemVerilog is
+self-checked against the model and taken through the stock OpenROAD flow. The datasheet (doc/datasheet.md)
+holds the results, the curves and the changes from the published amplifier. What is not met is listed, with its
+figure and reason, in signoff/pending.
 
 ## Block diagram
 
@@ -43,6 +45,8 @@ g = Cg/Ci1 = 13 fF / 4 pF):
 | shamod | src/shamod.spice | the top level, with the resonator and the reference decoupling (10 pF) |
 | wire loads | src/wires.spice | estimated capacitance on every net above the leaves, from a floorplan sketch |
 | extraction | layout/extract.tcl, layout/merge_fingers.py | the drawn cells extracted with Magic (capacitance only), each transistor's fingers joined, for the modulator's benches |
+| decimator | rtl/sinc3.sv, flow/ | sinc3 by 64 (CIC), 20-bit two's complement words at 200 kS/s; its constraints and settings for the stock OpenROAD flow |
+| model | model/loop.py, model/params.py | the loop's equations with each integrator's errors and noise, and their parameters from block runs |
 
 ## Interface
 

@@ -353,3 +353,12 @@ tt and 30.9 uV at ss_hot, and the flicker noise in band adds 20 uV that white pe
 Fix: none to the circuit; the model takes the sampled figure per clock and adds the in-band input-referred
 figure at int1's input, and still meets the 70 dB row (bench model at ss_hot). The sinks are where noise
 would be cut if more margin were wanted.
+
+## amp_noise: no operating point on 5 of 40 mismatch samples at ss_hot (CI run of 770422d)
+Cause: the servo's low-pass that biases the virtual grounds was a VCCS of 1 nS into 1 F, whose node enters the
+operating point's matrix with a conductance of 1e-9 S. On five samples Newton failed from zero and through gmin
+and source stepping, and the deck stopped with no figure, so the model gave no SNDR for them and model_yield
+read 35 samples.
+Fix: the same 0.16 nHz low-pass as a VCCS of 1 S into 1e9 F, and nodesets at VCMI and VCMO for the virtual
+grounds and outputs. The five samples then converged with no stepping, and the figures of the samples that had
+converged before did not change (sample 16: 242.3 uV; tt: unchanged).
