@@ -95,7 +95,7 @@ flow:
 	python3 benches/flow.py build/flow
 
 flow-png: flow
-	$(KLAYOUT) -zz -rd gds=build/flow/results/sky130hd/sinc3/base/6_final.gds -rd png=doc/sinc3_layout.png -r flow/png.py
+	$(KLAYOUT) -zz -rd gds=build/flow/results/sky130hd/sinc3/base/6_final.gds -rd png=doc/sinc3_layout.png -rd routing=1 -r layout/png.py
 
 clean:
 	rm -rf build
