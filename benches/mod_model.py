@@ -5,8 +5,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import mod_post  # noqa: E402
-from blocks import ROOT  # noqa: E402,F401
 from model import loop  # noqa: E402
 
 SWING = 2.0          # int1's rated differential range, peak to peak

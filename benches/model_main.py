@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,7 +8,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blocks  # noqa: E402
 import loop_post  # noqa: E402
-from blocks import ROOT, BlockError  # noqa: E402
+from blocks import BlockError  # noqa: E402
 from model import loop, params, spectrum  # noqa: E402
 from model.params import ParameterError  # noqa: E402
 

@@ -6,7 +6,6 @@ usage: model_records.py level|spectrum|versus
   spectrum  the model's output spectrum at -6 dBFS, 65536 clocks, at tt and ss_hot
   versus    the model with its noise off against make spectrum's transistor runs (schematic, same tone)
 """
-import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
