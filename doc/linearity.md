@@ -62,8 +62,19 @@ of each figure. The runs were made on the cells of commit d4f6c69, with the null
 Both harmonics read at their floors, within 1.7 dB. The -73 dBc of the first release would have stood 4 to
 6 dB above them. The transistors read higher SNDR than the ideal loop because the band holds only 13 noise
 bins at this length, so each figure scatters by a few dB. These records are too short to put a number on
-the harmonics below about -78 dBc, and the SNDR row itself is judged on the model, which comes with the
-third release.
+the harmonics below about -78 dBc, and the SNDR row itself is judged on the model.
+
+The same runs on the cells of the third release (commit 64f662a, nulling resistors at 1.5 kOhm), for the
+datasheet's comparison with the model:
+
+| corner | SNDR, dB | ideal loop, dB | H2, dBc (floor) | H3, dBc (floor) |
+|---|---|---|---|---|
+| tt | 68.4 | 77.2 | -79.6 (-76.8) | -79.3 (-82.3) |
+| ss_hot | 73.1 | 74.1 | -75.8 (-76.1) | -76.8 (-76.7) |
+
+The harmonics still read at their floors, within 3 dB. At tt the SNDR reads 8.8 dB under the ideal loop on
+the same input, nearly all of it in the two bins at the band edge; the datasheet compares it with the model's
+own spread at this length.
 
 ## Tolerance
 
