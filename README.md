@@ -64,16 +64,16 @@ What the IP expects of its sources; the benches model each in benches/sources.sp
 
 The datasheet (doc/datasheet.md) has every row at every corner with its margin, the curves, the model's
 parameters and noise budget, the decimator and its flow, and the changes from the published amplifier, each
-figure with the run that made it. In short, from the CI run of 770422d (`bash .ci/run` on a clean clone with
-an empty HOME, eight cores, 35 minutes): the modulator on transistors converts +-0.4 V DC within 0.082 % of full
-scale at every corner and draws 1.87 mW at tt; the extracted first-integrator amplifier keeps at least
-66.6 dB of gain, 81.4 MHz of UGF and 65.1 deg of phase margin at every corner, and 58.3 deg over 40
-mismatch samples at ss_cold; the model gives 72.1 dB SNDR at ss_hot (71.7 to 72.5 dB over the five corners)
-and a yield of 100 % (35 of 35 samples; five gave no figure in that run, since mended) over 40 mismatch samples there, and its integrators follow the transistors' within
-0.20 % rms of full swing on mod_dc's windows; the decimator matches the model's sinc3 on all 1536 words,
-and its routed layout has 0.28 ns of worst slack and no violations. CI took 35 minutes on eight cores (R12). signoff/shamod.toml ends SIGNOFF OPEN with one row on the pending list: amp_iq, the
-design budget of R6 on the output stage's quiescent current, 38.1 uA at ss_cold against 45.3 uA after three
-recorded attempts.
+figure with the run that made it. In short, from the CI run of f095648 (`bash .ci/run` on a clean clone with an
+empty HOME, 39 minutes on six cores while a second run held the other two): the modulator on transistors
+converts +-0.4 V DC within 0.082 % of full scale at every corner and draws 1.87 mW at tt. The extracted
+first-integrator amplifier keeps at least 66.6 dB of gain, 81.4 MHz of UGF and 65.1 deg of phase margin at every
+corner, and 58.3 deg over 40 mismatch samples at ss_cold. The model gives 72.1 dB SNDR at ss_hot (71.7 to 72.5
+dB over the five corners) and a yield of 100 % over 40 mismatch samples there, and its integrators follow the
+transistors' within 0.20 % rms of full swing on mod_dc's windows. The decimator matches the model's sinc3 on all
+1536 words, and its routed layout has 0.28 ns of worst slack and no violations. signoff/shamod.toml ends SIGNOFF
+OPEN with one row on the pending list: amp_iq, the design budget of R6 on the output stage's quiescent current,
+38.1 uA at ss_cold against 45.3 uA after three recorded attempts.
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy: no_startup (the bias start-up
 removed) fails startup; resonator_like_cs2 (the resonator wired like Cs2) fails model_sndr; sinc3_short_comb

@@ -30,7 +30,7 @@ zeros from DC to +-fB/sqrt(3):
 
 | block | what it is |
 |---|---|
-| int1 | Cs1 = 1 pF a side shared by the input and the DAC, Ci1 = 4 pF, int1's amplifier on 20 uA of IB1; switches of 115 Ohm at tt (tgate_wide) |
+| int1 | Cs1 = 1 pF a side shared by the input and the DAC, Ci1 = 4 pF, int1's amplifier on 20 uA of IB1; switches of 111 Ohm at tt (tgate_wide) |
 | int2 | Cs2 = 0.25 pF, Cd2 = 0.125 pF, Ci2 = 1 pF, the same amplifier on 10 uA of IB2 |
 | resonator | Cg, one 13 fF plate a side, from y2 into int1's virtual grounds |
 | comparator | StrongARM latch and NAND SR latch, fired by P1 |
@@ -74,9 +74,11 @@ sample 64 k + 63, with the samples before reset taken as 0.
 
 ## Results
 
-All figures in this section come from one run, `bash .ci/run` on a clean clone of commit 770422d with an
-empty HOME on eight cores (2117 s, 35 minutes). It ended with exit 0: the 234 tests passed, signoff/crossing.toml and
-signoff/ota.toml SIGNOFF PASS, and signoff/shamod.toml SIGNOFF OPEN, with only amp_iq (on the pending list) failing. In that run the first-integrator amplifier and
+All figures in this section come from one run, `bash .ci/run` on a clean clone of commit f095648 with an
+empty HOME on eight cores (2343 s, 39 minutes, on six of the machine's cores while a second run held the other
+two). It ended with exit 0: the 234 tests passed, signoff/crossing.toml and
+signoff/ota.toml SIGNOFF PASS, and signoff/shamod.toml SIGNOFF OPEN, with only amp_iq (on the pending list)
+failing. In that run the first-integrator amplifier and
 its switch cells (tgate, tgate_wide, vcmi_switch) are simulated from their Magic extraction, capacitance only,
 with each transistor's fingers joined into one instance. The comparator, clkgen, dacsel and bias cells are
 schematics with junction areas and estimated wire loads. The model's figures come from its own block runs on
@@ -105,7 +107,7 @@ the drawn cells' extraction (the other cells as schematics).
 | model_sndr | >= 70 dB | - | - | 72.11 | - | - | 2.11 | model |
 | model_vs_transistors | <= 2 % rms of full swing | 0.187 | 0.08239 | 0.1948 | 0.1927 | 0.1994 | 1.801 | model against extracted |
 | model_sndr_typical | >= 76 (stretch) dB | 72.49 | - | - | - | - | -3.506 | model |
-| model_yield | >= 0.95 (stretch)  | - | - | - | - | - | not measured | model |
+| model_yield | >= 0.95 (stretch)  | - | - | 1 (mean of 40 samples) | - | - | 0.05 | model |
 | decimator_selfcheck | <= 0 words | 0 | - | - | - | - | 0 | RTL (Icarus) |
 | decimator_compared | >= 1000 words | 1536 | - | - | - | - | 536 | RTL (Icarus) |
 | decimator_reset | <= 0 outputs | 0 | - | - | - | - | 0 | RTL (Icarus) |
@@ -219,7 +221,7 @@ and mismatch sample being judged (bench model, benches/model_main.py):
 | mechanism | in the model | from |
 |---|---|---|
 | coefficients a1, a1 of the DAC, g, a2, b a2, with their signs | per-clock steps fitted by least squares | int_seq: int1, the resonator and int2 as in the modulator, with the bitstream forced to the ideal loop's on a slow sine, 24 clocks fitted after 36 |
-| memory of the previous bit | the sampled input keeps 0.05 % of last clock's reference (the input line's 20 pF still holds Cs1's kick) | int_seq, the same fit |
+| memory of the previous bit | int1's step carries 0.2 to 0.5 mV times the previous bit, because the input line's 20 pF still holds part of Cs1's kick when P1D opens | int_seq, the same fit |
 | offset | a step at zero input | int_seq, the same fit |
 | finite gain | each integrator keeps 1 - (Cs/Ci)/A of its state | DC gain A of amp_loop and amp2_loop |
 | incomplete settling and slew | the step reached by the end of P2: exponential with the closed loop's envelope time constant, after slewing where the step asks for more than the slew rate | loop crossover and margin of the AC runs; slope of int_seq's largest step from P2's rise; P2's width |
@@ -248,7 +250,7 @@ transistors on mod_dc's windows:
 | a1 (input) / a1 (DAC) | - | 0.2497 / 0.2498 | 0.2493 / 0.2497 | 0.2494 / 0.2497 | 0.2493 / 0.2494 | 0.2497 / 0.2497 |
 | a2 / b a2 | - | 0.2498 / 0.1250 | 0.2495 / 0.1247 | 0.2503 / 0.1251 | 0.2500 / 0.1250 | 0.2493 / 0.1249 |
 | g (positive: -g y2 into int1) | - | 0.00305 | 0.00339 | 0.00334 | 0.00310 | 0.00379 |
-| previous bit's share in int1, 1e-4 | - | 4.41e-04 | 5.70e-04 | 5.46e-04 | 3.77e-04 | 2.55e-04 |
+| int1's step per previous bit (memory), mV | - | 0.35 | 0.46 | 0.44 | 0.30 | 0.20 |
 | fit residual int1 / int2, uV a clock | - | 118 / 26 | 17 / 114 | 69 / 30 | 326 / 70 | 154 / 37 |
 | amplifier gain int1 / int2, dB | - | 71.4 / 70.8 | 71.2 / 69.3 | 70.5 / 70.0 | 72.7 / 72.0 | 66.6 / 67.1 |
 | settling time constant int1 / int2, ns | - | 1.20 / 2.32 | 2.25 / 3.80 | 1.51 / 2.37 | 0.93 / 1.71 | 0.94 / 2.49 |
@@ -261,7 +263,10 @@ transistors on mod_dc's windows:
 | int1 held output into Cs2, sampled, uV (.noise estimate) | - | 313 | 234 | 324 | 285 | 383 |
 | noise kept per clock on y1 / y2, uV | - | 67 / 138 | 52 / 109 | 70 / 143 | 61 / 126 | 80 / 164 |
 
-The yield at ss_hot (1.62 V, 85 C), over the 40 fixed-seed mismatch samples of row model_yield: in that run 5 of the 40 samples gave no figure: their noise run found no operating point, since mended (Design failures, amp_noise). 35 of 35 samples at or above 70 dB, a yield of 100 % (stretch row, 95 %). Their SNDR ran from 70.74 to 72.96 dB (mean 71.92); across the samples g ran from 0.00291 to 0.00402, a1 from 0.2492 to 0.2495, and the comparator's offset from -7.0 to 10.4 mV.
+The yield at ss_hot (1.62 V, 85 C), over the 40 fixed-seed mismatch samples of row model_yield: 40 of 40 samples
+at or above 70 dB, a yield of 100 % (stretch row, 95 %). Their SNDR ran from 70.74 to 72.96 dB (mean 71.89);
+across the samples g ran from 0.00291 to 0.00402, a1 from 0.2492 to 0.2495, and the comparator's offset from
+-7.0 to 10.4 mV.
 
 ### Noise budget
 
@@ -276,8 +281,8 @@ budget's arithmetic, not the model's figure.
 | kT/C of int1, 4kT/(Cs1 OSR) | 16.1 | 16.5 | the corner's MIM unit and temperature |
 | int1's amplifier, sampled at the end of P2 and folded | 29.5 | 30.9 | x1_sampled / sqrt(OSR), .noise estimate |
 | int1's amplifier, in band (mostly flicker) | 19.8 | 20.8 | x1_inband, .noise estimate |
-| int2, its amplifier, the resonator and the comparator | under 5 | under 5 | shaped by the loop |
-| total | 71.6 | 72.5 | |
+| int2: its kT/C, its amplifier and int1's held output into Cs2 | 7.7 | 8.0 | the model's int2 noise (138 and 143 uV a clock), run alone through the ideal loop |
+| total | 72.0 | 73.0 | |
 | SNDR by this budget, dB | 71.9 | 71.8 | |
 
 The folded amplifier noise is 2.5 times the first budget's estimate (12 uV), because the current sinks under
@@ -287,7 +292,8 @@ margin were wanted.
 ## Records outside CI
 
 These runs are too long for CI. They are make targets, made on the model with parameters from block runs
-outside signoff (benches/model_records.py, build/records/), on commit 770422d.
+outside signoff (benches/model_records.py, build/records/): `make model-versus` on commit 3bbe5c3, `make
+model-level` and `make model-spectrum` on commit 9c517ca, whose model and benches are this release's.
 
 SNDR against input level, tone at 24.8 kHz, 65536 clocks, extracted cells (`make model-level`). The level in
 dBFS is 20 log10 of the peak over 0.8 V, so -6 dBFS here is 0.401 V.
@@ -363,7 +369,9 @@ taken cold because the kit's flip-flops and small inverters are slower there tha
 | worst setup slack with the 5 % derate (without), ns | 41.25 (42.32) | 56.92 (57.21) |
 | worst hold slack with the 5 % derate (without), ns | 0.935 (0.979) | 0.282 (0.296) |
 
-flow.slack_ns = 0.282 (row flow_slack, at least 0); flow.violations = 0: 0 detailed-routing DRC violations and 0 unrouted nets (row flow_violations, 0). 1427 cells (fill excluded, taps included), 23683 um2 of core; the flow took 3.4 minutes on 8 cores in that run.
+flow.slack_ns = 0.282 (row flow_slack, at least 0); flow.violations = 0: 0 detailed-routing DRC violations and 0
+unrouted nets (row flow_violations, 0). 1427 cells (fill excluded, taps included), 23683 um2 of core; the flow
+took 3.3 minutes on 6 cores in that run.
 
 ![the decimator's routed layout](sinc3_layout.png)
 
