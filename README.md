@@ -73,7 +73,9 @@ dB over the five corners) and a yield of 100 % over 40 mismatch samples there, a
 transistors' within 0.20 % rms of full swing on mod_dc's windows. The decimator matches the model's sinc3 on all
 1536 words, and its routed layout has 0.28 ns of worst slack and no violations. signoff/shamod.toml ends SIGNOFF
 OPEN with one row on the pending list: amp_iq, the design budget of R6 on the output stage's quiescent current,
-38.1 uA at ss_cold against 45.3 uA after three recorded attempts.
+38.1 uA at ss_cold against 45.3 uA after three recorded attempts. The same commit's CI run held to two cores
+(`taskset -c 6,7`, beside the six-core run) ended with exit 0 and the same figures after 6483 s (108 minutes),
+inside CI's two hours but far past its 30-minute aim (R12).
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy: no_startup (the bias start-up
 removed) fails startup; resonator_like_cs2 (the resonator wired like Cs2) fails model_sndr; sinc3_short_comb
