@@ -16,6 +16,7 @@ RECORD = 1 << 16          # clocks of the model's run
 TONE_BIN = 127            # 24.8 kHz, whole cycles in the record
 LEVEL = 0.4               # -6 dBFS, V peak differential
 SNDR_ROW = 70.0
+CM_LIMIT = 0.45           # V, output common mode from VDD/2 in int_seq's fitted clocks
 
 
 def fail(message):
@@ -78,6 +79,15 @@ def derive(runs, temperature_c):
     y2 = p1["v(y2p)"] - p1["v(y2n)"]
     v = np.where(bits > 0, 1.0, -1.0)
     first = blocks.WARM
+
+    # SETTLE CHECK
+    # Both integrators leave the rail they sit at after the bias comes up before the fitted clocks; at ff_hot
+    # the fit starts with the common mode still 0.27 V high and falling, which leaves the differential fit's
+    # residual where it is at tt. An integrator still at a rail (0.9 V off) fails the run.
+    for name, plus, minus in (("y1", "v(y1p)", "v(y1n)"), ("y2", "v(y2p)", "v(y2n)")):
+        off = np.max(np.abs((p1[plus] + p1[minus]) / 2 - vdd / 2)[first:])
+        if off > CM_LIMIT:
+            raise BlockError(f"{name}'s common mode is {off:.3f} V from VDD/2 in the fitted clocks: not settled")
     amp1, amp2 = runs["amp1"], runs["amp2"]
 
     # leak first from the ideal ratios, then from the fitted ones

@@ -128,6 +128,15 @@ def test_derive_fails_when_the_dac_missed_the_bits():
         model_main.derive(fake_runs(bits_read=wrong), 27.0)
 
 
+def test_derive_fails_when_an_integrator_sits_at_a_rail():
+    runs = fake_runs()
+    data = runs["steps"]["data"]
+    data["v(y2p)"] = np.full(len(data["time"]), 1.79)
+    data["v(y2n)"] = np.full(len(data["time"]), 1.79)
+    with pytest.raises(blocks.BlockError):
+        model_main.derive(runs, 27.0)
+
+
 def test_derive_fails_when_the_comparator_never_switches():
     with pytest.raises(ParameterError):
         model_main.derive(fake_runs(comparator_switches=False), 27.0)
