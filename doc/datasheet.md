@@ -271,7 +271,10 @@ across the samples g ran from 0.00291 to 0.00402, a1 from 0.2492 to 0.2495, and 
 ### Noise budget
 
 Input-referred, differential, in 100 kHz, at -6 dBFS (signal 283 mV rms). The amplifier's terms are estimates
-from .noise with each phase frozen (Integrator noise has the bench and its transient cross-check). The model
+from .noise with each phase frozen (`make noise` on commit 0057d8d, whose figures the model bench read again in
+the CI run of f095648; Integrator noise has the bench and its transient cross-check). kT/C is 4kT/(Cs1 OSR) with
+that run's MIM unit. int2's line is the model's int2 noise alone run through the ideal loop at 10 and 20 times
+its level over four tones and scaled back, a run of model/loop.py made for this table and not kept. The model
 adds these terms as seeded random sequences and reads the SNDR from its own bitstream; the sum below is the
 budget's arithmetic, not the model's figure.
 

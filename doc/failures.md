@@ -362,3 +362,19 @@ read 35 samples.
 Fix: the same 0.16 nHz low-pass as a VCCS of 1 S into 1e9 F, and nodesets at VCMI and VCMO for the virtual
 grounds and outputs. The five samples then converged with no stepping, and the figures of the samples that had
 converged before did not change (sample 16: 242.3 uV; tt: unchanged).
+
+## model: the first slew figure read the output's throw (1125 V/us at ss_hot)
+Cause: the steepest slope of int1's largest step was read from the middle of the clock, which takes in the
+output's throw when the top plates connect: through Ci the output first jumps the wrong way, by 0.55 V in
+0.5 ns, before the amplifier answers.
+Fix: the slope is read from P2's rise and in the step's own direction (595 V/us at ss_hot).
+
+## int_seq: at ff_hot the fitted clocks begin with the common mode still 0.27 V high (CI run of 84370a5)
+Cause: the power-up recovery from the rail (Design failures, "the integrators' common mode at the rail") ends
+about five clocks later at ff_hot than at tt, inside int_seq's 36 warm-up clocks at the other corners but not
+there. The differential fit is little moved: its residual at ff_hot is 154 uV a clock against 118 at tt, and the
+model's integrators follow mod_dc's within 0.20 % there.
+Fix, in part: the model bench now fails when an integrator's common mode is more than 0.45 V from VDD/2 in any
+fitted clock, which an integrator still at a rail breaks (0.27 V worst over the 50 int_seq runs of that CI run).
+A longer warm-up would take the ff_hot case out too; it was not made, since it changes every corner's figures and
+needs a CI run this release had no time left for.
