@@ -18,7 +18,11 @@ vdde vdde 0 {vdd}
 .include cells/bias.spice
 .include src/wires.spice
 * bias cell as in the modulator: IB1 into the amplifier through a 0 V sense source, IB2 into its diode load
-xbias vdde 0 ib1 ib2 vcmi vcmo bias
+xbias vdde 0 ib1 ib2 vcmi vcmo pd lp bias
+* power-down and low-power controls, both inactive
+vpd   pd 0 0
+vlp   lp 0 0
+vrun  run 0 {vdd}
 vib ib1 ib 0
 xib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2
 vrefp vrefp 0 {vdd/2+0.4}
@@ -30,7 +34,7 @@ vp1 p1 0 0
 vp1b p1b 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
-xdut vdd 0 inp inn outp outn vcmo ib p1 p1b p2 p2b ota
+xdut vdd 0 inp inn outp outn vcmo ib p1 p1b p2 p2b run ota
 * ---- DC-only input bias and differential servo (ideal, bench only)
 lbp inp sbp 1e9
 lbn inn sbn 1e9

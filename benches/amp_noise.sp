@@ -14,7 +14,11 @@
 
 * SUPPLY, BIAS AND REFERENCES
 vdd   vdd 0 {vdd}
-xbias vdd 0 ib1 ib2 vcmi vcmo bias
+xbias vdd 0 ib1 ib2 vcmi vcmo pd lp bias
+* power-down and low-power controls, both inactive
+vpd   pd 0 0
+vlp   lp 0 0
+vrun  run 0 {vdd}
 vrp   rp 0 {vdd/2+0.4}
 vrn   rn 0 {vdd/2-0.4}
 xref  rp rn vrefp vrefn src_ref
@@ -56,7 +60,7 @@ xt1n  t1n   vcmi  p1  0 vcmi_switch
 xt2n  t1n   x1p   p2  p2b  vdd 0 tgate_wide
 xcs1n t1n   b1n   sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=8 m=8
 xci1n x1p   y1n   sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=32 m=32
-xamp1 vdd 0 a1p a1n y1p y1n vcmo ib1 p1 p1b p2 p2b ota
+xamp1 vdd 0 a1p a1n y1p y1n vcmo ib1 p1 p1b p2 p2b run ota
 xw1   x1p x1n y1p y1n t1p t1n b1p b1n 0 wire_int_shared CS=8 CI=32
 
 * RESONATOR
@@ -90,7 +94,7 @@ xt22nb t2n  x2p   p2  p2b  vdd 0 tgate
 xcs2n  t2n  bs2n  sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=2 m=2
 xcd2n  t2n  bd2n  sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=1 m=1
 xci2n  x2p  y2n   sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=8 m=8
-xamp2  vdd 0 a2p a2n y2p y2n vcmo ib2 p1 p1b p2 p2b ota
+xamp2  vdd 0 a2p a2n y2p y2n vcmo ib2 p1 p1b p2 p2b run ota
 xw2    x2p x2n y2p y2n t2p t2n bs2p bs2n bd2p bd2n 0 wire_int_split CS=2 CI=8 CD=1
 
 * COMPARATOR

@@ -16,7 +16,10 @@
 vdl vdl 0 {vdd}
 * ---- (a) 1 us ramp
 vdda vdda 0 pwl 0 0 1u {vdd}
-xa vdda 0 ib1a ib2a vcmia vcmoa bias
+xa vdda 0 ib1a ib2a vcmia vcmoa pd lp bias
+* power-down and low-power controls, both inactive
+vpd   pd 0 0
+vlp   lp 0 0
 vsa1 ib1a la1 0
 vsa2 ib2a la2 0
 xla1 la1 la1 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -28,7 +31,7 @@ cla2 ib2a 0 0.2p
 
 * ---- (b) 1 ms ramp
 vddb vddb 0 pwl 0 0 1m {vdd}
-xb vddb 0 ib1b ib2b vcmib vcmob bias
+xb vddb 0 ib1b ib2b vcmib vcmob pd lp bias
 vsb1 ib1b lb1 0
 vsb2 ib2b lb2 0
 xlb1 lb1 lb1 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -40,7 +43,7 @@ clb2 ib2b 0 0.2p
 
 * ---- (c) zero state: VDD present, every node at 0
 vddc vddc 0 {vdd}
-xc vddc 0 ib1c ib2c vcmic vcmoc bias
+xc vddc 0 ib1c ib2c vcmic vcmoc pd lp bias
 vsc1 ib1c lc1 0
 vsc2 ib2c lc2 0
 xlc1 lc1 lc1 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -54,7 +57,7 @@ clc2 ib2c 0 0.2p
 
 * ---- output hold: IB1 and IB2 into voltage sources swept 0.4 -> 0.9 V after the start (20 to 36 us)
 vddh vddh 0 pwl 0 0 1u {vdd}
-xh vddh 0 ib1h ib2h vcmih vcmoh bias
+xh vddh 0 ib1h ib2h vcmih vcmoh pd lp bias
 vh1 ib1h 0 pwl 0 0 2u 0.4 20u 0.4 36u 0.9
 vh2 ib2h 0 pwl 0 0 2u 0.4 20u 0.4 36u 0.9
 

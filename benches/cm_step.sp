@@ -19,14 +19,17 @@ cm_step: int1 amplifier, clocked SC CMFB recovery from a 0.3 V common-mode step 
 .param tclk = 78.125n
 vdd vdd 0 pwl(0 0 1u {vdd})
 vdde vdde 0 pwl(0 0 1u {vdd})
-xbias vdde 0 ib ib2 vcmi vcmo bias
+xbias vdde 0 ib ib2 vcmi vcmo pd lp bias
+* power-down and low-power controls, both inactive
+vpd   pd 0 0
+vlp   lp 0 0
 xib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2
 vddx vddx 0 pwl(0 0 1u {vdd})
 vck ck 0 pulse(0 {vdd} 0 0.5n 0.5n '0.5*tclk-0.5n' {tclk})
 xck ck clk vddx 0 src_clock
-xclk vdde 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkgen
+xclk vdde 0 clk p1 p1b p1d p1db p2 p2b p2d p2db pd run clkgen
 xwph p1 p1b p1d p1db p2 p2b p2d p2db 0 wire_phases
-xdut vdd 0 inp inn outp outn vcmo ib p1 p1b p2 p2b ota
+xdut vdd 0 inp inn outp outn vcmo ib p1 p1b p2 p2b run ota
 * integrator in hold: Ci+ from INN to OUTP, Ci- from INP to OUTN
 xcip inn outp sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=32 m=32
 xcin inp outn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=32 m=32

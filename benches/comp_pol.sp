@@ -13,7 +13,9 @@ vdd vdd 0 PWL(0 0 100n {vdd})
 vdde vdde 0 PWL(0 0 100n {vdd})
 vck ck 0 PULSE(0 {vdd} 200n 0.5n 0.5n 38.5625n 78.125n)
 xck ck clk vdde 0 src_clock
-xclk vdde 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkgen
+xclk vdde 0 clk p1 p1b p1d p1db p2 p2b p2d p2db pd run clkgen
+* power-down inactive
+vpd   pd 0 0
 * phase loads as in clk_nov, and the phase lines' wiring
 cp1 p1 0 0.3p
 cp1d p1d 0 0.3p

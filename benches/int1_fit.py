@@ -51,13 +51,16 @@ xck   ck clk vddx 0 src_clock
 bd    d 0 v = 'v(dd)*v(vdd)'
 
 * INT1 WITH INT2 AS ITS LOAD
-xclk  vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkgen
+xclk  vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db pd run clkgen
+* power-down and low-power controls, both inactive
+vpd   pd 0 0
+vlp   lp 0 0
 xdac  vdd 0 d p2d sp spb sn snb dacsel
-xbias vdd 0 ib1 ib2 vcmi vcmo bias
+xbias vdd 0 ib1 ib2 vcmi vcmo pd lp bias
 xint1 vdd 0 inp inn y1p y1n x1p x1n refp refn vcmi vcmo ib1 sp spb sn snb
-+ p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32
++ p1 p1b p1d p1db p2 p2b p2d p2db run int_shared CS=8 CI=32
 xint2 vdd 0 y1p y1n y2p y2n x2p x2n refp refn vcmi vcmo ib2 sp spb sn snb
-+ p1 p1b p1d p1db p2 p2b p2d p2db int_split CS=2 CI=8 CD=1
++ p1 p1b p1d p1db p2 p2b p2d p2db run int_split CS=2 CI=8 CD=1
 
 .control
 set num_threads=1

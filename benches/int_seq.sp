@@ -21,8 +21,11 @@ xcref refp refn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=80 m=80
 vddx  vddx 0 pwl(0 0 1u {vdd})
 vck   ck 0 pulse(0 {vdd} {t0} 0.5n 0.5n '0.5*tclk-0.5n' {tclk})
 xck   ck clk vddx 0 src_clock
-xclk  vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkgen
-xbias vdd 0 ib1 ib2 vcmi vcmo bias
+xclk  vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db pd run clkgen
+* power-down and low-power controls, both inactive
+vpd   pd 0 0
+vlp   lp 0 0
+xbias vdd 0 ib1 ib2 vcmi vcmo pd lp bias
 
 * BITSTREAM
 * A kit buffer gives the bits the edges of the comparator's latch; they change 2 ns after P1 rises.
@@ -37,9 +40,9 @@ xin   sigp sign inp inn 0 src_input
 
 * INTEGRATORS
 xint1 vdd 0 inp inn y1p y1n x1p x1n refp refn vcmi vcmo ib1 sp spb sn snb
-+ p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32
++ p1 p1b p1d p1db p2 p2b p2d p2db run int_shared CS=8 CI=32
 xint2 vdd 0 y1p y1n y2p y2n x2p x2n refp refn vcmi vcmo ib2 sp spb sn snb
-+ p1 p1b p1d p1db p2 p2b p2d p2db int_split CS=2 CI=8 CD=1
++ p1 p1b p1d p1db p2 p2b p2d p2db run int_split CS=2 CI=8 CD=1
 xres  vdd 0 y2p y2n x1p x1n vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db resonator
 * the modulator's comparator loads y2; its decisions are not used
 xcmp  vdd 0 y2p y2n p1 q qb comparator

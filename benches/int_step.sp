@@ -24,7 +24,10 @@ xcref refp refn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=80 m=80
 vddx  vddx 0 pwl(0 0 1u {vdd})
 vck   ck 0 pulse(0 {vdd} {t0} 0.5n 0.5n '0.5*tclk-0.5n' {tclk})
 xck   ck clk vddx 0 src_clock
-xclk  vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db clkgen
+xclk  vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db pd run clkgen
+* power-down and low-power controls, both inactive
+vpd   pd 0 0
+vlp   lp 0 0
 vd1   d1 0 pwl(0 0 1u {vdd})
 vd0   d0 0 0
 xdac1 vdd 0 d1 p2d sp1 spb1 sn1 snb1 dacsel
@@ -55,19 +58,19 @@ xinc  scp scn cp cn 0 src_hold
 xind  sdp sdn dp dn 0 src_hold
 xiny  sy2p sy2n y2p y2n 0 src_hold
 xinyb sy2n sy2p y2bp y2bn 0 src_hold
-xbac  vdd 0 iba ibc vcmi vcmo bias
-xbbd  vdd 0 ibb ibd vcmi2 vcmo2 bias
-xbe   vdd 0 ibe ibe2 vcmi3 vcmo3 bias
-xbf   vdd 0 ibf ibf2 vcmi4 vcmo4 bias
+xbac  vdd 0 iba ibc vcmi vcmo pd lp bias
+xbbd  vdd 0 ibb ibd vcmi2 vcmo2 pd lp bias
+xbe   vdd 0 ibe ibe2 vcmi3 vcmo3 pd lp bias
+xbf   vdd 0 ibf ibf2 vcmi4 vcmo4 pd lp bias
 xle2  ibe2 ibe2 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2
 xlf2  ibf2 ibf2 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2
-xa vdd 0 ap an yap yan xap xan refp refn vcmi vcmo iba sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32
-xb vdd 0 bp bn ybp ybn xbp xbn refp refn vcmi vcmo ibb sp0 spb0 sn0 snb0 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32
-xc vdd 0 cp cn ycp ycn xcp xcn refp refn vcmi vcmo ibc sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_split CS=2 CI=8 CD=1
-xd vdd 0 dp dn ydp ydn xdp xdn refp refn vcmi vcmo ibd sp0 spb0 sn0 snb0 p1 p1b p1d p1db p2 p2b p2d p2db int_split CS=2 CI=8 CD=1
-xe vdd 0 ep en yep yen xep xen refp refn vcmi vcmo ibe sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32
+xa vdd 0 ap an yap yan xap xan refp refn vcmi vcmo iba sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db run int_shared CS=8 CI=32
+xb vdd 0 bp bn ybp ybn xbp xbn refp refn vcmi vcmo ibb sp0 spb0 sn0 snb0 p1 p1b p1d p1db p2 p2b p2d p2db run int_shared CS=8 CI=32
+xc vdd 0 cp cn ycp ycn xcp xcn refp refn vcmi vcmo ibc sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db run int_split CS=2 CI=8 CD=1
+xd vdd 0 dp dn ydp ydn xdp xdn refp refn vcmi vcmo ibd sp0 spb0 sn0 snb0 p1 p1b p1d p1db p2 p2b p2d p2db run int_split CS=2 CI=8 CD=1
+xe vdd 0 ep en yep yen xep xen refp refn vcmi vcmo ibe sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db run int_shared CS=8 CI=32
 xre vdd 0 y2p y2n xep xen vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db resonator
-xf vdd 0 fp fn yfp yfn xfp xfn refp refn vcmi vcmo ibf sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db int_shared CS=8 CI=32
+xf vdd 0 fp fn yfp yfn xfp xfn refp refn vcmi vcmo ibf sp1 spb1 sn1 snb1 p1 p1b p1d p1db p2 p2b p2d p2db run int_shared CS=8 CI=32
 xrf vdd 0 y2bp y2bn xfp xfn vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db resonator
 
 .control

@@ -24,9 +24,13 @@ xref  rp rn refp refn src_ref
 vddx  vddx 0 pwl(0 0 1u {vdd})
 vck   ck 0 pulse(0 {vdd} {t0} 0.5n 0.5n '0.5*tclk-0.5n' {tclk})
 xck   ck clk vddx 0 src_clock
+vpdi  pdi 0 0
+xpd   pdi pd vddx 0 src_logic
+vlpi  lpi 0 0
+xlp   lpi lp vddx 0 src_logic
 cdo   dout 0 50f
 cdob  doutb 0 50f
-xdut  vdd 0 inp inn refp refn clk dout doutb shamod
+xdut  vdd 0 inp inn refp refn clk dout doutb pd lp shamod
 """
 
 DECK = """shamod: the modulator on a {vin:+.1f} V differential DC input

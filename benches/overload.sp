@@ -27,10 +27,14 @@ xref  rp rn refp refn src_ref
 vddx  vddx 0 pwl(0 0 1u {vdd})
 vck   ck 0 pulse(0 {vdd} {t0} 0.5n 0.5n '0.5*tclk-0.5n' {tclk})
 xck   ck clk vddx 0 src_clock
+vpdi  pdi 0 0
+xpd   pdi pd vddx 0 src_logic
+vlpi  lpi 0 0
+xlp   lpi lp vddx 0 src_logic
 * the DOUT pad's buffer, as a load
 cdo   dout 0 50f
 cdob  doutb 0 50f
-xdut  vdd 0 inp inn refp refn clk dout doutb shamod
+xdut  vdd 0 inp inn refp refn clk dout doutb pd lp shamod
 
 .control
 set num_threads=1

@@ -45,17 +45,20 @@ x vdd vddx ckh sigp sign rp rn dtog y1p y1n p2 int1_loaded
 
 .subckt int1_loaded VDD VDDX CK SIGP SIGN RP RN DTOG Y1P Y1N P2
 xck   CK CLK VDDX 0 src_clock
-xclk  VDD 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clkgen
-xbias VDD 0 IB1 IB2 VCMI VCMO bias
+xclk  VDD 0 CLK P1 P1B P1D P1DB P2 P2B P2D P2DB PD RUN clkgen
+* power-down and low-power controls, both inactive
+VPD   PD 0 0
+VLP   LP 0 0
+xbias VDD 0 IB1 IB2 VCMI VCMO PD LP bias
 xin   SIGP SIGN INP INN 0 src_input
 xref  RP RN VREFP VREFN src_ref
 xcref VREFP VREFN sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=80 m=80
 xdac1 VDD 0 VDD P2D SP SPB SN SNB dacsel
 xdac2 VDD 0 DTOG P2D SP2 SPB2 SN2 SNB2 dacsel
 xint1 VDD 0 INP INN Y1P Y1N X1P X1N VREFP VREFN VCMI VCMO IB1 SP SPB SN SNB
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB int_shared CS=8 CI=32
++ P1 P1B P1D P1DB P2 P2B P2D P2DB RUN int_shared CS=8 CI=32
 xint2 VDD 0 Y1P Y1N Y2P Y2N X2P X2N VREFP VREFN VCMI VCMO IB2 SP2 SPB2 SN2 SNB2
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB int_split CS=2 CI=8 CD=1
++ P1 P1B P1D P1DB P2 P2B P2D P2DB RUN int_split CS=2 CI=8 CD=1
 xres  VDD 0 Y2P Y2N X1P X1N VCMI VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB resonator
 xw    P1 P1B P1D P1DB P2 P2B P2D P2DB SP SPB SN SNB VCMI VCMO IB1 IB2 VREFP VREFN
 + VDD 0 Y1P Y1N Y2P Y2N X1P X1N 0 wire_top

@@ -49,3 +49,11 @@ cop OUTP VSS  0.5p
 ron SN   OUTN 300
 con OUTN VSS  0.5p
 .ends src_hold
+
+* CONTROL INPUTS
+* PD and LP come from the chip's control logic: a kit buf_2 on the clock driver's supply VDDX and about
+* 100 um of met2 (15 fF). A is the bench's ideal level.
+.subckt src_logic A Y VDDX VSS
+xbuf A VSS VSS VDDX VDDX Y sky130_fd_sc_hd__buf_2
+cwire Y VSS 15f
+.ends src_logic

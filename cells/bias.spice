@@ -1,6 +1,6 @@
 ** Generated file: written by xschem from cells/bias.sch (make netlist). Do not edit.
-.subckt bias VDD VSS IB1 IB2 VCMI VCMO
-*.PININFO VDD:B VSS:B IB1:B IB2:B VCMI:B VCMO:B
+.subckt bias VDD VSS IB1 IB2 VCMI VCMO PD LP
+*.PININFO VDD:B VSS:B IB1:B IB2:B VCMI:B VCMO:B PD:B LP:B
 XMN1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMN2 PB NB NR VSS sky130_fd_pr__nfet_01v8 L=2 W=32 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'

@@ -1,6 +1,6 @@
 ** Generated file: written by xschem from cells/clkgen.sch (make netlist). Do not edit.
-.subckt clkgen VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB
-*.PININFO VDD:B VSS:B CLK:B P1:B P1B:B P1D:B P1DB:B P2:B P2B:B P2D:B P2DB:B
+.subckt clkgen VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB PD RUN
+*.PININFO VDD:B VSS:B CLK:B P1:B P1B:B P1D:B P1DB:B P2:B P2B:B P2D:B P2DB:B PD:B RUN:B
 XI0P CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XI0N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'

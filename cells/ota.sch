@@ -16,6 +16,7 @@ C {devices/iopin.sym} -400 160 0 0 {name=p9 lab=P1}
 C {devices/iopin.sym} -400 180 0 0 {name=p10 lab=P1B}
 C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=P2}
 C {devices/iopin.sym} -400 220 0 0 {name=p12 lab=P2B}
+C {devices/iopin.sym} -400 240 0 0 {name=p13 lab=RUN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MB1 W=16 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -1,6 +1,6 @@
 ** Generated file: written by xschem from cells/ota.sch (make netlist). Do not edit.
-.subckt ota VDD VSS INP INN OUTP OUTN VCMO IB P1 P1B P2 P2B
-*.PININFO VDD:B VSS:B INP:B INN:B OUTP:B OUTN:B VCMO:B IB:B P1:B P1B:B P2:B P2B:B
+.subckt ota VDD VSS INP INN OUTP OUTN VCMO IB P1 P1B P2 P2B RUN
+*.PININFO VDD:B VSS:B INP:B INN:B OUTP:B OUTN:B VCMO:B IB:B P1:B P1B:B P2:B P2B:B RUN:B
 XMB1 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMB2T VBPT IB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'

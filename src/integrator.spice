@@ -11,7 +11,7 @@
 * out for the resonator's charge. Switches are tgate_wide (500 Ohm at VDD/2, ss_cold, R5), but for the
 * top plates' switch to VCMI, vcmi_switch.
 .subckt int_shared VDD VSS INP INN OUTP OUTN XP XN VREFP VREFN VCMI VCMO IB SP SPB SN SNB
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB CS=8 CI=32
++ P1 P1B P1D P1DB P2 P2B P2D P2DB RUN CS=8 CI=32
 * + side
 xs1p  BP  INP   P1D P1DB VDD VSS tgate_wide
 xsrpp BP  VREFP SP  SPB  VDD VSS tgate_wide
@@ -28,7 +28,7 @@ xt1n  TN  VCMI  P1  VSS vcmi_switch
 xt2n  TN  XP    P2  P2B  VDD VSS tgate_wide
 xcsn  TN  BN    sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CS} m={CS}
 xcin  XP  OUTN  sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CI} m={CI}
-xota  VDD VSS XP XN OUTP OUTN VCMO IB P1 P1B P2 P2B ota
+xota  VDD VSS XP XN OUTP OUTN VCMO IB P1 P1B P2 P2B RUN ota
 xw    XP XN OUTP OUTN TP TN BP BN VSS wire_int_shared CS={CS} CI={CI}
 .ends int_shared
 
@@ -38,7 +38,7 @@ xw    XP XN OUTP OUTN TP TN BP BN VSS wire_int_shared CS={CS} CI={CI}
 * (design review C2): shorted bottom plates would carry no common-mode charge. Each Cs switch is two
 * tgate units in parallel, the Cd switches one, the top plates' switch to VCMI a vcmi_switch.
 .subckt int_split VDD VSS INP INN OUTP OUTN XP XN VREFP VREFN VCMI VCMO IB SP SPB SN SNB
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB CS=2 CI=8 CD=1
++ P1 P1B P1D P1DB P2 P2B P2D P2DB RUN CS=2 CI=8 CD=1
 * + side
 xs1pa BSP INP   P1D P1DB VDD VSS tgate
 xs1pb BSP INP   P1D P1DB VDD VSS tgate
@@ -67,6 +67,6 @@ xt2nb TN  XP    P2  P2B  VDD VSS tgate
 xcsn  TN  BSN   sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CS} m={CS}
 xcdn  TN  BDN   sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CD} m={CD}
 xcin  XP  OUTN  sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult={CI} m={CI}
-xota  VDD VSS XP XN OUTP OUTN VCMO IB P1 P1B P2 P2B ota
+xota  VDD VSS XP XN OUTP OUTN VCMO IB P1 P1B P2 P2B RUN ota
 xw    XP XN OUTP OUTN TP TN BSP BSN BDP BDN VSS wire_int_split CS={CS} CI={CI} CD={CD}
 .ends int_split

@@ -5,9 +5,9 @@
 *   v[n] = sign(y2[n]), D = 1 puts VREFP on Cs+       g = Cg/Ci1 = 13 fF / 4 pF
 .include src/integrator.spice
 
-.subckt shamod VDD VSS INP INN VREFP VREFN CLK DOUT DOUTB
-xclk  VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clkgen
-xbias VDD VSS IB1 IB2 VCMI VCMO bias
+.subckt shamod VDD VSS INP INN VREFP VREFN CLK DOUT DOUTB PD LP
+xclk  VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB PD RUN clkgen
+xbias VDD VSS IB1 IB2 VCMI VCMO PD LP bias
 xdac  VDD VSS DOUT P2D SP SPB SN SNB dacsel
 * reference decoupling (10 pF, 80 units)
 * Each P2D takes up to 0.8 pC from one reference line and returns it to the other, so the decoupling is
@@ -15,10 +15,10 @@ xdac  VDD VSS DOUT P2D SP SPB SN SNB dacsel
 xcref VREFP VREFN sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=80 m=80
 * int1
 xint1 VDD VSS INP INN Y1P Y1N X1P X1N VREFP VREFN VCMI VCMO IB1 SP SPB SN SNB
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB int_shared CS=8 CI=32
++ P1 P1B P1D P1DB P2 P2B P2D P2DB RUN int_shared CS=8 CI=32
 * int2 (Y1P on Cs2+)
 xint2 VDD VSS Y1P Y1N Y2P Y2N X2P X2N VREFP VREFN VCMI VCMO IB2 SP SPB SN SNB
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB int_split CS=2 CI=8 CD=1
++ P1 P1B P1D P1DB P2 P2B P2D P2DB RUN int_split CS=2 CI=8 CD=1
 * resonator, y2 into int1's virtual grounds
 xres  VDD VSS Y2P Y2N X1P X1N VCMI VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB resonator
 * comparator on P1's rising edge: DOUT = 1 when y2 > 0 (R4)
