@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 920 130 0 1 {name=l29 lab=SP}
 C {devices/lab_pin.sym} 880 160 0 0 {name=l30 lab=NP}
 C {devices/lab_pin.sym} 920 190 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 920 160 0 1 {name=l32 lab=VSS}
-T {IP1: SP driver, two tgates m=4 plus one m=1 (9 lvt NMOS gates, ~0.1 pF): 3/7.5 um, edge ~0.3 ns at ss} 960 -60 0 0 0.2 0.2 {}
+T {IP1: SP driver for int1's two tgate_wide and int2's two tgate (50 um of lvt NMOS gate in 10 fingers, ~0.1 pF): 3/7.5 um, edge ~0.3 ns at ss} 960 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=IP2P W=3.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 1320 130 0 1 {name=l37 lab=AP}
 C {devices/lab_pin.sym} 1280 160 0 0 {name=l38 lab=NP}
 C {devices/lab_pin.sym} 1320 190 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1320 160 0 1 {name=l40 lab=VSS}
-T {IP2, IP3: SPB, two stages for the 9 PMOS gates (~0.3 pF): 6/15 um final} 1360 -60 0 0 0.2 0.2 {}
+T {IP2, IP3: SPB, two stages for the same switches' PMOS gates (100 um at L = 0.35, ~0.3 pF): 6/15 um final} 1360 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=IP3P W=15 L=0.15 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 920 730 0 1 {name=l69 lab=SN}
 C {devices/lab_pin.sym} 880 760 0 0 {name=l70 lab=NN}
 C {devices/lab_pin.sym} 920 790 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 920 760 0 1 {name=l72 lab=VSS}
-T {IN1: SN driver, two tgates m=4 plus one m=1 (9 lvt NMOS gates, ~0.1 pF): 3/7.5 um, edge ~0.3 ns at ss} 960 540 0 0 0.2 0.2 {}
+T {IN1: SN driver for int1's two tgate_wide and int2's two tgate (50 um of lvt NMOS gate in 10 fingers, ~0.1 pF): 3/7.5 um, edge ~0.3 ns at ss} 960 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 600 0 0 {name=IN2P W=3.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 1320 730 0 1 {name=l77 lab=AN}
 C {devices/lab_pin.sym} 1280 760 0 0 {name=l78 lab=NN}
 C {devices/lab_pin.sym} 1320 790 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 1320 760 0 1 {name=l80 lab=VSS}
-T {IN2, IN3: SNB, two stages for the 9 PMOS gates (~0.3 pF): 6/15 um final} 1360 540 0 0 0.2 0.2 {}
+T {IN2, IN3: SNB, two stages for the same switches' PMOS gates (100 um at L = 0.35, ~0.3 pF): 6/15 um final} 1360 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=IN3P W=15 L=0.15 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
