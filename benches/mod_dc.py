@@ -18,6 +18,13 @@ def main():
     if missing:
         mod_main.fail(f"no $SIGNOFF_{', $SIGNOFF_'.join(missing)}: this bench runs under signoff")
     header = f'.include "{given["HEADER"]}"\n.include "{given["NETLIST"]}"'
+    if sys.argv[1:] == ["lp"]:
+        # the low-power mode at 6.4 MHz: its error and power, with no model comparison
+        figures, _ = mod_main.run_windows(given["DIR"], header, progress=False, lp=True)
+        mod_post.show(figures)
+        return
+    if sys.argv[1:]:
+        mod_main.fail(f"unknown mode {' '.join(sys.argv[1:])}: give none or lp")
     # MODEL'S BLOCK RUNS
     # Alongside the windows, the model's integrators get their parameters from their own block runs at this
     # corner, never from the windows they are compared with (R10).

@@ -17,31 +17,39 @@ INPUTS = (("a", 0.4), ("b", -0.4))
 SAVED = ("v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) "
          "v(xdut.vcmi) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(inp) v(inn) v(vdd)")
 
-DRIVERS = """brefp rp 0 v = 'v(vdd)/2 + 0.4*v(ramp)'
+# The modulator powers up in PD, which falls with the clock's first edge (t0): each run wakes up from PD.
+DRIVERS_TEXT = """brefp rp 0 v = 'v(vdd)/2 + 0.4*v(ramp)'
 brefn rn 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
 xin   sigp sign inp inn 0 src_input
 xref  rp rn refp refn src_ref
-vddx  vddx 0 pwl(0 0 1u {vdd})
-vck   ck 0 pulse(0 {vdd} {t0} 0.5n 0.5n '0.5*tclk-0.5n' {tclk})
+vddx  vddx 0 pwl(0 0 1u {{vdd}})
+vck   ck 0 pulse(0 {{vdd}} {{t0}} 0.5n 0.5n '0.5*tclk-0.5n' {{tclk}})
 xck   ck clk vddx 0 src_clock
-vpdi  pdi 0 0
+vpdi  pdi 0 pwl(0 0 1u {{vdd}} {{t0}} {{vdd}} {{t0+0.5e-9}} 0)
 xpd   pdi pd vddx 0 src_logic
-vlpi  lpi 0 0
+vlpi  lpi 0 pwl(0 0 1u {{{lp}*vdd}})
 xlp   lpi lp vddx 0 src_logic
 cdo   dout 0 50f
 cdob  doutb 0 50f
 xdut  vdd 0 inp inn refp refn clk dout doutb pd lp shamod
 """
 
-DECK = """shamod: the modulator on a {vin:+.1f} V differential DC input
+
+def drivers(lp=False):
+    return DRIVERS_TEXT.format(lp=1 if lp else 0)
+
+
+DRIVERS = drivers()
+
+DECK = """shamod: the modulator on a {vin:+.1f} V differential DC input, {mode}
 {header}
 .include {root}/src/shamod.spice
-.param tclk = 78.125n
+.param tclk = {tclk_ns}n
 .param t0 = '16*tclk'
 
 * SOURCES
 * VDD ramps in 1 us; the input and the reference follow it about VDD/2, each through its driver in
-* benches/sources.spice. The clock starts at 16 T.
+* benches/sources.spice. The clock starts at 16 T, as PD falls.
 .include {root}/benches/sources.spice
 vdd   vdd 0 pwl(0 0 1u {{vdd}})
 bramp ramp 0 v = 'min(max(v(vdd)/{{vdd}}, 0), 1)'
@@ -51,7 +59,7 @@ bsign sign 0 v = 'v(vdd)/2 - v(ramp)*({vin})/2'
 .control
 set num_threads=1
 save {saved} i(vdd)
-let tclk = 78.125e-9
+let tclk = {tclk_ns}e-9
 let t0 = 16*tclk
 let tstopv = t0 + {clocks}*tclk
 
@@ -60,7 +68,7 @@ let tstopv = t0 + {clocks}*tclk
 let done = {every}
 let tnext = t0 + done*tclk
 stop when time > $&tnext
-tran 9.765625e-9 $&tstopv
+tran {step_ns}e-9 $&tstopv
 while done < {clocks}
   echo "clocks done: $&done"
   delete all
@@ -88,6 +96,11 @@ wrdata {data} {saved}
 """
 
 
+def period_ns(lp):
+    """The clock period: 12.8 MHz, or 6.4 MHz in the low-power mode."""
+    return 156.25 if lp else 78.125
+
+
 def fail(message):
     print(f"{os.path.basename(sys.argv[0])}: {message}", file=sys.stderr)
     sys.exit(1)
@@ -112,11 +125,13 @@ def cell_netlists():
     return cells
 
 
-def write_deck(folder, vin, header):
+def write_deck(folder, vin, header, lp=False):
     os.makedirs(folder, exist_ok=True)
-    deck = DECK.format(vin=vin, header=header, root=ROOT, drivers=DRIVERS, saved=SAVED, clocks=CLOCKS, warmup=WARMUP,
-                       window=WINDOW,
-                       every=REPORT_EVERY, data=os.path.join(folder, "window.dat"))
+    period = period_ns(lp)
+    deck = DECK.format(vin=vin, header=header, root=ROOT, drivers=drivers(lp), saved=SAVED, clocks=CLOCKS,
+                       warmup=WARMUP, window=WINDOW, every=REPORT_EVERY, data=os.path.join(folder, "window.dat"),
+                       mode="LP at 6.4 MHz" if lp else "12.8 MHz", tclk_ns=f"{period:.6g}",
+                       step_ns=f"{period / mod_post.STEPS:.8g}")
     path = os.path.join(folder, "run.sp")
     with open(path, "w") as f:
         f.write(deck)
@@ -150,15 +165,16 @@ def power_mw(folder, vin):
     return float(power[0])
 
 
-def run_windows(base, header, progress):
+def run_windows(base, header, progress, lp=False):
     """Both DC runs at once, one thread each: their figures as mod_post gives them with the mean power, and
     the windows (label, samples, first counted clock, input)."""
+    mod_post.set_clock(period_ns(lp) * 1e-9)
     runs = {}
     for label, vin in INPUTS:
         folder = os.path.join(base, label)
         if os.path.exists(folder):
             shutil.rmtree(folder)
-        runs[label] = (folder, vin) + start(folder, write_deck(folder, vin, header))
+        runs[label] = (folder, vin) + start(folder, write_deck(folder, vin, header, lp))
 
     # PROGRESS
     reported = {label: 0 for label in runs}
@@ -202,6 +218,8 @@ def main():
         print(f"sinc2 average at {vin:+.1f} V: {figures[f'avg_{label}_v']:+.5f} V")
     print(f"worse error: {figures['err_pct']:.3f} % of full scale")
     print(f"power while converting: {figures['power_mw']:.2f} mW")
+    if "wake_us" in figures:
+        print(f"wake-up from PD's fall to the settle check passing: {figures['wake_us']:.2f} us")
     if not figures["settle_ok"]:
         fail("not settled at the start of the counted clocks: the figures above do not count")
     print("bias, VCMI, VCMO and the common modes were settled at the start of both windows")

@@ -18,7 +18,7 @@ COMMON_MODES = (("y1", "v(xdut.y1p)", "v(xdut.y1n)"), ("y2", "v(xdut.y2p)", "v(x
                 ("x1", "v(xdut.x1p)", "v(xdut.x1n)"), ("x2", "v(xdut.x2p)", "v(xdut.x2n)"))
 COLUMNS = ("time", "v(dout)", "v(vdd)", "v(inp)", "v(inn)") + LEVELS + tuple(
     node for _, p, m in COMMON_MODES for node in (p, m))
-FORMATS = {"avg_": "{:.6f}", "vcm_y": "{:.4f}", "vcm_x": "{:.4f}", "err_": "{:.4f}", "vcm_out_error_mv": "{:.2f}",
+FORMATS = {"avg_": "{:.6f}", "wake_us": "{:.3f}", "vcm_y": "{:.4f}", "vcm_x": "{:.4f}", "err_": "{:.4f}", "vcm_out_error_mv": "{:.2f}",
            "vcm_in_error_mv": "{:.2f}"}
 
 
@@ -101,7 +101,7 @@ def mean_over(d, n0, n1, k):
     return {key: float(np.mean([r[key] for r in rows])) for key in rows[0]}
 
 
-def settle(d, n, label):
+def settle(d, n, label, quiet=False):
     """R10: at clock n (a window's start) every monitored node is settled and where it should be: the mean
     of the 16 clocks before n against the mean of the 16 before those, and the levels against their targets.
     Returns the verdict, the common modes and the VCMI and VCMO levels they were held to."""
@@ -130,9 +130,28 @@ def settle(d, n, label):
     ok = True
     for key, good in checks:
         if not good:
-            print(f"# settle check failed at window {label}: {key}", file=sys.stderr)
+            if not quiet:
+                print(f"# settle check failed at window {label}: {key}", file=sys.stderr)
             ok = False
     return ok, cm, {"vcmi": vcmi, "vcmo": vcmo}
+
+
+def wake_clock(d, n0, first=32):
+    """The earliest clock from which the settle check passes at every clock up to the window's start n0, or
+    None when it fails at n0. The clock starts with PD's fall, so this is the wake-up in clocks."""
+    if not settle(d, n0, "wake", quiet=True)[0]:
+        return None
+    n = n0
+    while n > first and settle(d, n - 1, "wake", quiet=True)[0]:
+        n -= 1
+    return n
+
+
+def set_clock(period):
+    """The clock period of the run to be read (the low-power mode runs at half the rate); the first edge
+    stays at 16 clocks."""
+    global T, T0
+    T, T0 = period, 16 * period
 
 
 # FIGURES
@@ -147,11 +166,12 @@ def dc_window_figures(windows):
     check and the common modes' distances from VCMO (outputs) and VCMI (virtual grounds), the worse over
     the windows."""
     figures = {}
-    errors, out_error, in_error = [], [], []
+    errors, out_error, in_error, wakes = [], [], [], []
     settled = True
     for label, d, n0, vin in windows:
         ok, cm, levels = settle(d, n0, label)
         settled &= ok
+        wakes.append(wake_clock(d, n0))
         b = bits(d, n0, WINDOW)
         avg = sinc2_average(b)
         errors.append(abs(avg - vin) / FS_V * 100)
@@ -163,6 +183,10 @@ def dc_window_figures(windows):
         in_error += [abs(cm["x1"] - levels["vcmi"]), abs(cm["x2"] - levels["vcmi"])]
     figures["err_pct"] = max(errors)
     figures["settle_ok"] = 1 if settled else 0
+    # each run starts in PD, which falls with the clock's first edge; no figure when a window never settled
+    if all(n is not None for n in wakes):
+        figures["wake_clocks"] = max(wakes)
+        figures["wake_us"] = max(wakes) * T * 1e6
     figures["vcm_out_error_mv"] = 1e3 * max(out_error)
     figures["vcm_in_error_mv"] = 1e3 * max(in_error)
     return figures

@@ -278,3 +278,59 @@ def test_a_garbled_file_fails(tmp_path, damage):
     code, figures = run_post(tmp_path, "dc")
     assert code != 0
     assert "err_pct" not in figures
+
+
+# WAKE-UP FROM PD
+
+def load_module():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import mod_post
+    mod_post.set_clock(T)
+    return mod_post
+
+
+@pytest.mark.parametrize("last_moved, expected", [(39, 72), (19, 52)])
+def test_wake_clock_is_the_first_settled_clock(tmp_path, last_moved, expected):
+    # VCMO 0.1 V low up to a clock: the check needs 32 clocks past it, as the two 16-clock means compare
+    run = shifted(Run(1184, dc_bits()), "v(xdut.vcmo)", range(0, last_moved + 1), range(8), -0.1)
+    run.write(tmp_path / "mod_dc.dat")
+    mod_post = load_module()
+    d = mod_post.load(str(tmp_path / "mod_dc.dat"))
+    assert mod_post.wake_clock(d, WINDOW_A) == expected
+
+
+def test_wake_clock_needs_the_check_to_hold_to_the_window(tmp_path):
+    # settled early, then a drift just before the window: no wake-up
+    run = shifted(Run(1184, dc_bits()), "v(xdut.ib1)", range(WINDOW_A - 8, WINDOW_A), range(8), 0.01)
+    run.write(tmp_path / "mod_dc.dat")
+    mod_post = load_module()
+    assert mod_post.wake_clock(mod_post.load(str(tmp_path / "mod_dc.dat")), WINDOW_A) is None
+
+
+@pytest.mark.parametrize("later", ["a", "b"])
+def test_wake_up_takes_the_later_window_in_both_orders(tmp_path, later):
+    mod_post = load_module()
+    runs = {}
+    for label, last in (("a", 59 if later == "a" else 29), ("b", 59 if later == "b" else 29)):
+        run = shifted(Run(700, dc_bits()[:700]), "v(xdut.vcmi)", range(0, last + 1), range(8), -0.1)
+        run.write(tmp_path / f"{label}.dat")
+        runs[label] = mod_post.load(str(tmp_path / f"{label}.dat"))
+    figures = mod_post.dc_window_figures([("a", runs["a"], WINDOW_A, 0.4), ("b", runs["b"], WINDOW_A, 0.4)])
+    assert figures["wake_clocks"] == 92
+    assert figures["wake_us"] == pytest.approx(92 * T * 1e6)
+
+
+def test_wake_up_scales_with_the_clock(tmp_path):
+    # the same samples read at half the rate give twice the time
+    run = shifted(Run(700, dc_bits()[:700]), "v(xdut.vcmo)", range(0, 40), range(8), -0.1)
+    run.time = run.time * 2
+    run.write(tmp_path / "lp.dat")
+    mod_post = load_module()
+    mod_post.set_clock(2 * T)
+    try:
+        d = mod_post.load(str(tmp_path / "lp.dat"))
+        figures = mod_post.dc_window_figures([("a", d, WINDOW_A, 0.4)])
+    finally:
+        mod_post.set_clock(T)
+    assert figures["wake_clocks"] == 72
+    assert figures["wake_us"] == pytest.approx(72 * 2 * T * 1e6)
