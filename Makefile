@@ -14,6 +14,7 @@
 #   make flow      the decimator through the stock OpenROAD flow in build/flow, with its slack and violations
 #   make flow-png  the decimator's routed layout as doc/sinc3_layout.png, with KLayout
 #   make noise     the integrators' noise from .noise at tt and ss_hot, with a seeded transient cross-check
+#   make lp-corners  the low-power modulator (mod_dc_lp at 6.4 MHz) at every corner, through signoff sim
 PDKX   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem
 XSCHEM ?= xschem
 CELLS  := ota tgate tgate_wide vcmi_switch comparator clkgen dacsel bias
@@ -27,7 +28,7 @@ KLAYOUT ?= klayout
 JOBS   ?= $(shell nproc)
 
 .PHONY: netlist netlist-fresh sim check test signoff crossings layout layout-png flow flow-png spectrum int1-fit \
-	cases decim clean model-level model-spectrum model-versus noise
+	cases decim clean model-level model-spectrum model-versus noise lp-corners
 
 # xschem writes the netlist, then the absolute sch_path line is replaced by a fixed header, so
 # that a netlist written in any clone equals the committed one.
@@ -127,3 +128,11 @@ model-versus:
 # The integrators' noise (outside CI): amp_noise at tt and ss_hot, then int1's seeded transient-noise run
 noise:
 	python3 benches/noise_main.py
+
+# The low-power modulator at every corner (outside CI, which runs it at tt): two runs at once per corner,
+# the corners in turn; each corner's figures in build/lp/CORNER/spec/values.csv
+LP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+lp-corners: layout
+	@mkdir -p build/lp-logs; rc=0; for c in $(LP_CORNERS); do rm -rf build/lp/$$c; \
+	  signoff sim $(CONFIG) mod_dc_lp --corner $$c --out build/lp/$$c > build/lp-logs/$$c.log 2>&1 || rc=1; \
+	  echo "---- $$c"; grep -E '^(err_pct|power_mw|wake_us|settle_ok) ' build/lp-logs/$$c.log || rc=1; done; exit $$rc
