@@ -1,9 +1,10 @@
 Design review
 =============
 
-The design was reviewed twice before it was drawn up: the R findings by three reviewers before the first
-release, the C cases and the S findings before the second and third releases. S6 and S7 were found at the
-review of the first release by simulation. Each entry gives the failing case, its severity, what the design
+The design was reviewed three times before it was drawn up: the R findings by three reviewers before the first
+release, the C cases and the S findings before the second and third releases, and the T findings before the
+power-down and low-power modes of the fourth release. S6 and S7 were found at the review of the first release
+by simulation. Each entry gives the failing case, its severity, what the design
 does about it and the run that covers it.
 
 .. list-table::
@@ -132,3 +133,34 @@ does about it and the run that covers it.
      - medium
      - Nulling resistors 1.5 kOhm and a 4 pF CMFB control capacitor.
      - signoff/crossing.toml in CI; make crossings, recorded in Crossings
+   * - T1
+     - In power-down nothing drives the CMFB control VCTRL, so MCT keeps about IB flowing (30 uA in both
+       amplifiers) against a 1 uA bound.
+     - high
+     - A PMOS switch in the amplifier holds VCTRL at VBC while RUN is low, so the CMFB also restarts from its
+       balance point. The amplifier was redrawn with it.
+     - pd_current (pd_current, pd_quiet) at every corner; fault startup_in_pd on the same row
+   * - T2
+     - In LP at ss_cold int2 runs on a quarter of int1's current, and the single VCN diode puts its folded
+       sinks 15 to 25 mV into triode.
+     - high
+     - A cascode bias that tracks the sinks' VDSAT over the 8:1 current range.
+     - amp_loop, amp2_loop and their LP benches at every corner, each with every device's saturation margin
+       (the sat rows)
+   * - T3
+     - At 6.4 MHz the settle check alone needs 32 clocks (5 us), so a 10 us wake-up cannot hold in LP.
+     - medium
+     - Wake-up bounds per mode, 10 us at 12.8 MHz and 20 us in LP. VCTRL is held at its balance point through
+       PD, so the outputs do not run to a rail on every wake-up.
+     - mod_dc (wake_up) at every corner; mod_dc_lp (wake_up_lp) at tt in CI and make lp-corners
+   * - T4
+     - The third release used 225 CPU-minutes (108 minutes on two cores), and the modes add 20 to 30.
+     - high
+     - CPU time cut in this release with the new rows in it, to at most 150 CPU-minutes. The wake-up is read
+       inside mod_dc's own runs, each of which starts in PD.
+     - CPU time and a two-core wall time in the README
+   * - T5
+     - The SPICE above the leaves holds the estimated wire loads, so LVS of a drawn top cannot match it.
+     - medium
+     - The SPICE above becomes a pure hierarchy and the wire loads move to a file the benches include.
+     - none yet: the fifth release draws the top and runs its LVS
