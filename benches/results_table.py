@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""The README's table of results from one signoff run of signoff/shamod.toml.
+
+    results_table.py VALUES_CSV RUN_NAME
+
+VALUES_CSV is the run's spec/values.csv; RUN_NAME names the run in the table (for example "CI of 1a2b3c4").
+Rows are the locked specification's, then the project's rows for the modes; each gives its bound, the worst
+figure with its corner or sample, the margin to the bound, and what was simulated.
+"""
+import csv
+import math
+import os
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODE_ROWS = ("pd_current", "pd_quiet", "wake_up", "wake_up_lp", "mod_dc_lp", "mod_power_lp")
+# benches that hold no drawn cell: the bias cell, comparator and clkgen alone, and the logic
+SCHEMATIC_BENCHES = {"bias_start": "schematic", "comp_pol": "schematic", "clk_nov": "schematic",
+                     "decim": "logic (Icarus)", "flow": "logic (OpenROAD flow)"}
+
+
+class TableError(Exception):
+    pass
+
+
+def rows_of(path):
+    with open(path, "rb") as f:
+        return tomllib.load(f).get("spec", [])
+
+
+def read_values(path):
+    """Figures by row: a list of (where, value) for each row of the run."""
+    if not os.path.exists(path):
+        raise TableError(f"{path} is missing")
+    values = {}
+    with open(path, newline="") as f:
+        reader = csv.DictReader(f)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError(f"{path}: no row, where and value columns")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise TableError(f"{path}: {line['row']} at {line['where']}: not a number: {line['value']!r}")
+            values.setdefault(line["row"], []).append((line["where"], value))
+    return values
+
+
+def worst(row, figures):
+    """The figure nearest its bound (or past it), its place, and the margin (negative when missed)."""
+    best = None
+    for where, value in figures:
+        margins = []
+        if "min" in row:
+            margins.append(value - row["min"])
+        if "max" in row:
+            margins.append(row["max"] - value)
+        if not margins:
+            raise TableError(f"{row['name']} has no bound")
+        margin = min(margins)
+        if best is None or margin < best[2]:
+            best = (where, value, margin)
+    return best
+
+
+def bound(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}{unit}")
+    text = " and ".join(parts)
+    return text + " (stretch)" if row.get("stretch") else text
+
+
+def simulated(row):
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return "model (block runs on the extracted amplifier and switches)"
+    if bench in SCHEMATIC_BENCHES:
+        return SCHEMATIC_BENCHES[bench]
+    return "extracted amplifier and switches, other cells schematic"
+
+
+def number(x):
+    return f"{x:.4g}" if math.isfinite(x) else str(x)
+
+
+def table(values, run_name):
+    locked = rows_of(os.path.join(ROOT, "signoff", "shamod.limits.toml"))
+    own = {row["name"]: row for row in rows_of(os.path.join(ROOT, "signoff", "shamod.toml"))}
+    missing = [name for name in MODE_ROWS if name not in own]
+    if missing:
+        raise TableError(f"signoff/shamod.toml has no row {', '.join(missing)}")
+    lines = ["| row | limit | worst figure | at | margin | simulated | run |", "|---|---|---|---|---|---|---|"]
+    for row in locked + [own[name] for name in MODE_ROWS]:
+        figures = values.get(row["name"])
+        if not figures:
+            lines.append(f"| {row['name']} | {bound(row)} | no figure | - | - | {simulated(row)} | {run_name} |")
+            continue
+        if row.get("statistic") == "mean":
+            value = sum(v for _, v in figures) / len(figures)
+            where, margin = f"mean of {len(figures)} samples", worst(row, [("", value)])[2]
+        else:
+            where, value, margin = worst(row, figures)
+            if row.get("samples"):
+                where = f"{where} (worst of {len(figures)} samples)"
+        lines.append(f"| {row['name']} | {bound(row)} | {number(value)} | {where} | {number(margin)} | "
+                     f"{simulated(row)} | {run_name} |")
+    return "\n".join(lines)
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: results_table.py VALUES_CSV RUN_NAME")
+    try:
+        print(table(read_values(sys.argv[1]), sys.argv[2]))
+    except TableError as error:
+        raise SystemExit(f"results_table.py: {error}")
+
+
+if __name__ == "__main__":
+    main()

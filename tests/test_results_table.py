@@ -1,0 +1,47 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import results_table  # noqa: E402
+
+
+def write(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+    return str(path)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_worst_corner_in_both_orders(tmp_path, order):
+    figures = {"tt": 71.3, "ss_cold": 66.6}
+    csv = write(tmp_path / "v.csv", [f"amp_gain,{c},{figures[c]},dB,schematic" for c in order])
+    text = results_table.table(results_table.read_values(csv), "run X")
+    line = next(x for x in text.splitlines() if x.startswith("| amp_gain |"))
+    assert "| 66.6 | ss_cold | 6.6 |" in line and line.endswith("| run X |")
+
+
+def test_upper_bound_margin_and_a_miss(tmp_path):
+    csv = write(tmp_path / "v.csv", ["mod_power,tt,3.9,mW,schematic", "pd_current,tt,0.25,uA,schematic"])
+    text = results_table.table(results_table.read_values(csv), "r")
+    assert "| mod_power | <= 3.4 mW | 3.9 | tt | -0.5 |" in text
+    assert "| pd_current | <= 1 uA | 0.25 | tt | 0.75 |" in text
+
+
+def test_mean_row_takes_the_mean(tmp_path):
+    csv = write(tmp_path / "v.csv", [f"model_yield,ss_hot_sample_{k},{1 if k % 4 else 0},,schematic"
+                                     for k in range(1, 41)])
+    text = results_table.table(results_table.read_values(csv), "r")
+    assert "| model_yield | >= 0.95 (stretch) | 0.75 | mean of 40 samples | -0.2 |" in text
+
+
+def test_missing_file_and_garbled_value_fail(tmp_path):
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(str(tmp_path / "none.csv"))
+    csv = write(tmp_path / "v.csv", ["amp_gain,tt,seventy,dB,schematic"])
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(csv)
+    (tmp_path / "w.csv").write_text("a,b\n1,2\n")
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(str(tmp_path / "w.csv"))
