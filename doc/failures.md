@@ -378,3 +378,15 @@ Fix, in part: the model bench now fails when an integrator's common mode is more
 fitted clock, which an integrator still at a rail breaks (0.27 V worst over the 50 int_seq runs of that CI run).
 A longer warm-up would take the ff_hot case out too; it was not made, since it changes every corner's figures and
 needs a CI run this release had no time left for.
+
+## int_seq: int1's fitted offset is not significant (baseline run of the fourth release, third release's cells)
+A loop built from tt's printed parameters put a mean of -2.4e-4 in its bitstream, where the transistors' bitstream
+has none and mod_dc's two windows show an input offset near 1e-5 V.
+Cause: over the 24 fitted clocks the input sine is a rising stretch with a mean of 0.44 V, so the constant term
+and a1 trade against each other (correlation -0.85 at tt). Refitting mod_dc's own int_seq runs of that run
+(`signoff run` of the unchanged third release on four cores) gives offset1 = -5.1e-5 +- 8.2e-5 V a clock at tt,
+-5.5e-5 +- 5.0e-5 at ss_hot, 0.8e-5 +- 1.5e-5 at ss_cold and -5.8e-5 +- 23e-5 at ff_cold: within about one
+standard error of zero at every corner, while a1 moves by 1e-4 when the constant is left out.
+Fix: none yet. A fitted stretch whose input has zero mean separates the two; a full sine period in 24 clocks
+needs an amplitude under 0.23 V to keep steps of 60 mV, which triples a1's error, so the choice of sequence
+is open (signoff/pending).
