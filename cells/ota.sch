@@ -80,16 +80,16 @@ C {devices/lab_pin.sym} 3580 400 0 0 {name=l18 lab=VBP}
 C {devices/lab_pin.sym} 3620 370 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 3620 400 0 1 {name=l20 lab=VDD}
 T {MB5: 10 uA over the NMOS class-AB stack M25/M26} 3660 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4500 400 0 0 {name=MB6 W=1.35 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4500 400 0 0 {name=MB6A W=0.84 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 4520 370 0 1 {name=l21 lab=VCN}
 C {devices/lab_pin.sym} 4480 400 0 0 {name=l22 lab=VCN}
-C {devices/lab_pin.sym} 4520 430 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 4520 430 0 1 {name=l23 lab=NCN}
 C {devices/lab_pin.sym} 4520 400 0 1 {name=l24 lab=VSS}
-T {MB6: VCN diode, W/L = 0.68: the fold nodes sit high enough for the sinks to stay saturated on int2's half current at
-ss, -40 C (0.75 left them 3 mV short there, amp2_loop), and low enough for the cascodes at ff, 85 C} 4560 380 0 0 0.2 0.2 {}
+T {MB6A: VCN diode of the triode-stacked cascode bias, at the cascodes' length and about six times their current density:
+its Vgs exceeds theirs by a step that grows with the current as the sinks' VDSAT does} 4560 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MB8 W=16 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 20 730 0 1 {name=l25 lab=VCN}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l26 lab=VBP}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l28 lab=VDD}
-T {MB8: 10 uA into the VCN diode} 60 680 0 0 0.2 0.2 {}
+T {MB8: 10 uA into the cascode bias MB6A, MB6B} 60 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 700 0 0 {name=M23 W=8 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -307,13 +307,14 @@ C {devices/lab_pin.sym} 4480 1600 0 0 {name=l118 lab=B2}
 C {devices/lab_pin.sym} 4520 1630 0 1 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 4520 1600 0 1 {name=l120 lab=VSS}
 T {M28B: output NMOS of OUTN} 4560 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 1900 0 0 {name=RZA model=res_high_po_1p41 L=5 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1900 0 0 {name=RZA model=res_high_po_1p41 L=6 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1870 0 1 {name=l121 lab=OUTP}
 C {devices/lab_pin.sym} 0 1930 0 1 {name=l122 lab=ZA}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l123 lab=VSS}
-T {RZA: Miller nulling resistor, about 1.5 kOhm (1.41 wide poly, L = 5), well above 1/gm2 (about 450 Ohm at Iq = 77 uA): the Miller zero
+T {RZA: Miller nulling resistor, about 1.8 kOhm (1.41 wide poly, L = 6), well above 1/gm2 (about 450 Ohm at Iq = 77 uA): the Miller zero
 moves into the left half-plane near crossover and adds phase and bandwidth. L = 3 left 54 deg with slow devices, low R and C,
-1.62 V, -40 C; L = 4 left the extracted amplifier at 100 MHz at tt and 60 deg at ss_cold, with the wire loads} 60 1880 0 0 0.2 0.2 {}
+1.62 V, -40 C; L = 4 left the extracted amplifier at 100 MHz at tt and 60 deg at ss_cold, with the wire loads; L = 5 left int1 at
+57 deg in LP at ss_cold, where half the current doubles 1/gm2; L = 7 cost 7 deg at ff_cold} 60 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1900 0 0 {name=CM1A model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1870 0 1 {name=l124 lab=ZA}
 C {devices/lab_pin.sym} 900 1930 0 1 {name=l125 lab=T1}
@@ -322,7 +323,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1900 0 0 {name=CM2A model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1800 1870 0 1 {name=l126 lab=ZA}
 C {devices/lab_pin.sym} 1800 1930 0 1 {name=l127 lab=B1}
 T {CM2A: Miller 0.5 pF to the NMOS gate} 1860 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2700 1900 0 0 {name=RZB model=res_high_po_1p41 L=5 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2700 1900 0 0 {name=RZB model=res_high_po_1p41 L=6 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 1870 0 1 {name=l128 lab=OUTN}
 C {devices/lab_pin.sym} 2700 1930 0 1 {name=l129 lab=ZB}
 C {devices/lab_pin.sym} 2680 1900 0 0 {name=l130 lab=VSS}
@@ -589,3 +590,23 @@ C {devices/lab_pin.sym} 880 3700 0 0 {name=l246 lab=P2B}
 C {devices/lab_pin.sym} 920 3670 0 1 {name=l247 lab=VCTRL}
 C {devices/lab_pin.sym} 920 3700 0 1 {name=l248 lab=VDD}
 T {S4BP: PMOS half} 960 3680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 3700 0 0 {name=MB6B W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 3670 0 1 {name=l249 lab=NCN}
+C {devices/lab_pin.sym} 1780 3700 0 0 {name=l250 lab=VCN}
+C {devices/lab_pin.sym} 1820 3730 0 1 {name=l251 lab=VSS}
+C {devices/lab_pin.sym} 1820 3700 0 1 {name=l252 lab=VSS}
+T {MB6B: under MB6A with its gate on VCN, so in triode by design: its drop grows as the square root of the current. The pair
+puts the fold nodes near VDSAT + 60 to 125 mV from int2 in LP at ss, -40 C to int1 at ff, 85 C (one diode: 32 to 160 mV)} 1860 3680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 3700 0 0 {name=MPD W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2720 3730 0 1 {name=l253 lab=VCTRL}
+C {devices/lab_pin.sym} 2680 3700 0 0 {name=l254 lab=RUN}
+C {devices/lab_pin.sym} 2720 3670 0 1 {name=l255 lab=VBC}
+C {devices/lab_pin.sym} 2720 3700 0 1 {name=l256 lab=VDD}
+T {MPD: PD switch, VCTRL to VBC while RUN is low: MCT then carries what MCB carries, and the CMFB restarts from its balance.
+Standard Vt, 1/0.5: running, VCTRL sits within millivolts of VBC, so the off switch leaks next to nothing; about 1 fF on CVA's 4 pF} 2760 3680 0 0 0.2 0.2 {}
