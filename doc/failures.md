@@ -378,3 +378,18 @@ Fix, in part: the model bench now fails when an integrator's common mode is more
 fitted clock, which an integrator still at a rail breaks (0.27 V worst over the 50 int_seq runs of that CI run).
 A longer warm-up would take the ff_hot case out too; it was not made, since it changes every corner's figures and
 needs a CI run this release had no time left for.
+
+## bias_start: the restart after PD read 10 us at tt
+Cause: IB1 of the modes instance was read through the zero-volt source in series with its load. After PD's fall
+the trapezoidal rule left that branch's capacitor currents ringing from step to step by about 2.5 uA while every
+node voltage stood still, until the hold test's breakpoint at 36 us ended it. The supply current in PD rang the
+same way, by several uA against a figure of under 1 nA.
+Fix: IB1 and IB2 of that instance are read as the output devices' channel currents (restart 0.49 us at tt), and
+a breakpoint source ends the supply's ringing before the PD window, where ngspice takes a backward-Euler step.
+Gear integration was tried first and stopped with "timestep too small" at PD's rise.
+
+## bias: 50 nA in PD at ff_hot from the PD inverter
+Cause: the inverter that makes PDB had a 0.84/0.15 um PMOS, held off with PD high; it leaked 37 nA at ff_hot, of
+the cell's 50 nA in PD.
+Fix: both control inverters' PMOS at 0.42/1 um: 13 nA in PD at ff_hot, 0.23 nA at tt. The rest is mostly the lvt
+output mirrors' leakage into the IB pull-downs.
