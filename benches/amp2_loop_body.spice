@@ -27,6 +27,9 @@ xbias vdde 0 ib1 ib2 vcmi vcmo pd lp bias
 * power-down inactive; low power as the deck sets lp
 vpd   pd 0 0
 vlp   lp 0 {lp*vdd}
+* the LP inverter's output set to its state: with LP on at ff_hot the operating point in P1 otherwise
+* failed through gmin and source stepping
+.nodeset v(xbias.lpb) = {vdd*(1 - lp)}
 vrun  run 0 {vdd}
 vib ib2 ib 0
 xib1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4

@@ -20,6 +20,9 @@ xbias vdde 0 ib1 ib2 vcmi vcmo pd lp bias
 * power-down inactive; low power as the deck sets lp
 vpd   pd 0 0
 vlp   lp 0 {lp*vdd}
+* the LP inverter's output set to its state: with LP on at ff_hot the operating point in P1 otherwise
+* failed through gmin and source stepping
+.nodeset v(xbias.lpb) = {vdd*(1 - lp)}
 vrun  run 0 {vdd}
 vib ib1 ib 0
 xib2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2

@@ -5,21 +5,23 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"
 # W, L (um) and fingers of every device, as cells/ota.spice gives them
 array set size {
     MB1 {16 0.5 4}    MB2 {16 0.5 4}    MB3 {32 2 4}      MB4 {8 0.5 2}     MB5 {16 2 2}
-    MB6 {1.35 2 1}    MB8 {16 2 2}      M23 {8 0.5 2}     M24 {16 0.5 4}    M25 {8 0.5 2}
+    MB6A {0.84 0.35 1} MB8 {16 2 2}      M23 {8 0.5 2}     M24 {16 0.5 4}    M25 {8 0.5 2}
     M26 {16 0.5 4}    M0 {224 2 28}     M1 {64 0.35 8}    M2 {64 0.35 8}    M11 {48 0.5 12}
     M12 {68 0.5 17}   M15 {32 0.35 8}   M19 {56 0.5 14}   M20 {56 0.5 14}   M9 {224 2 28}
     M27 {48 0.5 12}   M28 {48 0.5 12}   MR1 {64 2 8}      M29 {16 0.5 4}    M30 {16 0.5 4}
     MR3 {16 0.35 4}   MR4 {16 0.5 4}    MCB {192 2 24}    MB10 {16 0.5 4}   MCT {192 2 24}
     MCD {16 0.5 4}    MB2T {16 0.5 4}   MB3T {64 2 8}     SN {1 0.15 1}     SP {2 0.35 1}
+    MB6B {2 1 1}      MPD {1 0.5 1}
 }
 # MIM capacitors (square, side in um) and the nulling resistor's length
 array set plate {
     CM1 15.7  CM2 15.7  CNM 4.85  CC 9.85  CV 44.7  CR 6.9
 }
-set rz_length 5
+set rz_length 6
 
 set nfet sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8_lvt
+set pfet_std sky130_fd_pr__pfet_01v8
 
 # ---------------------------------------------------------------- PLACEMENT PROCS
 # The devices at L = 0.35 and 0.5 keep the schematic's finger width, which the models see:
@@ -168,7 +170,9 @@ res RZB $x_rz $y_rz $rz_length
 # Under the core: the bias and CMFB NMOS (VSS rail above), the bias PMOS (VDD rail below), the
 # CMFB control pair MCB and MCT, then the switches with the sense and refresh capacitors. The
 # lanes that come down from the core (VCN at -8.4, VABP at 0, VABN at 8.4) land on the drain
-# strips of the diodes MB6, MB4 and M26, so those three are placed by their strips.
+# strips of the diodes MB6A, MB4 and M26, so those three are placed by their strips. The cascode bias
+# shares one column: MB6A at the top of the row, its triode device MB6B under it, the VCN lane down their
+# left side.
 # row: devices left to right from x, centred on y; an entry is {name key model target options}
 proc row {x y entries} {
     global gap
@@ -192,15 +196,20 @@ proc row_width {entries} {
 
 set h_e1 [tall MB1 $nfet 0 2]
 set y_e1 [expr {min($pin(M11A.bottom), $pin(M12A.bottom)) - 5.2 - $h_e1}]
-set x_mb6 [expr {-8.4 + 1.145}]
-dev MB6 MB6 $nfet $x_mb6 $y_e1 0 bottom d
+set x_mb6 [expr {-8.4 + 0.32}]
+set y_mb6a [expr {$y_e1 + $h_e1 - [ring_half_y $nfet [lindex $size(MB6A) 0] 1]}]
+dev MB6A MB6A $nfet $x_mb6 $y_mb6a 0 gext {0.8 0}
+set x_mb6b [expr {[lindex $pin(MB6A.box) 0] + 0.855 + [half_of MB6B 0]}]
+set y_mb6b [expr {$y_e1 - $h_e1 + [ring_half_y $nfet [lindex $size(MB6B) 0] 1]}]
+dev MB6B MB6B $nfet $x_mb6b $y_mb6b 0 gext {0.8 0}
 set left [list [list MCD MCD $nfet 0 {rows 2 gext {0.8 0}}] \
     [list MB10 MB10 $nfet 0 {rows 2 bottom d gext {0.8 0}}] [list MB1 MB1 $nfet 0 {rows 2 bottom d gext {0 0.8}}] \
     [list MB2 MB2 $nfet 0 {rows 2 bottom d gext {0.8 0}}]]
-row [expr {$x_mb6 - [half_of MB6 0] - $gap - [row_width $left]}] $y_e1 $left
+row [expr {[lindex $pin(MB6A.box) 0] - $gap - [row_width $left]}] $y_e1 $left
 dev MB4 MB4 $nfet 0.395 $y_e1 0 rows 2 bottom d gext {0.8 0}
-# MB2T shares the gap between MB6 and MB4; its sources at both ends keep its VSS riser clear of BR
-set x_mb2t [expr {([lindex $pin(MB6.box) 2] + [lindex $pin(MB4.box) 0]) / 2.0}]
+# MB2T shares the gap between MB6B and MB4, on the 10 nm grid; its sources at both ends keep its VSS riser
+# clear of BR
+set x_mb2t [expr {round(50.0 * ([lindex $pin(MB6B.box) 2] + [lindex $pin(MB4.box) 0])) / 100.0}]
 dev MB2T MB2T $nfet $x_mb2t $y_e1 0 rows 2 strips {s d s} bottom d gext {0.8 0}
 dev M25 M25 $nfet [expr {0.395 + [half_of MB4 0 2] + $gap + [half_of M25 0 2]}] $y_e1 0 rows 2 gext {0 0.8}
 dev M26 M26 $nfet [expr {8.4 + 0.79}] $y_e1 0 rows 2 bottom d gext {0 0.8}
@@ -421,7 +430,7 @@ set y_vbc [expr {$pin(MCB.bottom) - 1.2}]
 set y_vctrl [expr {$y_vbc - 0.9}]
 
 # NMOS sources and rings up to the VSS rail
-foreach device {MB10 MB1 MB2 MB6 MB4 MR4} {
+foreach device {MB10 MB1 MB2 MB6B MB4 MR4} {
     spine [xs $device 1] $device.s $device.bt $y_vss4
     net $y_vss4 $y_vss4 [xs $device 1]
 }
@@ -445,7 +454,7 @@ net $y_br M11A.gb -3.3 M11B.gb 3.3 MR3.d [xs MR3 0] M30.s [xs M30 1] $y_br [expr
 spine [expr {[x2 MR4.g] - 0.3}] $y_br MR4.g $y5_br
 
 # lanes from the core onto the diodes' drains
-spine -8.4 $y_vcn MB6.d $y5_vcn
+spine -8.4 $y_vcn MB6A.d MB6A.gb MB6B.g $y5_vcn
 spine 0.0 $y_vabp MB4.d $y5_vabp
 spine 8.4 $y_vabn M26.d $y5_vabn
 
@@ -463,10 +472,15 @@ net $y5_vbpt MB2T.d [xs MB2T 1] MB3T.d [xs MB3T 0] MB3T.g [expr {[x2 MB3T.g] - 0
     MR1.g [xs MR1 2]
 net $y5_vabp M24.d [xs M24 0] M24.g [expr {[x1 M24.g] + 0.3}] M29.g [expr {[x2 M29.g] - 0.3}] \
     $y5_vabp 0.0
-net $y5_vcn $y5_vcn -8.4 MB6.gb [expr {[x2 MB6.gb] - 0.15}] MB8.d [xs MB8 0] \
+net $y5_vcn $y5_vcn -8.4 MB8.d [xs MB8 0] \
     MR3.gb [expr {[x1 MR3.gb] + 0.3}]
 net $y5_vabn $y5_vabn 8.4 $y5_vabn $pin(M26.d:x) MB5.d [xs MB5 0] \
     M30.gb [expr {[x2 M30.gb] - 0.3}]
+# NCN: MB6A's source (its lower bar) straight down to MB6B's drain (its upper bar); MB6A's ring up to the
+# VSS rail on its own riser
+spine [expr {[xs MB6A 1] + 0.11}] MB6A.s MB6B.d
+spine [xs MB6A 1] MB6A.bt $y_vss4
+net $y_vss4 $y_vss4 [xs MB6A 1]
 spine [xs M29 1] M29.s M29.bt $y5_tr
 net $y5_tr $y5_tr [xs M29 1] MR1.d [xs MR1 4] M30.d [xs M30 2]
 net $y5_fr MR3.s [xs MR3 1] MR4.d [xs MR4 0]
@@ -533,6 +547,15 @@ set x_out 58.0
 set x_vss 59.0
 set x_top 60.0
 set x_vbpt 61.0
+
+# PD switch past the right VCTRL riser: its VCTRL and VBC strips up to their tracks, its gate down to the
+# RUN port, its well to the switches' VDD track
+dev MPD MPD $pfet_std [expr {$x_vctrl + 2.2}] $y_sw 0 bottom {} bext {0 1.0}
+set y_run [expr {$y_vdd_sw - 1.2}]
+net $y_vctrl MPD.d [xs MPD 0] - $x_vctrl
+net $y_vbc MPD.s [xs MPD 1] - [expr {[x2 S4AP.gb] - 0.1}]
+net $y_run MPD.gb [cx MPD]
+net $y_vdd_sw MPD.b [expr {[x2 MPD.b] - 0.15}]
 
 # node and gate (up), capacitor and body (down) of every switch device. The clock tracks run
 # above the switches between VSS shields, away from the refresh capacitors' tracks. A clock
@@ -668,6 +691,7 @@ port_label P1 m2 -1.0 [expr {$y_p1 - 0.2}] 1.0 [expr {$y_p1 + 0.2}]
 port_label P2 m2 -1.0 [expr {$y_p2 - 0.2}] 1.0 [expr {$y_p2 + 0.2}]
 port_label P1B m2 -1.0 [expr {$y_p1b - 0.2}] 1.0 [expr {$y_p1b + 0.2}]
 port_label P2B m2 -1.0 [expr {$y_p2b - 0.2}] 1.0 [expr {$y_p2b + 0.2}]
+port_label RUN m2 [expr {[cx MPD] - 0.2}] [expr {$y_run - 0.2}] [expr {[cx MPD] + 1.0}] [expr {$y_run + 0.2}]
 
 # inner nets named on their tracks
 foreach {name layer x y} [list \
@@ -675,7 +699,7 @@ foreach {name layer x y} [list \
     F1 m2 -2.0 $y_f1 F2 m2 2.0 $y_f2 TS m3 [expr {[xs Q1 0] + 0.32}] [expr {$y_t + 1.0}] TS m3 [expr {[xs Q1 10] - 0.32}] [expr {$y_t + 1.0}] \
     VBP m2 0.0 $y_vbp VBPT m2 0.0 $y_vbpt VABP m2 -5.0 $y_vabp VABN m2 -5.0 $y_vabn VCN m2 -5.0 $y_vcn \
     BR m2 0.0 $y_br VCM m2 -20.0 $y_vcm N25 m2 6.0 $y_n25 TR m2 0.0 $y5_tr FR m2 16.0 $y5_fr \
-    N23 m2 [xs M24 1] $y5_n23 VBC m2 -10.0 $y_vbc VCTRL m2 -20.0 $y_vctrl RAT m2 -12.0 $y_rat \
+    N23 m2 [xs M24 1] $y5_n23 NCN m3 [expr {[xs MB6A 1] + 0.11}] [expr {($y_mb6a + $y_mb6b) / 2.0}] VBC m2 -10.0 $y_vbc VCTRL m2 -20.0 $y_vctrl RAT m2 -12.0 $y_rat \
     RAB m2 -12.0 $y_rab RBT m2 12.0 $y_rat RBB m2 12.0 $y_rab ZA m4 [expr {[x1 CM1A.t] + 0.65}] $y_rz ZB m4 [expr {[x2 CM1B.t] - 0.65}] $y_rz] {
     tag $name $layer $x $y
 }
