@@ -393,3 +393,55 @@ Cause: the inverter that makes PDB had a 0.84/0.15 um PMOS, held off with PD hig
 the cell's 50 nA in PD.
 Fix: both control inverters' PMOS at 0.42/1 um: 13 nA in PD at ff_hot, 0.23 nA at tt. The rest is mostly the lvt
 output mirrors' leakage into the IB pull-downs.
+
+The notes below come from the fourth release's revision of the amplifier (PD switch, cascode bias, LP). Unless
+a bench is named otherwise, the figures are amp_loop and amp2_loop on the schematic, with the margins read from
+the model's own vds and vdsat, run with ngspice on the benches' decks at the corners named; LP figures before
+the bias cell had its LP came from a scratch copy of the decks with IB halved by a controlled source.
+
+## ota: a wide upper device in the triode-stacked cascode bias put VCN far too low
+The first cuts stacked an 8/0.35 diode (the cascodes' length, at half their current density) on an 8/1 to 8/8
+triode device. At 10 uA the upper device sits in weak inversion, so VCN came out only a triode drop above one
+Vgs: the fold nodes fell to 23 to 206 mV, the sinks left saturation at ss_cold in int1 and int2, and gain fell
+to 50 to 64 dB. Fix: MB6A 0.84/0.35, at about six times the cascodes' density, so its Vgs exceeds theirs by a
+step that grows with current, over MB6B 2/1. The sinks keep 124 mV above VDSAT on int1 at ff_hot and 63 mV on
+int2 in LP at ss_cold, against 160 and 32 mV with the single diode.
+
+## ota: the cascode bias did not lift the ff_hot gain (amp_gain_budget, ff_hot)
+The revised bias was expected to raise the tightest row. Every cut tried moved the fold node at ff_hot from
+264 to 206 mV and left the gain between 66.61 and 66.68 dB (66.62 before; 66.69 with the sizes kept). Cause:
+at ff_hot stage 1's output resistance is set by the top sources M9 and M10, as the earlier gain note found; the
+cascodes' own resistance is many times higher, so their bias barely enters it. Not fixed: the row still holds
+at 66 dB by a small margin.
+
+## ota: int1 in LP at ss_cold with 57 deg of phase margin (amp_loop_lp, ss_cold)
+Halving the current doubles 1/gm2, which moves the nulling resistor's zero up and the margin down: 57.0 deg
+against the 55 deg row and the 50 deg mismatch row. Fix: RZA and RZB at L = 6 (about 1.8 kOhm): 60.2 deg in LP
+at ss_cold, and in normal mode 72.8 deg (from 68.9) and 95.0 MHz (from 87.8) there. L = 7 cost 7 deg at
+ff_cold (67.5).
+
+## ota: output quiescent current at ss_cold, a fourth attempt (amp_iq)
+- Attempt 4, the stacks' upper diodes M24 and M26 and the class-AB controls M19 and M20 at twice the width (the
+  loops' ratios kept, the stacks' Vsg lower, so the feeds MB4 and MB5 get more room): 39.3 uA at ss_cold,
+  74.4 at tt and 114.1 at ff_hot, and the PM at ss_cold fell from 68.9 to 64.1 deg; reverted.
+The bounds allow a spread of 1.6 / 0.6 = 2.67 from the lowest corner to the highest, and the current spreads
+2.87 times from ss_cold (38.3 uA) to ff_hot (109.8): no centring of the current can meet both bounds, and a fix
+has to cut the spread. At ss_cold MB4 gives 0.44 of IB at 0.25 V of drain against 0.58 at ff_hot at 1.28 V,
+which, squared in the loops, is over half of the spread (1.74 of 2.87). The row stays on the pending list at 38.3 uA (schematic).
+
+## amp2_loop_lp: no operating point in P1 at ff_hot
+With the bias cell's LP on, the P1 operating point failed through gmin and source stepping at ff_hot (IB1 at
+6e14 V in the last iteration). Fix: a nodeset puts the LP inverter's output (LPB) at its state; the operating
+point then converges directly, and the figures at the other corners do not move.
+
+## ota layout: the triode device beside the bias row shorted two lanes (lvs, nets merged)
+MB6B first went left of MB6A, which pushed the bias row's left half 2.3 um out: MB10's VBC riser landed on
+M24's VABP gate riser, and the NCN riser on MB5's VABN drain riser. Fix: MB6A and MB6B share the single
+diode's column, MB6A at the top of the row and MB6B under it, joined by one riser; the row did not move.
+
+## ota layout: MB2T off the 5 nm grid (lvs, drc m3.1)
+Centred between MB6B and MB4, MB2T landed at x = -3.1275 um; its riser rounded to 0.295 um of m3 and its source
+strips came apart. Fix: its centre is rounded to 10 nm.
+
+## ota layout: the PD switch's gate and well risers 0.275 um apart (drc m3.2)
+Fix: the switch's well bar is drawn 1 um longer on the right and its riser moved out to it.
