@@ -14,12 +14,25 @@ class SatError(Exception):
 
 # READING
 
-def ota_transistors(path):
-    """Each transistor of subcircuit ota in the run's cells.spice: instance name to its d, g, s, b nets."""
+def netlist_text(path):
+    """A netlist's text with the files it includes put in its place: a drawn cell comes in by .include."""
     if not os.path.exists(path):
         raise SatError(f"{path} is missing")
     with open(path) as f:
-        text = re.sub(r"\n\+", " ", f.read())
+        text = f.read()
+    parts = []
+    for line in text.splitlines():
+        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, flags=re.I)
+        if match:
+            parts.append(netlist_text(os.path.join(os.path.dirname(path), match.group(1))))
+        else:
+            parts.append(line)
+    return "\n".join(parts)
+
+
+def ota_transistors(path):
+    """Each transistor of subcircuit ota in the run's cells.spice: instance name to its d, g, s, b nets."""
+    text = re.sub(r"\n\+", " ", netlist_text(path))
     lines = text.splitlines()
     starts = [i for i, line in enumerate(lines) if re.match(r"\s*\.subckt\s+ota\s", line, flags=re.I)]
     if len(starts) != 1:
