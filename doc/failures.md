@@ -445,3 +445,12 @@ strips came apart. Fix: its centre is rounded to 10 nm.
 
 ## ota layout: the PD switch's gate and well risers 0.275 um apart (drc m3.2)
 Fix: the switch's well bar is drawn 1 um longer on the right and its riser moved out to it.
+
+## ota: int1 in LP under the mismatch row at ss_cold (amp_lp_pm_mismatch, extracted, 40 samples)
+One sample of 40 reads 46.8 deg against 50 (the others 50.6 to 65.7; nominal 57.2). That sample's output
+current is 14.8 uA against 20.9 nominal: the class-AB loops run in weak inversion at half current, so their
+small reference devices' threshold mismatch moves the output current, and gm2 with it, by about 30 %. LP also
+loses part of the nulling resistor's lead, since 1/gm2 doubles while RZ stays: the normal mode keeps 59.4 deg
+on the same sample. Not fixed: a longer RZ (L = 7 on the schematic: +3 deg in LP at ss_cold, -7 deg in normal
+mode at ff_cold) does not reach it alone; a resistor that follows 1/gm2 or larger class-AB references are the
+candidates. The row is on the pending list.
