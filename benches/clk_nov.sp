@@ -19,8 +19,10 @@ vck ck 0 PULSE(0 {vdd} 200n 0.5n 0.5n 38.5625n 78.125n)
 xck ck clk vddx 0 src_clock
 emid mid 0 vdd 0 0.5
 xg vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db pd run clkgen
-* power-down inactive
-vpd   pd 0 0
+* power-down held low by the control logic; RUN loaded by the amplifiers' two PMOS switch gates and its wire
+vpda pda 0 0
+xpd pda pd vddx 0 src_logic
+crun run 0 30f
 * switch gates: EN-type phases 0.3 pF, complements (PMOS gates) 0.6 pF; then the phase lines' wiring
 cp1 p1 0 0.3p
 cp1d p1d 0 0.3p

@@ -392,4 +392,22 @@ Gear integration was tried first and stopped with "timestep too small" at PD's r
 Cause: the inverter that makes PDB had a 0.84/0.15 um PMOS, held off with PD high; it leaked 37 nA at ff_hot, of
 the cell's 50 nA in PD.
 Fix: both control inverters' PMOS at 0.42/1 um: 13 nA in PD at ff_hot, 0.23 nA at tt. The rest is mostly the lvt
-output mirrors' leakage into the IB pull-downs.
+mirrors' leakage into the NB, IB1 and IB2 pull-downs.
+
+## clkgen: the power-down flip-flops never took !PD at ss_cold (clk_nov, ss_cold: no phase at all)
+Cause: each latch's keeper was a 0.42/1 um inverter. At 1.62 V and -40 C the master's pass gate, behind the small
+inverter that makes !PD, could lift M1 to 0.46 V only, so EN1 stayed at its power-up 0 and no phase ran.
+Fix: keepers at 0.42/4 um and the pass gates' PMOS at 0.84 um; the flip-flops switch at every corner.
+
+## clk_pd: "timestep too small" 58 clocks into the run, at every corner
+Cause: with the print step of 10 ps as the maximum step, the quiet stretches in PD ran on a grid of exact 10 ps
+steps, and one of its points fell beside the CLK source's breakpoint at 4731.25 ns: ngspice cut the step to
+1e-23 s and stopped. A 20 ps step ran clean, and so did a 37 ps maximum step, in half the time; the non-overlaps
+of the two runs agreed with clk_nov's within 3 ps at tt.
+Fix: clk_pd runs with a maximum step of 37 ps.
+
+## clk_pd: the checks first judged the supply ramp and a phase that ends after PD's rise
+Cause: the first reading held the complements in PD to 90 % of the final VDD while VDD was still ramping after
+power-up, and counted only the phase pulses that ended before the next PD rise, so a full P2 that PD's rise
+at CLK's edge let end normally was missed and the resume check failed at tt.
+Fix: levels are judged against VDD at each instant, and a pulse counts when it starts before PD's rise and ends.
