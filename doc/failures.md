@@ -485,3 +485,12 @@ Cause: the first reading held the complements in PD to 90 % of the final VDD whi
 power-up, and counted only the phase pulses that ended before the next PD rise, so a full P2 that PD's rise
 at CLK's edge let end normally was missed and the resume check failed at tt.
 Fix: levels are judged against VDD at each instant, and a pulse counts when it starts before PD's rise and ends.
+
+## pd_current: 1.24 uA in PD at tt with the PD switch alone (bench pd_current, extracted amplifier)
+Cause: in PD the bias cell holds IB at VSS, but each amplifier's lvt NMOS feeds (MB2, MB2T, MB10) still leak
+about 18 nA into the PMOS diodes MB3, MB3T and MCB, whose gates then sit a weak-inversion step below VDD, and the
+224 um and 192 um mirrors copy the leak: 0.43 uA in int1's amplifier and 0.47 uA in int2's, read with a sense
+source on each block's supply and CLK stopped after PD (0.93 uA in all); CLK running into clkgen's flip-flops
+adds 0.31 uA.
+Fix: PMOS pull-ups on VBP, VBPT and VBC, gated by RUN, put those gates at VDD in PD: 0.48 uA at tt with CLK
+running (schematic amplifier).
