@@ -2,10 +2,12 @@
 """The README's table of results from one signoff run of signoff/shamod.toml.
 
     results_table.py VALUES_CSV RUN_NAME
+    results_table.py --spec-corners|--own-corners VALUES_CSV
 
 VALUES_CSV is the run's spec/values.csv; RUN_NAME names the run in the table (for example "CI of 1a2b3c4").
-Rows are the locked specification's, then the project's rows for the modes; each gives its bound, the worst
-figure with its corner or sample, the margin to the bound, and what was simulated.
+The first form gives the locked specification's rows, then the project's rows for the modes, each with its
+bound, the worst figure with its corner or sample, the margin to the bound, and what was simulated. The
+second gives the datasheet's tables, one column a corner, of the locked rows or of the project's own.
 """
 import csv
 import math
@@ -112,11 +114,49 @@ def table(values, run_name):
     return "\n".join(lines)
 
 
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+
+
+def corner_table(values, own):
+    """The datasheet's form: one column a corner, samples as their range, and the worst margin."""
+    path = "shamod.toml" if own else "shamod.limits.toml"
+    rows = rows_of(os.path.join(ROOT, "signoff", path))
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | worst margin | from |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for row in rows:
+        figures = values.get(row["name"])
+        if not figures:
+            continue
+        cells = []
+        for corner in CORNERS:
+            at = [v for where, v in figures if where == corner]
+            samples = [v for where, v in figures if where.startswith(corner + "_sample")]
+            if at:
+                cells.append(number(at[0]))
+            elif samples and row.get("statistic") == "mean":
+                cells.append(f"{number(sum(samples) / len(samples))} (mean of {len(samples)})")
+            elif samples:
+                cells.append(f"{number(min(samples))} to {number(max(samples))} ({len(samples)})")
+            else:
+                cells.append("-")
+        if row.get("statistic") == "mean":
+            margin = worst(row, [("", sum(v for _, v in figures) / len(figures))])[2]
+        else:
+            margin = worst(row, figures)[2]
+        lines.append(f"| {row['name']} | {bound(row)} | " + " | ".join(cells) + f" | {number(margin)} | "
+                     f"{simulated(row)} |")
+    return "\n".join(lines)
+
+
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: results_table.py VALUES_CSV RUN_NAME")
+    arguments = sys.argv[1:]
     try:
-        print(table(read_values(sys.argv[1]), sys.argv[2]))
+        if len(arguments) == 2 and arguments[0] in ("--spec-corners", "--own-corners"):
+            print(corner_table(read_values(arguments[1]), own=arguments[0] == "--own-corners"))
+        elif len(arguments) == 2:
+            print(table(read_values(arguments[0]), arguments[1]))
+        else:
+            raise SystemExit("usage: results_table.py VALUES_CSV RUN_NAME | --spec-corners|--own-corners VALUES_CSV")
     except TableError as error:
         raise SystemExit(f"results_table.py: {error}")
 

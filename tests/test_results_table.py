@@ -45,3 +45,11 @@ def test_missing_file_and_garbled_value_fail(tmp_path):
     (tmp_path / "w.csv").write_text("a,b\n1,2\n")
     with pytest.raises(results_table.TableError):
         results_table.read_values(str(tmp_path / "w.csv"))
+
+
+def test_corner_table_places_each_corner_and_sample_range(tmp_path):
+    lines = ["amp_gain,tt,71.3,dB,schematic", "amp_gain,ff_hot,66.7,dB,schematic"]
+    lines += [f"amp_pm_mismatch,ss_cold_sample_{k},{55 + k / 10},deg,schematic" for k in range(1, 41)]
+    text = results_table.corner_table(results_table.read_values(write(tmp_path / "v.csv", lines)), own=False)
+    assert "| amp_gain | >= 60 dB | 71.3 | - | - | - | 66.7 | 6.7 |" in text
+    assert "| 55.1 to 59 (40) |" in text
