@@ -1,7 +1,9 @@
 * comp_pol: comparator polarity (R4), decision delay at 1 mV, and power
 * VDD ramps from 0 in 100 ns with the inputs riding on VDD/2; the bench's clock driver then runs clkgen at
 * 12.8 MHz, whose P1 clocks ten decisions on +-1 mV differential (pattern below; the input changes in the
-* middle of each reset phase). clkgen has its own supply and carries the modulator's phase loads.
+* middle of each reset phase). clkgen has its own supply and carries the modulator's phase loads. CLK starts
+* one clock ahead of the first decision (200 ns): clkgen comes up with its phases off and takes PD in on the
+* first CLK edges, so its first P1 is at CLK's second rise.
 * comp_pol_ok = 1 only if Q is above 0.9 VDD at the end of every +1 mV evaluation and below 0.1 VDD at the
 * end of every -1 mV one. comp_delay_ns: P1 rising 50 % to Q's 50 % crossing, the worse over every
 * decision that flips Q (the +1 mV ones the row names, and the -1 mV ones too). comp_power_uw: mean VDD current
@@ -11,11 +13,13 @@
 .csparam vddc = {vdd}
 vdd vdd 0 PWL(0 0 100n {vdd})
 vdde vdde 0 PWL(0 0 100n {vdd})
-vck ck 0 PULSE(0 {vdd} 200n 0.5n 0.5n 38.5625n 78.125n)
+vck ck 0 PULSE(0 {vdd} 121.875n 0.5n 0.5n 38.5625n 78.125n)
 xck ck clk vdde 0 src_clock
 xclk vdde 0 clk p1 p1b p1d p1db p2 p2b p2d p2db pd run clkgen
-* power-down inactive
-vpd   pd 0 0
+* power-down held low by the control logic; RUN loaded by the amplifiers' two PMOS switch gates and its wire
+vpda pda 0 0
+xpd pda pd vdde 0 src_logic
+crun run 0 30f
 * phase loads as in clk_nov, and the phase lines' wiring
 cp1 p1 0 0.3p
 cp1d p1d 0 0.3p

@@ -411,3 +411,11 @@ Cause: the first reading held the complements in PD to 90 % of the final VDD whi
 power-up, and counted only the phase pulses that ended before the next PD rise, so a full P2 that PD's rise
 at CLK's edge let end normally was missed and the resume check failed at tt.
 Fix: levels are judged against VDD at each instant, and a pulse counts when it starts before PD's rise and ends.
+
+## comp_pol: the first decision missed after clkgen took PD in through flip-flops (comp_pol, tt)
+Cause: clkgen now comes up with its enables off and sets them on the first CLK fall and rise, so its first P1
+is at CLK's second rise. comp_pol read its first decision at CLK's first rise (200 ns), where Q had not been
+clocked, and comp_pol_ok read 0. The benches that step or read their integrators dozens of clocks in (int_step,
+settle, int_seq, cm_step) and the modulator's warm-up only lose one of their early clocks.
+Fix: comp_pol's clock starts one period earlier (121.875 ns), so its ten decisions fall where they did
+(comp_delay 0.798 ns at tt, as before).
