@@ -494,3 +494,11 @@ source on each block's supply and CLK stopped after PD (0.93 uA in all); CLK run
 adds 0.31 uA.
 Fix: PMOS pull-ups on VBP, VBPT and VBC, gated by RUN, put those gates at VDD in PD: 0.48 uA at tt with CLK
 running (schematic amplifier).
+
+## comp_pol: the first decision missed after clkgen took PD in through flip-flops (comp_pol, tt)
+Cause: clkgen now comes up with its enables off and sets them on the first CLK fall and rise, so its first P1
+is at CLK's second rise. comp_pol read its first decision at CLK's first rise (200 ns), where Q had not been
+clocked, and comp_pol_ok read 0. The benches that step or read their integrators dozens of clocks in (int_step,
+settle, int_seq, cm_step) and the modulator's warm-up only lose one of their early clocks.
+Fix: comp_pol's clock starts one period earlier (121.875 ns), so its ten decisions fall where they did
+(comp_delay 0.798 ns at tt, as before).
