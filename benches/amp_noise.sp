@@ -164,6 +164,19 @@ set vddval = $&vv
 set wr_singlescale
 set wr_vecnames
 
+* LOW-POWER MODE
+* With amp_noise_lp set (the model's run of the low-power mode) the bias cell halves IB1 and IB2, the refresh
+* resistors are 1/(fs Cr) at 6.4 MHz, and the band is 50 kHz.
+set band = 100k
+if $?amp_noise_lp
+  alter vlp dc = $vddval
+  alter rc1p = 1.5625e6
+  alter rc1n = 1.5625e6
+  alter rc2p = 1.5625e6
+  alter rc2n = 1.5625e6
+  set band = 50k
+end
+
 * Each figure starts at -1 and takes the value of a run that gave one. Every run is preceded by destroy
 * all, so that a run that fails leaves no older plot for its figure to be read from.
 set kelvins = -1
@@ -208,9 +221,9 @@ noise v(x1p,x1n) vtst1 dec 20 1k 1g
 let val = 1e6*onoise_total
 set x1_to_1ghz = $&val
 end
-* in band: the input-referred density from 1 Hz to 100 kHz, the estimate that R2 warns against
+* in band: the input-referred density from 1 Hz to the band's edge, the estimate that R2 warns against
 destroy all
-noise v(x1p,x1n) vtst1 dec 20 1 100k
+noise v(x1p,x1n) vtst1 dec 20 1 $band
 let val = 1e6*inoise_total
 set x1_inband = $&val
 

@@ -13,12 +13,21 @@ from model import loop  # noqa: E402
 
 T = 78.125e-9
 T0 = 32 * T
+LOW_POWER = 0                   # 1: the bias cell's LP on, with set_mode's half-rate clock
 WARM, COUNT = 36, 24            # clocks at rest, then clocks fitted
 STAIR_START, STAIR_STEPS, STAIR_SPAN = 8, 24, 0.04
 
 
 class BlockError(Exception):
     pass
+
+
+def set_mode(low_power):
+    """The normal mode at 12.8 MHz, or the low-power mode at 6.4 MHz; the clock still starts at 32 T."""
+    global T, T0, LOW_POWER
+    T = 156.25e-9 if low_power else 78.125e-9
+    T0 = 32 * T
+    LOW_POWER = 1 if low_power else 0
 
 
 # DRIVE OF INT_SEQ
@@ -58,6 +67,7 @@ def drive_text(u, bits, stairs):
     # the input changes in the middle of the previous clock's P2, when Cs1 sits on the reference; the bits
     # 2 ns after P1 rises, as the latch gives them; the staircase in the middle of the previous P2
     lines = [pwl("u", u, 0.75), pwl("ds", bits, 1.0 + 2e-9 / T), pwl("cs", stairs, 0.75),
+             f".param tclk = {T:.6e}", f".param low_power = {LOW_POWER}",
              f".param t0 = {T0:.6e}", f".csparam tstopv = {T0 + (clocks + 1) * T:.6e}",
              f".csparam nclk = {clocks}"]
     return "\n".join(lines) + "\n"

@@ -5,11 +5,11 @@ int_seq: the integrators driven by a known input and bitstream, and the comparat
 * g with their signs (design review S1). The comparator under test sits on its own input, a staircase up
 * and down, and one MIM unit is charged from a known current to read the corner's capacitance.
 * int_seq_drive.spice is written beside the deck by benches/model.py: the PWL sources vu (input), vds
-* (bitstream) and vcs (comparator staircase), the clock's start t0, and tstopv and nclk for the control section.
+* (bitstream) and vcs (comparator staircase), the clock's period tclk and start t0, the low-power mode, and
+* tstopv and nclk for the control section.
 .include src/shamod.spice
 .include benches/sources.spice
 .include int_seq_drive.spice
-.param tclk = 78.125n
 
 * SUPPLY, REFERENCE AND CLOCK
 vdd   vdd 0 pwl(0 0 1u {vdd})
@@ -22,9 +22,9 @@ vddx  vddx 0 pwl(0 0 1u {vdd})
 vck   ck 0 pulse(0 {vdd} {t0} 0.5n 0.5n '0.5*tclk-0.5n' {tclk})
 xck   ck clk vddx 0 src_clock
 xclk  vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db pd run clkgen
-* power-down and low-power controls, both inactive
+* power-down inactive; the low-power mode as the drive file sets it
 vpd   pd 0 0
-vlp   lp 0 0
+vlp   lp 0 pwl(0 0 1u {low_power*vdd})
 xbias vdd 0 ib1 ib2 vcmi vcmo pd lp bias
 
 * BITSTREAM

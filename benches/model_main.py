@@ -42,22 +42,26 @@ def amplifier(folder, deck, header, netlist):
     return {"gain_db": gain, "crossover_hz": fc, "pm_deg": pm}
 
 
-def noise(folder, header, netlist):
+def noise(folder, header, netlist, low_power=False):
     """The integrators' noise from .noise, the lean run of amp_noise: only the figures the model takes."""
     text = blocks.run(folder, blocks.compose("benches/amp_noise.sp", header, netlist), "noise",
-                      extra_init="set amp_noise_lean\n")
+                      extra_init="set amp_noise_lean\n" + ("set amp_noise_lp\n" if low_power else ""))
     return {name: blocks.figure(text, name)
             for name in ("x1_sampled_uv", "x1_inband_uv", "x2_sampled_uv", "y1_hold_sampled_uv")}
 
 
-def block_runs(base, header, netlist, with_noise=True):
+def block_runs(base, header, netlist, with_noise=True, low_power=False):
+    """Every block run the model takes, at the normal mode's 12.8 MHz or the low-power mode's 6.4 MHz."""
+    blocks.set_mode(low_power)
+    suffix = "_lp" if low_power else ""
     jobs = {
         "steps": lambda: blocks.int_seq(os.path.join(base, "int_seq"), header, netlist),
-        "amp1": lambda: amplifier(os.path.join(base, "amp_loop"), "benches/amp_loop.sp", header, netlist),
-        "amp2": lambda: amplifier(os.path.join(base, "amp2_loop"), "benches/amp2_loop.sp", header, netlist),
+        "amp1": lambda: amplifier(os.path.join(base, "amp_loop"), f"benches/amp_loop{suffix}.sp", header, netlist),
+        "amp2": lambda: amplifier(os.path.join(base, "amp2_loop"), f"benches/amp2_loop{suffix}.sp", header,
+                                  netlist),
     }
     if with_noise:
-        jobs["noise"] = lambda: noise(os.path.join(base, "amp_noise"), header, netlist)
+        jobs["noise"] = lambda: noise(os.path.join(base, "amp_noise"), header, netlist, low_power)
     with ThreadPoolExecutor(len(jobs)) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
@@ -172,8 +176,12 @@ def main():
         temperature = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError):
         fail("no $SIGNOFF_TEMP")
+    if sys.argv[1:] not in ([], ["lp"]):
+        fail(f"unknown mode {' '.join(sys.argv[1:])}: give none or lp")
+    # the low-power mode: the same loop at 6.4 MHz, its band 50 kHz at the same OSR, so the model's equations
+    # and its record do not change, only the parameters from the block runs
     try:
-        runs = block_runs(given["DIR"], given["HEADER"], given["NETLIST"])
+        runs = block_runs(given["DIR"], given["HEADER"], given["NETLIST"], low_power=sys.argv[1:] == ["lp"])
         model, figures = derive(runs, temperature)
     except (BlockError, ParameterError) as error:
         fail(str(error))
