@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Join the fingers of each extracted transistor into one instance, as the schematic writes it.
 
-Magic writes one device per gate stripe, so the drawn amplifier's 57 transistors and its dummies come
-out as 331 (a 224 um device drawn as ten 22.4 um fingers is ten BSIM4 instances), and every modulator
+Magic writes one device per gate stripe, so the drawn amplifier's 62 transistors and its dummies come
+out as 336 (a 224 um device drawn as ten 22.4 um fingers is ten BSIM4 instances), and every modulator
 bench spends most of its time evaluating them. Fingers of one kit transistor (same model, gate, bulk,
 finger width and length, and the same two diffusion nets in either order) become one instance with W
 the sum, nf the count, and AD, AS, PD, PS the sums of what each finger was extracted with, taken to the

@@ -11,7 +11,7 @@ array set size {
     M27 {48 0.5 12}   M28 {48 0.5 12}   MR1 {64 2 8}      M29 {16 0.5 4}    M30 {16 0.5 4}
     MR3 {16 0.35 4}   MR4 {16 0.5 4}    MCB {192 2 24}    MB10 {16 0.5 4}   MCT {192 2 24}
     MCD {16 0.5 4}    MB2T {16 0.5 4}   MB3T {64 2 8}     SN {1 0.15 1}     SP {2 0.35 1}
-    MB6B {2 1 1}      MPD {1 0.5 1}
+    MB6B {2 1 1}      MPD {1 0.5 1}     MPU1 {1 0.5 1}    MPU2 {1 0.5 1}    MPU3 {1 0.5 1}
 }
 # MIM capacitors (square, side in um) and the nulling resistor's length
 array set plate {
@@ -547,6 +547,7 @@ set x_out 58.0
 set x_vss 59.0
 set x_top 60.0
 set x_vbpt 61.0
+set x_vbp 62.0
 
 # PD switch past the right VCTRL riser: its VCTRL and VBC strips up to their tracks, its gate down to the
 # RUN port, its well to the switches' VDD track
@@ -554,8 +555,25 @@ dev MPD MPD $pfet_std [expr {$x_vctrl + 2.2}] $y_sw 0 bottom {} bext {0 1.0}
 set y_run [expr {$y_vdd_sw - 1.2}]
 net $y_vctrl MPD.d [xs MPD 0] - $x_vctrl
 net $y_vbc MPD.s [xs MPD 1] - [expr {[x2 S4AP.gb] - 0.1}]
-net $y_run MPD.gb [cx MPD]
 net $y_vdd_sw MPD.b [expr {[x2 MPD.b] - 0.15}]
+
+# PD pull-ups in the same row past MPD, VBC, VBPT and VBP from the left: gates down to the RUN track,
+# sources and wells to the switches' VDD track. VBC joins MPD's VBC strip and VBPT its trunk on a track
+# under the lower clock shield; VBP leaves MPU1 at the bottom, to its trunk under the row. The OUTN
+# track above the clocks is kept clear: about 1 fF from it onto VBP and VBPT, one side only, took
+# 0.08 deg off the CM phase margin at ss_cold.
+set y_pull [expr {$y_shield_bottom - 0.9}]
+set x [expr {[cx MPD] + 4.5}]
+foreach device {MPU3 MPU2 MPU1} bottom {s s d} {
+    dev $device $device $pfet_std $x $y_sw 0 bottom $bottom gext {0.8 0} bext {0 1.0}
+    net $y_vdd_sw $device.s [xs $device 1] $device.b [expr {[x2 $device.b] - 0.15}]
+    set x [expr {$x + 4.5}]
+}
+net $y_pull MPD.s [xs MPD 1] MPU3.d [xs MPU3 0]
+net $y_pull MPU2.d [xs MPU2 0] $y5_vbpt $x_vbpt
+net $y_rat MPU1.d [xs MPU1 0] $y5_vbp $x_vbp
+net $y_run MPD.gb [cx MPD] MPU3.gb [expr {[x1 MPU3.gb] + 0.3}] MPU2.gb [expr {[x1 MPU2.gb] + 0.3}] \
+    MPU1.gb [expr {[x1 MPU1.gb] + 0.3}]
 
 # node and gate (up), capacitor and body (down) of every switch device. The clock tracks run
 # above the switches between VSS shields, away from the refresh capacitors' tracks. A clock
@@ -670,6 +688,8 @@ set xt [expr {-$x_top}]
 net $y_vbp - [lindex $pin(M0A.box) 0] $y_vbp $xt
 net $y5_vbp - -13.0 $y5_vbp $xt
 vwire m3 $xt $y_vbp $y5_vbp 0.3
+# VBP also along its channel track to the right edge, for the pull-up MPU1
+net $y5_vbp - [expr {[x2 MB3.g] - 0.15}] $y5_vbp $x_vbp
 net $y_vbpt - [lindex $pin(M10.box) 2] $y_vbpt $x_vbpt
 net $y5_vbpt - 0.0 $y5_vbpt $x_vbpt
 vwire m3 $x_vbpt $y_vbpt $y5_vbpt 0.3

@@ -502,3 +502,10 @@ clocked, and comp_pol_ok read 0. The benches that step or read their integrators
 settle, int_seq, cm_step) and the modulator's warm-up only lose one of their early clocks.
 Fix: comp_pol's clock starts one period earlier (121.875 ns), so its ten decisions fall where they did
 (comp_delay 0.798 ns at tt, as before).
+
+## ota layout: the pull-ups' VBP and VBPT tracks beside OUTN's (amp_loop, ss_cold, extracted)
+The first drawing ran VBP and VBPT from MPU1 and MPU2 to their trunks at the right edge on the VCMO and VCTRL
+levels, beside OUTN's switch track: 1.1 fF from OUTN onto the two rails, on that side only, and 0.6 fF less to
+VSS. CM PM read 73.12 deg against 73.20 before the pull-ups (PM 68.56 against 68.57). Fix: VBPT joins its trunk
+on a track under the lower clock shield, and VBP leaves MPU1 at the bottom, under the switch row; VBC joins
+MPD's strip there. CM PM 73.19 deg, PM 68.57 deg.
