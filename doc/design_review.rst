@@ -138,7 +138,8 @@ does about it and the run that covers it.
        amplifiers) against a 1 uA bound.
      - high
      - A PMOS switch in the amplifier holds VCTRL at VBC while RUN is low, so the CMFB also restarts from its
-       balance point. The amplifier was redrawn with it.
+       balance point. PMOS pull-ups put the bias rails VBP, VBPT and VBC at VDD, since the mirrors otherwise
+       copy the NMOS feeds' leakage (1.24 uA in PD at tt without them). The amplifier was redrawn with both.
      - pd_current (pd_current, pd_quiet) at every corner; fault startup_in_pd on the same row
    * - T2
      - In LP at ss_cold int2 runs on a quarter of int1's current, and the single VCN diode puts its folded
