@@ -446,14 +446,31 @@ strips came apart. Fix: its centre is rounded to 10 nm.
 ## ota layout: the PD switch's gate and well risers 0.275 um apart (drc m3.2)
 Fix: the switch's well bar is drawn 1 um longer on the right and its riser moved out to it.
 
-## ota: int1 in LP under the mismatch row at ss_cold (amp_lp_pm_mismatch, extracted, 40 samples)
-One sample of 40 reads 46.8 deg against 50 (the others 50.6 to 65.7; nominal 57.2). That sample's output
-current is 14.8 uA against 20.9 nominal: the class-AB loops run in weak inversion at half current, so their
-small reference devices' threshold mismatch moves the output current, and gm2 with it, by about 30 %. LP also
-loses part of the nulling resistor's lead, since 1/gm2 doubles while RZ stays: the normal mode keeps 59.4 deg
-on the same sample. Not fixed: a longer RZ (L = 7 on the schematic: +3 deg in LP at ss_cold, -7 deg in normal
-mode at ff_cold) does not reach it alone; a resistor that follows 1/gm2 or larger class-AB references are the
-candidates. The row is on the pending list.
+## ota: LP phase margin over mismatch at ss_cold (amp_lp_pm_mismatch)
+One sample of 40 read 46.8 deg against 50 on the extracted amplifier with its fingers joined (the others 50.6 to
+65.7, nominal 57.2). That sample's output current is 14.8 uA against 20.9 nominal. In LP the class-AB loops run
+in weak inversion, so the threshold mismatch of their small reference diodes moves the output current, and gm2
+with it, by about 30 %. LP also loses part of the nulling resistor's lead, since 1/gm2 doubles while RZ stays,
+and the normal mode keeps 59.4 deg on the same sample.
+- Attempt 1, RZA and RZB at L = 7 alone (schematic): 3 deg more in LP at ss_cold and 7 deg less in normal mode
+  at ff_cold. Not enough on its own.
+- Attempt 2, the stack diodes M23 to M26 and their feeds MB4 and MB5 at twice the width and twice the fingers, so
+  the densities and the nominal output current stay (20.8 uA). On the extraction with those devices scaled, the
+  worst sample rose to 49.4 deg and its current to 15.9 uA, which is still short. The worst sample's current is
+  also set by the output devices and the class-AB controls, which did not change.
+- Attempt 3, attempt 2 with RZA and RZB at L = 7 (about 2.1 kOhm): 55.8 to 70.9 deg on the schematic. Drawn and
+  extracted, the 40 samples read 52.1 to 66.9 deg (nominal 59.8), and amp_pm_mismatch in normal mode reads 65.0 to
+  77.1 deg. At every corner the four amplifier benches kept their rows. The lowest normal-mode margin was 65.2 deg
+  at ff_cold (from 70.8, budget 60), the gain at ff_hot 66.68 dB (from 66.69), and every saturation row held.
+  cm_recovery read 15 to 16 clocks. The stacks drew one IB more, about 20 uA at tt. The redraw passed DRC, LVS and
+  both planted faults after four slips: M26 grown onto M25 and N25, M26's VSS riser on the VABN lane, the wider
+  PMOS row's risers too near the VCTRL capacitor and MB2T's drain riser, and MB8, MB5 and MB3 on separate wells
+  0.6 um apart. It then failed settle_err at ss_cold: the transient stopped at 1.95 us (timestep too small), where
+  the unchanged amplifier reads 0.0029 % and the attempt's schematic 0.0018 %. Reverted, since a row that cannot
+  run fails.
+The row stays on the pending list at 46.8 deg. Attempt 3 is the nearest, and it needs the cause of the stopped
+transient at ss_cold first.
+
 ## int_seq: int1's fitted offset is not significant (baseline run of the fourth release, third release's cells)
 A loop built from tt's printed parameters put a mean of -2.4e-4 in its bitstream, where the transistors' bitstream
 has none and mod_dc's two windows show an input offset near 1e-5 V.
