@@ -468,8 +468,9 @@ and the normal mode keeps 59.4 deg on the same sample.
   0.6 um apart. It then failed settle_err at ss_cold: the transient stopped at 1.95 us (timestep too small), where
   the unchanged amplifier reads 0.0029 % and the attempt's schematic 0.0018 %. Reverted, since a row that cannot
   run fails.
-The row stays on the pending list at 46.8 deg. Attempt 3 is the nearest, and it needs the cause of the stopped
-transient at ss_cold first.
+The stop follows the nulling resistor. RZA and RZB at L = 7 alone on the committed extraction stop settle at
+1.42 us at ss_cold, and attempt 3's stacks with RZA and RZB at L = 6 settle there (0.0033 %). The row stays on the
+pending list at 46.8 deg. Attempt 3 is the nearest, and it needs the cause of the stopped transient first.
 
 ## int_seq: int1's fitted offset is not significant (baseline run of the fourth release, third release's cells)
 A loop built from tt's printed parameters put a mean of -2.4e-4 in its bitstream, where the transistors' bitstream
