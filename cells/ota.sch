@@ -626,15 +626,8 @@ C {devices/lab_pin.sym} 2720 4130 0 1 {name=l304 lab=VBPT}
 C {devices/lab_pin.sym} 2680 4100 0 0 {name=l305 lab=RUN}
 C {devices/lab_pin.sym} 2720 4070 0 1 {name=l306 lab=VDD}
 C {devices/lab_pin.sym} 2720 4100 0 1 {name=l307 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 4300 0 0 {name=MPU3 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2720 4330 0 1 {name=l308 lab=VBC}
-C {devices/lab_pin.sym} 2680 4300 0 0 {name=l309 lab=RUN}
-C {devices/lab_pin.sym} 2720 4270 0 1 {name=l310 lab=VDD}
-C {devices/lab_pin.sym} 2720 4300 0 1 {name=l311 lab=VDD}
-T {MPU1 to MPU3: PD pull-ups of the PMOS bias rails VBP, VBPT and VBC while RUN is low. With IB at VSS the lvt NMOS
-feeds still leak about 18 nA each into the diodes MB3, MB3T and MCB, and the 224 um mirrors copy it: 0.43 uA an amplifier
-at tt. With the rails at VDD the modulator's PD current fell from 1.24 to 0.48 uA at tt (bench pd_current). Standard Vt, 1/0.5,
-off while running} 2760 3880 0 0 0.2 0.2 {}
+T {MPU1, MPU2: PD pull-ups of the PMOS bias rails VBP and VBPT while RUN is low. With IB at VSS the lvt NMOS feeds
+still leak about 18 nA each into the diodes MB3 and MB3T, and the 224 um mirrors copy it: the modulator's PD current falls
+from 1.24 to 0.69 uA at tt (bench pd_current). VBC is left to MPD: pulled up,
+it would hold VCTRL at VDD and the CMFB would restart from a rail, about 40 clocks on CVA. Standard Vt, 1/0.5, off
+while running} 2760 3880 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ array set size {
     M27 {48 0.5 12}   M28 {48 0.5 12}   MR1 {64 2 8}      M29 {16 0.5 4}    M30 {16 0.5 4}
     MR3 {16 0.35 4}   MR4 {16 0.5 4}    MCB {192 2 24}    MB10 {16 0.5 4}   MCT {192 2 24}
     MCD {16 0.5 4}    MB2T {16 0.5 4}   MB3T {64 2 8}     SN {1 0.15 1}     SP {2 0.35 1}
-    MB6B {2 1 1}      MPD {1 0.5 1}     MPU1 {1 0.5 1}    MPU2 {1 0.5 1}    MPU3 {1 0.5 1}
+    MB6B {2 1 1}      MPD {1 0.5 1}     MPU1 {1 0.5 1}    MPU2 {1 0.5 1}
 }
 # MIM capacitors (square, side in um) and the nulling resistor's length
 array set plate {
@@ -557,23 +557,20 @@ net $y_vctrl MPD.d [xs MPD 0] - $x_vctrl
 net $y_vbc MPD.s [xs MPD 1] - [expr {[x2 S4AP.gb] - 0.1}]
 net $y_vdd_sw MPD.b [expr {[x2 MPD.b] - 0.15}]
 
-# PD pull-ups in the same row past MPD, VBC, VBPT and VBP from the left: gates down to the RUN track,
-# sources and wells to the switches' VDD track. VBC joins MPD's VBC strip and VBPT its trunk on a track
-# under the lower clock shield; VBP leaves MPU1 at the bottom, to its trunk under the row. The OUTN
-# track above the clocks is kept clear: about 1 fF from it onto VBP and VBPT, one side only, took
-# 0.08 deg off the CM phase margin at ss_cold.
+# PD pull-ups in the same row past MPD, VBPT and VBP from the left: gates down to the RUN track, sources
+# and wells to the switches' VDD track. VBPT joins its trunk on a track under the lower clock shield; VBP
+# leaves MPU1 at the bottom, to its trunk under the row. The OUTN track above the clocks is kept clear:
+# about 1 fF from it onto VBP and VBPT, one side only, took 0.08 deg off the CM phase margin at ss_cold.
 set y_pull [expr {$y_shield_bottom - 0.9}]
-set x [expr {[cx MPD] + 4.5}]
-foreach device {MPU3 MPU2 MPU1} bottom {s s d} {
+set x [expr {[cx MPD] + 9.0}]
+foreach device {MPU2 MPU1} bottom {s d} {
     dev $device $device $pfet_std $x $y_sw 0 bottom $bottom gext {0.8 0} bext {0 1.0}
     net $y_vdd_sw $device.s [xs $device 1] $device.b [expr {[x2 $device.b] - 0.15}]
     set x [expr {$x + 4.5}]
 }
-net $y_pull MPD.s [xs MPD 1] MPU3.d [xs MPU3 0]
 net $y_pull MPU2.d [xs MPU2 0] $y5_vbpt $x_vbpt
 net $y_rat MPU1.d [xs MPU1 0] $y5_vbp $x_vbp
-net $y_run MPD.gb [cx MPD] MPU3.gb [expr {[x1 MPU3.gb] + 0.3}] MPU2.gb [expr {[x1 MPU2.gb] + 0.3}] \
-    MPU1.gb [expr {[x1 MPU1.gb] + 0.3}]
+net $y_run MPD.gb [cx MPD] MPU2.gb [expr {[x1 MPU2.gb] + 0.3}] MPU1.gb [expr {[x1 MPU1.gb] + 0.3}]
 
 # node and gate (up), capacitor and body (down) of every switch device. The clock tracks run
 # above the switches between VSS shields, away from the refresh capacitors' tracks. A clock

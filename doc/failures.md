@@ -510,8 +510,17 @@ about 18 nA into the PMOS diodes MB3, MB3T and MCB, whose gates then sit a weak-
 224 um and 192 um mirrors copy the leak: 0.43 uA in int1's amplifier and 0.47 uA in int2's, read with a sense
 source on each block's supply and CLK stopped after PD (0.93 uA in all); CLK running into clkgen's flip-flops
 adds 0.31 uA.
-Fix: PMOS pull-ups on VBP, VBPT and VBC, gated by RUN, put those gates at VDD in PD: 0.48 uA at tt with CLK
-running (schematic amplifier).
+Fix: PMOS pull-ups on VBP and VBPT, gated by RUN, put those gates at VDD in PD: 0.69 uA at tt with CLK running
+(extracted amplifier). A third pull-up on VBC (0.48 uA) was taken out again, see the next note.
+
+## int_seq: the common mode still drifting through the fitted clocks with VBC pulled up in PD (tt)
+Cause: RUN stays low until clkgen's second CLK rise, so a pull-up on VBC held VCTRL at VDD through the bias
+cell's start, and the CMFB then walked VCTRL down through the 100 fF refresh capacitors onto CVA's 4 pF:
+y1's common mode fell 4 mV a clock from 0.96 V through clocks 30 to 40, where the fit begins. The fit read g
+as 0.0017 (0.0031 before), and mod_dc's model comparison rose to 0.98 % at tt (schematic amplifier).
+Fix: no pull-up on VBC; MPD alone holds VCTRL at VBC, which sits at its running level once IB is up. The common
+mode then stands at 0.894 V from clock 30.
+
 
 ## comp_pol: the first decision missed after clkgen took PD in through flip-flops (comp_pol, tt)
 Cause: clkgen now comes up with its enables off and sets them on the first CLK fall and rise, so its first P1
