@@ -46,7 +46,7 @@ brefn rn 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
 xin   sigp sign inp inn 0 src_input
 xref  rp rn refp refn src_ref
 vddx  vddx 0 pwl(0 0 1u {{vdd}})
-vck   ck 0 pulse(0 {{vdd}} {{t0}} 0.5n 0.5n '0.5*tclk-0.5n' {{tclk}})
+vck   ck 0 pulse(0 {{vdd}} {{t0-tclk}} 0.5n 0.5n '0.5*tclk-0.5n' {{tclk}})
 xck   ck clk vddx 0 src_clock
 bd    d 0 v = 'v(dd)*v(vdd)'
 

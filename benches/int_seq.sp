@@ -12,6 +12,8 @@ int_seq: the integrators driven by a known input and bitstream, and the comparat
 .include int_seq_drive.spice
 
 * SUPPLY, REFERENCE AND CLOCK
+* CLK starts one clock ahead of t0: clkgen comes up with its phases off and takes PD in on CLK's first edges,
+* so its first P1 falls at t0, where the drive's first clock begins.
 vdd   vdd 0 pwl(0 0 1u {vdd})
 bramp ramp 0 v = 'min(max(v(vdd)/{vdd}, 0), 1)'
 brefp rp 0 v = 'v(vdd)/2 + 0.4*v(ramp)'
@@ -19,7 +21,7 @@ brefn rn 0 v = 'v(vdd)/2 - 0.4*v(ramp)'
 xref  rp rn refp refn src_ref
 xcref refp refn sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 mult=80 m=80
 vddx  vddx 0 pwl(0 0 1u {vdd})
-vck   ck 0 pulse(0 {vdd} {t0} 0.5n 0.5n '0.5*tclk-0.5n' {tclk})
+vck   ck 0 pulse(0 {vdd} {t0-tclk} 0.5n 0.5n '0.5*tclk-0.5n' {tclk})
 xck   ck clk vddx 0 src_clock
 xclk  vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db pd run clkgen
 * power-down inactive; the low-power mode as the drive file sets it
