@@ -6,7 +6,8 @@ import sys
 import numpy as np
 
 PHASES = ("p1", "p2")
-VECTORS = ("vf1", "ii1", "vod1", "vid1", "vf2", "ii2", "vod2", "vid2", "vcm", "icm", "idrv")
+DM_VECTORS = ("vf1", "ii1", "vod1", "vid1", "vf2", "ii2", "vod2", "vid2")
+VECTORS = DM_VECTORS + ("vcm", "icm", "idrv")
 MIN_POINTS = 10
 
 
@@ -16,7 +17,7 @@ class Unmeasured(Exception):
 
 # READING
 
-def load(path):
+def load(path, names=VECTORS):
     """Frequency and the complex vectors of one phase, as wrdata writes them (one real and one imaginary
     column a vector, under the vector's name twice)."""
     if not os.path.exists(path):
@@ -24,7 +25,7 @@ def load(path):
     with open(path) as f:
         header = f.readline().split()
         lines = [line for line in f if line.strip()]
-    expected = ["frequency"] + [name for name in VECTORS for _ in range(2)]
+    expected = ["frequency"] + [name for name in names for _ in range(2)]
     if header != expected:
         raise SystemExit(f"{path}: header {' '.join(header)!r} is not {' '.join(expected)!r}")
     rows = []
@@ -44,7 +45,7 @@ def load(path):
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise SystemExit(f"{path}: frequencies are not positive and rising")
-    vectors = {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, name in enumerate(VECTORS)}
+    vectors = {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, name in enumerate(names)}
     return frequency, vectors
 
 
@@ -95,27 +96,34 @@ def crossover(frequency, loop):
     return fc, 180 + fold(float(np.interp(fc, frequency, phase)))
 
 
-def phase_figures(frequency, v):
-    """Every figure of one phase; a figure that cannot be measured holds its reason."""
+def measure(figures, names, function):
+    """Figures names from function(), or each the reason it could not be measured."""
+    try:
+        values = function()
+    except Unmeasured as reason:
+        for name in names:
+            figures[name] = reason
+        return
+    for name, value in zip(names, values):
+        figures[name] = value
+
+
+def dm_figures(frequency, v):
+    """The differential figures of one phase from its two probe runs."""
     figures = {}
-
-    def measure(names, function):
-        try:
-            values = function()
-        except Unmeasured as reason:
-            for name in names:
-                figures[name] = reason
-            return
-        for name, value in zip(names, values):
-            figures[name] = value
-
     dm = dm_loop_gain(v)
     aol = open_loop_gain(v)
+    measure(figures, ("fc", "pm"), lambda: crossover(frequency, dm))
+    measure(figures, ("gain_db",), lambda: (float(db(aol[0])),))
+    measure(figures, ("ugf",), lambda: (falling_crossing(frequency, db(aol)),))
+    return figures
+
+
+def phase_figures(frequency, v):
+    """Every figure of one phase; a figure that cannot be measured holds its reason."""
+    figures = dm_figures(frequency, v)
     cm = cm_loop_gain(v)
-    measure(("fc", "pm"), lambda: crossover(frequency, dm))
-    measure(("gain_db",), lambda: (float(db(aol[0])),))
-    measure(("ugf",), lambda: (falling_crossing(frequency, db(aol)),))
-    measure(("fcm", "cm_pm"), lambda: crossover(frequency, cm))
+    measure(figures, ("fcm", "cm_pm"), lambda: crossover(frequency, cm))
     figures["cm_dc_gain_db"] = float(db(cm[0]))
     figures["cm_negative"] = 1 if cm[0].real > 0 else 0
     return figures

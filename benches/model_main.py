@@ -26,17 +26,59 @@ def fail(message):
 
 # BLOCK RUNS
 
+# The model takes P2's differential loop alone. Its run keeps the bench's circuit, which starts in P2, and
+# replaces the bench's control section with the two probe runs of that phase: the operating point's
+# figures, P1 and the CM run each cost an operating point with gmin stepping, and the model reads none.
+LEAN_CONTROL = """.control
+set num_threads=1
+alter @vtp[acmag] = 1
+alter @vtn[acmag] = 1
+alter @vtn[acphase] = 180
+ac dec 20 10 10g
+let vf1 = v(inn)
+let ii1 = -i(vtp)
+let vod1 = v(outp) - v(outn)
+let vid1 = v(inp) - v(inn)
+set voltage_run = $curplot
+alter @vtp[acmag] = 0
+alter @vtn[acmag] = 0
+alter @itp[acmag] = 1
+alter @itn[acmag] = 1
+alter @itn[acphase] = 180
+ac dec 20 10 10g
+let vf2 = v(inn)
+let ii2 = -i(vtp)
+let vod2 = v(outp) - v(outn)
+let vid2 = v(inp) - v(inn)
+let vf1 = {$voltage_run}.vf1
+let ii1 = {$voltage_run}.ii1
+let vod1 = {$voltage_run}.vod1
+let vid1 = {$voltage_run}.vid1
+set wr_singlescale
+set wr_vecnames
+wrdata loop_p2.dat vf1 ii1 vod1 vid1 vf2 ii2 vod2 vid2
+.endc
+.end
+"""
+
+
+def lean_loop(text):
+    """An amplifier bench's deck with its control section replaced by LEAN_CONTROL."""
+    start = text.find("\n.control\n")
+    if start < 0:
+        raise BlockError("the amplifier bench has no control section")
+    return text[:start + 1] + LEAN_CONTROL
+
+
 def amplifier(folder, deck, header, netlist):
-    """An amplifier bench's AC run: gain, loop crossover and phase margin in the integrating phase (P2)."""
-    blocks.run(folder, blocks.compose(deck, header, netlist), "loop")
-    phases = {}
-    for tag in ("p1", "p2"):
-        path = os.path.join(folder, f"loop_{tag}.dat")
-        if not os.path.exists(path):
-            raise BlockError(f"{path} is missing: the AC run wrote no loop data")
-        phases[tag] = loop_post.phase_figures(*loop_post.load(path))
+    """An amplifier bench's circuit in its integrating phase (P2), AC: gain, loop crossover and phase margin."""
+    blocks.run(folder, lean_loop(blocks.compose(deck, header, netlist)), "loop")
+    path = os.path.join(folder, "loop_p2.dat")
+    if not os.path.exists(path):
+        raise BlockError(f"{path} is missing: the AC run wrote no loop data")
+    p2 = loop_post.dm_figures(*loop_post.load(path, loop_post.DM_VECTORS))
     try:
-        fc, pm, gain = loop_post.known(phases["p2"]["fc"], phases["p2"]["pm"], phases["p2"]["gain_db"])
+        fc, pm, gain = loop_post.known(p2["fc"], p2["pm"], p2["gain_db"])
     except loop_post.Unmeasured as reason:
         raise BlockError(f"{deck}: {reason}")
     return {"gain_db": gain, "crossover_hz": fc, "pm_deg": pm}

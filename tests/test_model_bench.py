@@ -58,6 +58,18 @@ def test_amplifier_run_without_loop_data_fails(tmp_path, monkeypatch):
         model_main.amplifier(str(tmp_path), "benches/amp_loop.sp", "h", "n")
 
 
+def test_lean_loop_keeps_the_circuit_and_runs_p2_alone():
+    text = blocks.compose("benches/amp_loop.sp", "/h.spice", "/n.spice")
+    lean = model_main.lean_loop(text)
+    circuit = text[:text.index("\n.control\n") + 1]
+    assert lean.startswith(circuit)
+    control = lean[len(circuit):]
+    assert "\n.control\n" not in circuit and control.count("ac dec 20 10 10g") == 2
+    assert "wrdata loop_p2.dat" in control and "loop_p1" not in control and "\nop\n" not in control
+    with pytest.raises(blocks.BlockError):
+        model_main.lean_loop("a deck with no control section\n.end\n")
+
+
 def test_noise_run_without_its_figures_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "run", lambda folder, text, name, extra_init="": "x1_sampled_uv = 20\n")
     monkeypatch.setattr(blocks, "compose", lambda deck, header, netlist: "")
