@@ -76,7 +76,9 @@ save v(yap) v(yan) v(ybp) v(ybn) v(ycp) v(ycn) v(ydp) v(ydn) v(yep) v(yen) v(yfp
 let tclk = 78.125e-9
 let t0 = 16*tclk
 let tstopv = t0 + 65*tclk
-tran 0.1n $&tstopv 0 0.5n
+* steps of at most 2 ns: the ratios are read in P1 after the outputs have settled, and a 0.5 ns limit
+* cost 40 % more iterations for the same ratios within 1e-4
+tran 0.1n $&tstopv 0 2n
 let ya = v(yap) - v(yan)
 let yb = v(ybp) - v(ybn)
 let yc = v(ycp) - v(ycn)
