@@ -44,7 +44,9 @@ xw inn inp outp outn cs1tp cs1tn cs1bp cs1bn 0 wire_int_shared CS=8 CI=32
 istep 0 xdut.vctrl pulse(0 15u {128*tclk + 10n} 0.5n 0.5n 9.5n 1)
 .control
 set num_threads=1
-tran 0.2n 14.8438u 0 0.5n
+* steps of at most 2 ns: a 0.5 ns limit cost a third more iterations, and the figures read late in P2
+* moved less with it than between limits of 0.45 and 0.5 ns (cm_offset_mv 1.77 and 0.55)
+tran 0.2n 14.8438u 0 2n
 let vcm = (v(outp) + v(outn))/2
 let verr = vcm - v(vcmo)
 * the settled level: mean error at the end of P2 over clocks 112 to 127
