@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -63,7 +64,17 @@ wrdata loop_p2.dat vf1 ii1 vod1 vid1 vf2 ii2 vod2 vid2
 
 
 def lean_loop(text):
-    """An amplifier bench's deck with its control section replaced by LEAN_CONTROL."""
+    """An amplifier bench's deck with its control section replaced by LEAN_CONTROL. The decks keep their
+    circuit and control section in a body file that they include, which is written in here first."""
+    lines = []
+    for line in text.splitlines():
+        body = re.fullmatch(r"\s*\.include\s+\"?(benches/\w+_body\.spice)\"?\s*", line, flags=re.I)
+        if body:
+            with open(os.path.join(blocks.ROOT, body.group(1))) as f:
+                lines.append(f.read())
+        else:
+            lines.append(line)
+    text = "\n".join(lines) + "\n"
     start = text.find("\n.control\n")
     if start < 0:
         raise BlockError("the amplifier bench has no control section")

@@ -58,12 +58,15 @@ def test_amplifier_run_without_loop_data_fails(tmp_path, monkeypatch):
         model_main.amplifier(str(tmp_path), "benches/amp_loop.sp", "h", "n")
 
 
-def test_lean_loop_keeps_the_circuit_and_runs_p2_alone():
-    text = blocks.compose("benches/amp_loop.sp", "/h.spice", "/n.spice")
+@pytest.mark.parametrize("deck, lp", [("benches/amp_loop.sp", "0"), ("benches/amp2_loop_lp.sp", "1")])
+def test_lean_loop_keeps_the_circuit_and_runs_p2_alone(deck, lp):
+    text = blocks.compose(deck, "/h.spice", "/n.spice")
     lean = model_main.lean_loop(text)
-    circuit = text[:text.index("\n.control\n") + 1]
-    assert lean.startswith(circuit)
-    control = lean[len(circuit):]
+    with open(os.path.join(ROOT, deck.replace("_lp.sp", ".sp").replace(".sp", "_body.spice"))) as f:
+        body = f.read()
+    circuit = body[:body.index("\n.control\n") + 1]
+    assert circuit in lean and f".param lp = {lp}" in lean
+    control = lean[lean.index(circuit) + len(circuit):]
     assert "\n.control\n" not in circuit and control.count("ac dec 20 10 10g") == 2
     assert "wrdata loop_p2.dat" in control and "loop_p1" not in control and "\nop\n" not in control
     with pytest.raises(blocks.BlockError):

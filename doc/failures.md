@@ -536,3 +536,18 @@ levels, beside OUTN's switch track: 1.1 fF from OUTN onto the two rails, on that
 VSS. CM PM read 73.12 deg against 73.20 before the pull-ups (PM 68.56 against 68.57). Fix: VBPT joins its trunk
 on a track under the lower clock shield, and VBP leaves MPU1 at the bottom, under the switch row; VBC joins
 MPD's strip there. CM PM 73.19 deg, PM 68.57 deg.
+
+## CI: CPU time over the 150 CPU-minute bound (fourth release)
+Cause: the third release's run used 225 CPU-minutes by the review's count, and a `signoff run -j 4` of it on a
+loaded machine took 291 (load inflates user time by up to 1.8 times). The modulator transients (mod_dc, int_seq in
+the model's 45 block-run sets, overload, mod_sine) take most of it, and each already runs at the fewest steps the
+solver takes at reltol 1e-3: about 60 steps of 0.05 to 0.08 ns follow each clock edge, all truncation-error steps.
+Cut, with every figure within its own run-to-run spread: the model's amplifier block runs make only P2's two probe
+runs (10.0 to 3.3 s a set at tt), and int_step, cm_step and settle take larger maximum steps (2, 2 and 0.5 ns):
+about 16 CPU-minutes in all.
+Measured and not kept: `option bypass=1` (25 to 37 % faster, but int_seq's fitted g moved 6 % against a 0.2 %
+spread), gear integration (51 % more iterations), maximum steps above T/8 on the modulator transients (3 % fewer
+points, more iterations), a clock source without breakpoints (steps jump the edges and the comparator's
+staircase fails), one ngspice process per block-run set (at most a minute in all), a lean int_seq for mod_dc
+(45 s in all) and a 20 ps maximum step in clk_nov (edges move 1.5 ps against a 0.1 ps spread).
+Fix: none that meets the bound; it is on the pending list with the figure of this release's CI run.
