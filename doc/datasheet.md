@@ -4,7 +4,8 @@ shamod is a second-order, single-bit, fully differential switched-capacitor delt
 Q channel of a narrowband sub-GHz receiver, on SKY130 with 1.8 V devices and MIM capacitors. It samples at
 12.8 MHz and delivers 70 dB SNDR in a 100 kHz band (OSR 64) from a +-0.8 V differential full scale, over
 1.62 to 1.98 V and -40 to 85 C. A sinc3 decimator by 64 (rtl/sinc3.sv) turns its bitstream into 20-bit words
-at 200 kS/s.
+at 200 kS/s. A power-down input stops it between a receiver's bursts, and a low-power mode runs it at 6.4 MHz
+on half the bias current for a 50 kHz band.
 
 Every figure below names the run that made it and whether it comes from the schematic, the extracted layout
 or the model. The first-integrator amplifier and its switch cells are drawn and every bench that holds them
@@ -47,7 +48,9 @@ zeros from DC to +-fB/sqrt(3):
 | INP, INN | input | common mode VDD/2, +-0.8 V differential full scale, 100 kHz band; at least 20 pF to VSS per pin behind at most 500 Ohm (10 ns), so that Cs1's sampling kick settles within P1D | 100 Ohm + 400 Ohm + 20 pF per side |
 | VREFP, VREFN | input | VDD/2 +- 0.4 V, tracking VDD; charge only, up to 0.8 pC per line at each P2D, about 5 uA mean per line; at most 100 Ohm at fs and above (the IP holds 10 pF between the lines) | 100 Ohm per line |
 | CLK | input | 12.8 MHz, 50 %, 0/VDD CMOS, edges of 0.5 ns or less | the kit's clkbuf_2 on its own supply, 30 fF of route |
-| DOUT, DOUTB | output | at most 50 fF each; 1 = positive, valid from P1 rise + 5 ns to the next P1 rise | 50 fF |
+| PD | input | CMOS, 1 = powered down, static while converting; CLK must run for two clocks after PD rises | the kit's buf_2 on the clock driver's supply, 15 fF of route |
+| LP | input | CMOS, 1 = low-power mode at 6.4 MHz, static while converting | as PD |
+| DOUT, DOUTB | output | at most 50 fF each; 1 = positive, valid from P1 rise + 5 ns to the next P1 rise; held in power-down | 50 fF |
 
 The decimator (module sinc3, rtl/sinc3.sv) takes DOUT on the modulator's clock:
 
@@ -382,7 +385,9 @@ took 3.3 minutes on 6 cores in that run.
 
 The first-integrator amplifier (layout/ota.tcl) is drawn by one Magic Tcl script with a common-centroid input
 pair, interdigitated folded and output devices, MIM arrays with dummies and guard rings; the switch cells by
-layout/tgate.tcl. signoff/ota.toml holds them DRC-clean and LVS-matched in every CI run.
+layout/tgate.tcl. The fourth release redrew the amplifier with its triode-stacked cascode bias (MB6A over MB6B in
+the old diode's column), the PD switch MPD and the pull-ups MPU1 and MPU2 in the CMFB switch row on one RUN
+track, and longer nulling resistors. signoff/ota.toml holds them DRC-clean and LVS-matched in every CI run.
 
 ![the first-integrator amplifier's layout](ota_layout.png)
 
@@ -393,6 +398,7 @@ Each is a patch in tests/faults/ that signoff applies to a copy; the row named m
 | fault | slip | caught by |
 |---|---|---|
 | no_startup | the bias cell's start-up branch removed | startup (bias_start) |
+| startup_in_pd | the bias cell's start-up left enabled in power-down, so it pulls PB down against the PD pull-up | pd_current |
 | resonator_like_cs2 | the resonator's capacitors wired like Cs2, so that it adds +g y2 | model_sndr (the model measures g with its sign): 65.7 dB at ss_hot |
 | no_cmfb_inversion | the CMFB's added inversion dropped in the schematic | LVS of the drawn amplifier (signoff/ota.toml) |
 | cnm_uncrossed | the negative Miller pair drawn uncrossed | LVS of the drawn amplifier (signoff/ota.toml) |
@@ -412,5 +418,7 @@ to SKY130's 1.8 V devices and to the job of a switched-capacitor integrator, whi
 | A switched-capacitor common-mode feedback holds the outputs at VDD/2 (VCMO) | The paper's amplifier is single-ended in use; a fully differential integrator needs its output common mode defined. The sense and refresh capacitors load the outputs with no resistive path, and the control reaches stage 1 through one added mirror, so that the loop is negative (R3). |
 | 1.8 V devices, lvt where the headroom at 1.62 V needs them, and one device flavour and length in every translinear loop | The class-AB stacks must fit 1.62 V at ss, -40 C. Mixed flavours in one loop move the output quiescent current by 0.2 to 2.4 times over the corners (R6). |
 | The negative Miller capacitors are 50 fF each, about one input gate | C_NM must stay well under A2 Ci in every instance, or a clipped second stage turns the first stage's loop positive and latches it for a clock (R11). |
-| A 1.5 kOhm nulling resistor (res_high_po) in series with each output's Miller pair, CM1 + CM2 = 1 pF a side | The Miller zero gm2/CM sat only 3 to 5 times above crossover at the cold corners. The resistor moves it into the left half-plane. 1 pF a side keeps the sampled thermal noise low (R2). |
+| A 1.8 kOhm nulling resistor (res_high_po, 1.5 kOhm before the fourth release) in series with each output's Miller pair, CM1 + CM2 = 1 pF a side | The Miller zero gm2/CM sat only 3 to 5 times above crossover at the cold corners. The resistor moves it into the left half-plane. 1 pF a side keeps the sampled thermal noise low (R2). |
 | Tail 140 uA and output stages about 72 uA a side at tt, on the bias cell's 20 uA | UGF at least 100 MHz at tt and 75 MHz at every corner (R7) with the integrator's load, and 140 V/us of differential slew for int1's settling (R5). |
+| A PD switch holds VCTRL at VBC, and pull-ups put VBP and VBPT at VDD, while RUN is low (fourth release) | The modulator must draw at most 1 uA in power-down. With IB at VSS the CMFB control kept MCT on at about IB, and the lvt NMOS feeds' leakage was copied by the 224 um PMOS mirrors: 1.24 uA at tt with the switch alone. VBC is left to the switch, so that the CMFB restarts from its balance point. |
+| The cascode bias VCN is a triode-stacked pair (MB6A 0.84/0.35 over MB6B 2/1) in place of one diode (fourth release) | The low-power mode halves the currents, so the amplifier runs over 8:1 from int1 at ff_hot to int2 in LP at ss_cold. One diode left the folded sinks 7 mV inside saturation on int2 at ss_cold and would have put them into triode in LP; the stack keeps them 60 to 125 mV above VDSAT over the range. |
