@@ -3,11 +3,13 @@
 
     results_table.py VALUES_CSV RUN_NAME
     results_table.py --spec-corners|--own-corners VALUES_CSV
+    results_table.py --rows ROW,ROW,... VALUES_CSV
 
 VALUES_CSV is the run's spec/values.csv; RUN_NAME names the run in the table (for example "CI of 1a2b3c4").
 The first form gives the locked specification's rows, then the project's rows for the modes, each with its
 bound, the worst figure with its corner or sample, the margin to the bound, and what was simulated. The
-second gives the datasheet's tables, one column a corner, of the locked rows or of the project's own.
+second gives the datasheet's tables, one column a corner, of the locked rows or of the project's own, and the
+third the same for the project's rows named.
 """
 import csv
 import math
@@ -117,10 +119,17 @@ def table(values, run_name):
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
 
-def corner_table(values, own):
-    """The datasheet's form: one column a corner, samples as their range, and the worst margin."""
+def corner_table(values, own, names=None):
+    """The datasheet's form: one column a corner, samples as their range, and the worst margin; names picks
+    rows of the project's own in that order."""
     path = "shamod.toml" if own else "shamod.limits.toml"
     rows = rows_of(os.path.join(ROOT, "signoff", path))
+    if names is not None:
+        by_name = {row["name"]: row for row in rows}
+        missing = [name for name in names if name not in by_name]
+        if missing:
+            raise TableError(f"no row {', '.join(missing)}")
+        rows = [by_name[name] for name in names]
     lines = ["| row | limit | " + " | ".join(CORNERS) + " | worst margin | from |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows:
@@ -153,10 +162,13 @@ def main():
     try:
         if len(arguments) == 2 and arguments[0] in ("--spec-corners", "--own-corners"):
             print(corner_table(read_values(arguments[1]), own=arguments[0] == "--own-corners"))
+        elif len(arguments) == 3 and arguments[0] == "--rows":
+            print(corner_table(read_values(arguments[2]), own=True, names=arguments[1].split(",")))
         elif len(arguments) == 2:
             print(table(read_values(arguments[0]), arguments[1]))
         else:
-            raise SystemExit("usage: results_table.py VALUES_CSV RUN_NAME | --spec-corners|--own-corners VALUES_CSV")
+            raise SystemExit("usage: results_table.py VALUES_CSV RUN_NAME | --spec-corners|--own-corners VALUES_CSV"
+                             " | --rows ROW,ROW,... VALUES_CSV")
     except TableError as error:
         raise SystemExit(f"results_table.py: {error}")
 

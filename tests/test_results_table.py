@@ -53,3 +53,13 @@ def test_corner_table_places_each_corner_and_sample_range(tmp_path):
     text = results_table.corner_table(results_table.read_values(write(tmp_path / "v.csv", lines)), own=False)
     assert "| amp_gain | >= 60 dB | 71.3 | - | - | - | 66.7 | 6.7 |" in text
     assert "| 55.1 to 59 (40) |" in text
+
+
+def test_named_rows_in_their_order_and_an_unknown_name_fails(tmp_path):
+    csv = write(tmp_path / "v.csv", ["wake_up,tt,6.8,us,schematic", "pd_quiet,tt,1,,schematic"])
+    values = results_table.read_values(csv)
+    text = results_table.corner_table(values, own=True, names=["wake_up", "pd_quiet"])
+    lines = text.splitlines()
+    assert lines[2].startswith("| wake_up | <= 10 us | 6.8 |") and lines[3].startswith("| pd_quiet |")
+    with pytest.raises(results_table.TableError):
+        results_table.corner_table(values, own=True, names=["no_such_row"])
