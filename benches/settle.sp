@@ -72,9 +72,8 @@ save v(y1p) v(y1n) v(p2) v(x.clk) v(vdd)
 let tclk = 78.125e-9
 let t0 = 16*tclk
 let tstopv = t0 + 53*tclk
-* steps of at most 0.5 ns: a 0.25 ns limit cost 15 % more iterations, and the figures moved less with it
-* than between limits of 0.24 and 0.25 ns
-tran 0.1n $&tstopv 0 0.5n
+* steps of at most 0.25 ns: with 0.5 ns the revised amplifier's run stopped at ss_hot with a time step too small
+tran 0.1n $&tstopv 0 0.25n
 let ya = v(y1p) - v(y1n)
 let vh = v(vdd)[length(v(vdd)) - 1]/2
 * the step's P2: P2D rises after P2, so P2's rise opens the slope window. CLK's rise that ends clock
