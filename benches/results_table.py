@@ -14,6 +14,7 @@ third the same for the project's rows named.
 import csv
 import math
 import os
+import re
 import sys
 import tomllib
 
@@ -104,7 +105,10 @@ def table(values, run_name):
         if not figures:
             lines.append(f"| {row['name']} | {bound(row)} | no figure | - | - | {simulated(row)} | {run_name} |")
             continue
-        if row.get("statistic") == "mean":
+        if row.get("statistic") == "mean" and len(figures) == 1:
+            where, value = figures[0]
+            margin = worst(row, figures)[2]
+        elif row.get("statistic") == "mean":
             value = sum(v for _, v in figures) / len(figures)
             where, margin = f"mean of {len(figures)} samples", worst(row, [("", value)])[2]
         else:
@@ -138,10 +142,14 @@ def corner_table(values, own, names=None):
             continue
         cells = []
         for corner in CORNERS:
+            # signoff writes a corner, "CORNER sample N" or "CORNER, mean of N samples"
             at = [v for where, v in figures if where == corner]
-            samples = [v for where, v in figures if where.startswith(corner + "_sample")]
+            samples = [v for where, v in figures if re.match(rf"{corner}[ _]sample", where)]
+            means = [(where, v) for where, v in figures if where.startswith(corner + ", mean")]
             if at:
                 cells.append(number(at[0]))
+            elif means:
+                cells.append(f"{number(means[0][1])} ({means[0][0][len(corner) + 2:]})")
             elif samples and row.get("statistic") == "mean":
                 cells.append(f"{number(sum(samples) / len(samples))} (mean of {len(samples)})")
             elif samples:

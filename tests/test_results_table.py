@@ -63,3 +63,12 @@ def test_named_rows_in_their_order_and_an_unknown_name_fails(tmp_path):
     assert lines[2].startswith("| wake_up | <= 10 us | 6.8 |") and lines[3].startswith("| pd_quiet |")
     with pytest.raises(results_table.TableError):
         results_table.corner_table(values, own=True, names=["no_such_row"])
+
+
+def test_signoff_sample_and_mean_places(tmp_path):
+    lines = [f"amp_pm_mismatch,ss_cold sample {k},{60 + k},deg,schematic" for k in range(1, 41)]
+    lines.append('model_yield,"ss_hot, mean of 40 samples",0.725,,schematic')
+    values = results_table.read_values(write(tmp_path / "v.csv", lines))
+    text = results_table.corner_table(values, own=False)
+    assert "| 61 to 100 (40) |" in text and "| 0.725 (mean of 40 samples) |" in text
+    assert "| model_yield | >= 0.95 (stretch) | 0.725 | ss_hot, mean of 40 samples | -0.225 |" in results_table.table(values, "r")

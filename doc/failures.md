@@ -551,3 +551,22 @@ points, more iterations), a clock source without breakpoints (steps jump the edg
 staircase fails), one ngspice process per block-run set (at most a minute in all), a lean int_seq for mod_dc
 (45 s in all) and a 20 ps maximum step in clk_nov (edges move 1.5 ps against a 0.1 ps spread).
 Fix: none that meets the bound; it is on the pending list with the figure of this release's CI run.
+
+## amp_lp_pm_mismatch: met in the CI run of 00bddad
+The row read 46.8 deg on its worst sample on the amplifier of the first revision and stayed under 50 deg after
+three attempts (above). On the amplifier as committed (with the bias rails' pull-ups and no pull-up on VBC) the
+CI run of 00bddad read 50.2 to 70.9 deg over the 40 samples at ss_cold in LP: met, by 0.2 deg, so it left the
+pending list. The margin is thin; the candidates above are where it would be widened.
+
+## settle: the transient stopped at ss_hot with 0.5 ns steps (CI run of 00bddad)
+Cause: settle's maximum step had been raised from 0.25 to 0.5 ns to save time, checked on the third release's
+amplifier; on the revised amplifier the run at ss_hot stopped with "timestep too small" at 3.75 us, so settle_err
+had no figure there.
+Fix: 0.25 ns again: 0.0030 % at ss_hot.
+
+## startup_in_pd: the planted fault stops the modulator's transient (CI run of 00bddad)
+Cause: with the bias cell's start-up left enabled in PD, pd_current stops with "timestep too small" at node
+xbias.nr 2 ns after PD rises, at tt, so the row gets no figure and signoff counts no catch. Gear integration, a
+1e12 Ohm rshunt, the sparse solver and a 0.1 ns maximum step all stop at the same instant.
+Fix: none found; the fault stays in as a listed miss, and a second planted fault for the modes, the amplifier's
+PD switch left out in schematic and layout (no_pd_switch), fails pd_current with 8.2 uA at tt.
