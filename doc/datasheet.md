@@ -398,7 +398,8 @@ Each is a patch in tests/faults/ that signoff applies to a copy; the row named m
 | fault | slip | caught by |
 |---|---|---|
 | no_startup | the bias cell's start-up branch removed | startup (bias_start) |
-| startup_in_pd | the bias cell's start-up left enabled in power-down, so it pulls PB down against the PD pull-up | pd_current |
+| no_pd_switch | the amplifier's PD switch left out, in schematic and layout | pd_current: 8.2 uA at tt |
+| startup_in_pd | the bias cell's start-up left enabled in power-down, so it pulls PB down against the PD pull-up | a listed miss: the modulator's transient stops 2 ns after PD rises, so pd_current gets no figure (the cell alone draws 268 to 928 uA in PD, bias_start) |
 | resonator_like_cs2 | the resonator's capacitors wired like Cs2, so that it adds +g y2 | model_sndr (the model measures g with its sign): 65.7 dB at ss_hot |
 | no_cmfb_inversion | the CMFB's added inversion dropped in the schematic | LVS of the drawn amplifier (signoff/ota.toml) |
 | cnm_uncrossed | the negative Miller pair drawn uncrossed | LVS of the drawn amplifier (signoff/ota.toml) |
