@@ -570,3 +570,11 @@ xbias.nr 2 ns after PD rises, at tt, so the row gets no figure and signoff count
 1e12 Ohm rshunt, the sparse solver and a 0.1 ns maximum step all stop at the same instant.
 Fix: none found; the fault stays in as a listed miss, and a second planted fault for the modes, the amplifier's
 PD switch left out in schematic and layout (no_pd_switch), fails pd_current with 8.2 uA at tt.
+
+## model: the yield at ss_hot fell from 100 % to 72.5 % (CI run of 00bddad)
+Over the 40 mismatch samples at ss_hot the model's SNDR fell below 70 dB on 11 samples, against none in the third
+release, and the nominal model_sndr at ss_hot read 71.4 dB (72.1 before); model_sndr_corners still holds at every
+corner (70.6 dB at ff_hot). Between the two runs the amplifier was revised (cascode bias, nulling resistor, PD
+devices), clkgen gained its PD flip-flops, and int_seq's clock now starts a clock ahead. The fit's residuals at tt
+were about twice the third release's on a schematic run of the revised cells.
+Fix: none yet; the cause was not traced in this release. The row is a stretch row and gates nothing.
