@@ -72,7 +72,7 @@ sample 64 k + 63, with the samples before reset taken as 0.
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
 | process corners judged | tt (1.8 V, 27 C); ss at 1.62 V, -40 C and 85 C, with high R and C; ff at 1.98 V, -40 C and 85 C, with low R and C |
-| clock | 12.8 MHz, OSR 64, band 100 kHz |
+| clock | 12.8 MHz, OSR 64, band 100 kHz; in the low-power mode 6.4 MHz, OSR 64, band 50 kHz |
 | input | +-0.8 V differential full scale about VDD/2 |
 
 ## Results
