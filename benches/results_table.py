@@ -82,7 +82,7 @@ def bound(row):
 
 def simulated(row):
     bench = row["figure"].split(".")[0]
-    if bench == "model":
+    if bench.startswith("model"):
         return "model (block runs on the extracted amplifier and switches)"
     if bench in SCHEMATIC_BENCHES:
         return SCHEMATIC_BENCHES[bench]
@@ -113,6 +113,8 @@ def table(values, run_name):
             where, margin = f"mean of {len(figures)} samples", worst(row, [("", value)])[2]
         else:
             where, value, margin = worst(row, figures)
+            if row["figure"].split(".")[0] in ("decim", "flow"):
+                where = "one run"
             if row.get("samples"):
                 where = f"{where} (worst of {len(figures)} samples)"
         lines.append(f"| {row['name']} | {bound(row)} | {number(value)} | {where} | {number(margin)} | "
