@@ -21,7 +21,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODE_ROWS = ("pd_current", "pd_quiet", "wake_up", "wake_up_lp", "mod_dc_lp", "mod_power_lp", "model_lp_sndr")
 # benches that hold no drawn cell: the bias cell, comparator and clkgen alone, and the logic
-SCHEMATIC_BENCHES = {"bias_start": "schematic", "comp_pol": "schematic", "clk_nov": "schematic",
+SCHEMATIC_BENCHES = {"bias_start": "schematic", "comp_pol": "schematic", "clk_nov": "schematic", "clk_pd": "schematic",
                      "decim": "logic (Icarus)", "flow": "logic (OpenROAD flow)"}
 
 

@@ -75,19 +75,99 @@ sample 64 k + 63, with the samples before reset taken as 0.
 | clock | 12.8 MHz, OSR 64, band 100 kHz; in the low-power mode 6.4 MHz, OSR 64, band 50 kHz |
 | input | +-0.8 V differential full scale about VDD/2 |
 
+## Power-down and low-power modes
+
+Two CMOS inputs select the mode. Both are referred to VDD and VSS and must be static while the modulator
+converts.
+
+| PD | LP | mode | CLK | bias | phases | DOUT |
+|---|---|---|---|---|---|---|
+| 0 | 0 | normal | 12.8 MHz, band 100 kHz | IB1, IB2 | running | a decision a clock |
+| 0 | 1 | low power | 6.4 MHz, band 50 kHz | IB1, IB2 at half | running | a decision a clock |
+| 1 | x | power-down | running or stopped | off; VCMI and VCMO at VDD | every switch open | the last decision |
+
+The bias cell takes PD directly. In power-down its core and start-up are both off with no static path between
+them, PB is pulled to VDD and NB, IB1 and IB2 to VSS, and the ladder is opened at its foot, so VCMI and VCMO
+float up to VDD. LP turns off one half of each output mirror at its gate, so no switch sits in series with a
+current output. clkgen takes PD through two flip-flops on CLK: the first, on CLK's fall, gates the P1 family and
+the second, on CLK's rise, the P2 family, each ahead of the cross-coupled non-overlap gates. The last phase
+before power-down is a full P2 and the first after it a full P1, both with the normal non-overlap. RUN, high
+while converting, closes each amplifier's PD switch (VCTRL held at VBC) and pulls its PMOS bias rails VBP and
+VBPT to VDD when low. The loop's coefficients do not depend on the clock, so the noise transfer, the capacitors
+and the resonator are those of the normal mode.
+
+Two timing rules follow from the retiming. CLK must keep running for two clocks after PD rises, or the phase in
+progress stays on until the next edge. After power-up, or after PD falls, the first P1 comes at the CLK rise
+that follows the first CLK fall.
+
+### Figures in each mode
+
+The tables below come from the CI run of a8c1895 (the same run as the Results below): the modulator with the
+first-integrator amplifier and its switch cells extracted, the other cells as schematics. pd_current is bounded at
+tt; pd_current_corners is a stretch row that prints it at every corner. The low-power modulator (mod_dc_lp) runs
+at tt in CI; `make lp-corners` runs it at every corner and was not run on this release (signoff/pending).
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst margin | from |
+|---|---|---|---|---|---|---|---|---|
+| pd_current_corners | <= 1 uA (stretch) | 0.6855 | 1.281 | 0.6381 | 0.6766 | 7.347 | -6.347 | extracted amplifier and switches, other cells schematic |
+| pd_quiet | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted amplifier and switches, other cells schematic |
+| wake_up | <= 10 us | 6.641 | 7.812 | 7.812 | 6.016 | 5.078 | 2.188 | extracted amplifier and switches, other cells schematic |
+| wake_up_lp | <= 20 us | 9.219 | - | - | - | - | 10.78 | extracted amplifier and switches, other cells schematic |
+| mod_dc_lp | <= 1.5 % of full scale | 0.1282 | - | - | - | - | 1.372 | extracted amplifier and switches, other cells schematic |
+| mod_dc_lp_settled | >= 1 | 1 | - | - | - | - | 0 | extracted amplifier and switches, other cells schematic |
+| mod_power_lp | <= 1.1 mW | 1.03 | - | - | - | - | 0.07045 | extracted amplifier and switches, other cells schematic |
+| model_lp_sndr | >= 70 dB | - | - | 71.95 | - | - | 1.945 | model (block runs on the extracted amplifier and switches) |
+| bias_lp_ib1 | >= 0.45 and <= 0.55 | 0.5004 | 0.5005 | 0.5004 | 0.5003 | 0.5005 | 0.04952 | schematic |
+| bias_lp_ib2 | >= 0.45 and <= 0.55 | 0.5003 | 0.5004 | 0.5004 | 0.5003 | 0.5005 | 0.04954 | schematic |
+| bias_pd_restart | <= 5 us | 0.4885 | 1.066 | 0.6489 | 0.3929 | 0.4836 | 3.934 | schematic |
+| clk_pd_nov_min | >= 1 ns | 1.881 | 2.677 | 2.715 | 1.318 | 1.496 | 0.3183 | schematic |
+| clk_pd_nov_max | <= 4 ns | 2.632 | 3.784 | 3.785 | 1.844 | 2.092 | 0.2153 | schematic |
+| clk_pd_phase | <= 100 ps | 4.272 | 8.753 | 2.891 | 4.894 | 5.494 | 91.25 | schematic |
+| clk_pd_quiet | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | schematic |
+| clk_pd_resume | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | schematic |
+| clk_run | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | schematic |
+| dout_hold_pd | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | schematic |
+
+The power-down current at ff_hot is the devices' leakage at 85 C on fast silicon. At ss_cold it is 1.28 uA, more
+than at tt; where the extra current flows at that corner was not traced.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst margin | from |
+|---|---|---|---|---|---|---|---|---|
+| amp_lp_gain | >= 60 dB | 71.04 | 69.98 | 70.3 | 72.2 | 67.23 | 7.228 | extracted amplifier and switches, other cells schematic |
+| amp_lp_ugf | >= 30 MHz | 61.47 | 43.85 | 46.29 | 87.19 | 78.66 | 13.85 | extracted amplifier and switches, other cells schematic |
+| amp_lp_pm | >= 55 deg | 68.18 | 57.19 | 66.99 | 68.12 | 72.27 | 2.189 | extracted amplifier and switches, other cells schematic |
+| amp_lp_cm_pm | >= 45 deg | 70.12 | 74.12 | 77.68 | 62.23 | 61.51 | 16.51 | extracted amplifier and switches, other cells schematic |
+| amp_lp_pm_mismatch | >= 50 deg | - | 50.2 to 64.67 (40) | - | - | - | 0.1953 | extracted amplifier and switches, other cells schematic |
+| amp2_lp_pm | >= 45 deg | 73.79 | 59.36 | 71.32 | 74.62 | 79.65 | 14.36 | extracted amplifier and switches, other cells schematic |
+| amp2_lp_cm_pm | >= 45 deg | 71.4 | 76.58 | 76.95 | 64.23 | 63.29 | 18.29 | extracted amplifier and switches, other cells schematic |
+| amp_sat | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted amplifier and switches, other cells schematic |
+| amp2_sat | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted amplifier and switches, other cells schematic |
+| amp_lp_sat | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted amplifier and switches, other cells schematic |
+| amp2_lp_sat | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted amplifier and switches, other cells schematic |
+
+The least saturation margin (vds - vdsat from the model's own operating point, every transistor of the amplifier
+and its bias branches but the switches and MB6B, which is in triode by design), in mV, in the same run:
+
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| amp_loop | 109.1 | 94.1 | 119.5 | 96.3 | 122.8 |
+| amp2_loop | 82.5 | 74.8 | 89.5 | 74.7 | 90.1 |
+| amp_loop_lp | 82.5 | 74.9 | 89.5 | 74.6 | 90.0 |
+| amp2_loop_lp | 66.1 | 62.8 | 71.7 | 60.7 | 70.0 |
+
+The least device is a folded sink in every case (M11A, or the CMFB sink M12A in int2's low-power runs at the
+fast corners).
+
 ## Results
 
-All figures in this section come from one run, `bash .ci/run` on a clean clone of commit f095648 with an
-empty HOME on eight cores (2343 s, 39 minutes, on six of the machine's cores while a second run held the other
-two). It ended with exit 0: the 234 tests passed, signoff/crossing.toml and
-signoff/ota.toml SIGNOFF PASS, and signoff/shamod.toml SIGNOFF OPEN, with only amp_iq (on the pending list)
-failing. In that run the first-integrator amplifier and
-its switch cells (tgate, tgate_wide, vcmi_switch) are simulated from their Magic extraction, capacitance only,
-with each transistor's fingers joined into one instance. The comparator, clkgen, dacsel and bias cells are
-schematics with junction areas and estimated wire loads. The model's figures come from its own block runs on
-those same netlists at each corner and sample. Where a table says "schematic" for the amplifier, the figure
-comes from `signoff sim signoff/shamod.toml amp_loop --corner C --schematic` on commit eaa899b, whose amplifier
-and benches are those of this release.
+All figures in this section come from one run, `bash .ci/run` on a clean clone of commit a8c1895 with an empty
+HOME on the machine's eight cores (3622 s, 60 minutes). It ended with exit 0: the 262 tests passed,
+signoff/crossing.toml and signoff/ota.toml SIGNOFF PASS, and signoff/shamod.toml SIGNOFF OPEN, with only amp_iq
+and the planted fault startup_in_pd (both on the pending list) failing. In that run the first-integrator
+amplifier and its switch cells (tgate, tgate_wide, vcmi_switch) are simulated from their Magic extraction,
+capacitance only, with each transistor's fingers joined into one instance. The comparator, clkgen, dacsel and
+bias cells are schematics with junction areas and estimated wire loads. The model's figures come from its own
+block runs on those same netlists at each corner and sample.
 
 ### The specification's rows
 
@@ -96,26 +176,26 @@ the drawn cells' extraction (the other cells as schematics).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst margin | from |
 |---|---|---|---|---|---|---|---|---|
-| amp_gain | >= 60 dB | 71.35 | 71.15 | 70.55 | 72.67 | 66.62 | 6.624 | extracted |
-| amp_ugf | >= 60 MHz | 107.7 | 81.44 | 82.01 | 152.7 | 129.1 | 21.44 | extracted |
-| amp_pm | >= 55 deg | 72.52 | 65.09 | 73.04 | 71.14 | 74.1 | 10.09 | extracted |
-| amp_cm_pm | >= 45 deg | 69.5 | 71.53 | 77 | 61.57 | 60.37 | 15.37 | extracted |
-| amp_pm_mismatch | >= 50 deg | - | 58.26 to 71.08 (40) | - | - | - | 8.262 | extracted |
-| amp2_pm | >= 45 deg | 77.58 | 66.34 | 76.36 | 77.85 | 81.74 | 21.34 | extracted |
-| amp2_cm_pm | >= 45 deg | 70.52 | 75.84 | 75.93 | 63.46 | 62.41 | 17.41 | extracted |
-| startup | <= 5 us | 1.09 | 2 | 2 | 1.01 | 1.01 | 3 | schematic (bias) |
-| mod_dc_typical | <= 1.5 % of full scale | 0.061 | - | - | - | - | 1.439 | extracted |
-| mod_dc | <= 1.5 % of full scale | 0.061 | 0.0824 | 0.0732 | 0.058 | 0.0824 | 1.418 | extracted |
-| mod_power | <= 3.4 mW | 1.874 | - | - | - | - | 1.526 | extracted |
-| model_sndr | >= 70 dB | - | - | 72.11 | - | - | 2.11 | model |
-| model_vs_transistors | <= 2 % rms of full swing | 0.187 | 0.08239 | 0.1948 | 0.1927 | 0.1994 | 1.801 | model against extracted |
-| model_sndr_typical | >= 76 (stretch) dB | 72.49 | - | - | - | - | -3.506 | model |
-| model_yield | >= 0.95 (stretch)  | - | - | 1 (mean of 40 samples) | - | - | 0.05 | model |
-| decimator_selfcheck | <= 0 words | 0 | - | - | - | - | 0 | RTL (Icarus) |
-| decimator_compared | >= 1000 words | 1536 | - | - | - | - | 536 | RTL (Icarus) |
-| decimator_reset | <= 0 outputs | 0 | - | - | - | - | 0 | RTL (Icarus) |
-| flow_slack | >= 0 ns | 0.2817 | - | - | - | - | 0.2817 | routed layout (OpenROAD) |
-| flow_violations | <= 0 violations | 0 | - | - | - | - | 0 | routed layout (OpenROAD) |
+| amp_gain | >= 60 dB | 71.31 | 71.22 | 70.54 | 72.58 | 66.69 | 6.691 | extracted amplifier and switches, other cells schematic |
+| amp_ugf | >= 60 MHz | 117.4 | 87.38 | 89.2 | 167 | 140.4 | 27.38 | extracted amplifier and switches, other cells schematic |
+| amp_pm | >= 55 deg | 75.16 | 68.57 | 76.1 | 70.76 | 75.73 | 13.57 | extracted amplifier and switches, other cells schematic |
+| amp_cm_pm | >= 45 deg | 70.95 | 73.19 | 78.54 | 62.95 | 61.73 | 16.73 | extracted amplifier and switches, other cells schematic |
+| amp_pm_mismatch | >= 50 deg | - | 62.64 to 74.33 (40) | - | - | - | 12.64 | extracted amplifier and switches, other cells schematic |
+| amp2_pm | >= 45 deg | 80.67 | 70.31 | 79.53 | 80.93 | 84.54 | 25.31 | extracted amplifier and switches, other cells schematic |
+| amp2_cm_pm | >= 45 deg | 71.17 | 76.62 | 76.61 | 64.38 | 63.26 | 18.26 | extracted amplifier and switches, other cells schematic |
+| startup | <= 5 us | 1.11 | 2.068 | 1.633 | 1.01 | 1.01 | 2.932 | schematic |
+| mod_dc_typical | <= 1.5 % of full scale | 0.0641 | - | - | - | - | 1.436 | extracted amplifier and switches, other cells schematic |
+| mod_dc | <= 1.5 % of full scale | 0.0641 | 0.061 | 0.0732 | 0.058 | 0.0824 | 1.418 | extracted amplifier and switches, other cells schematic |
+| mod_power | <= 3.4 mW | 1.874 | - | - | - | - | 1.526 | extracted amplifier and switches, other cells schematic |
+| model_sndr | >= 70 dB | - | - | 71.41 | - | - | 1.411 | model (block runs on the extracted amplifier and switches) |
+| model_vs_transistors | <= 2 % rms of full swing | 0.2196 | 0.1255 | 0.3051 | 0.5808 | 0.1637 | 1.419 | extracted amplifier and switches, other cells schematic |
+| model_sndr_typical | >= 76 dB (stretch) | 72.13 | - | - | - | - | -3.868 | model (block runs on the extracted amplifier and switches) |
+| model_yield | >= 0.95 (stretch) | - | - | 0.725 (mean of 40 samples) | - | - | -0.225 | model (block runs on the extracted amplifier and switches) |
+| decimator_selfcheck | <= 0 words | 0 | - | - | - | - | 0 | logic (Icarus) |
+| decimator_compared | >= 1000 words | 1536 | - | - | - | - | 536 | logic (Icarus) |
+| decimator_reset | <= 0 outputs | 0 | - | - | - | - | 0 | logic (Icarus) |
+| flow_slack | >= 0 ns | 0.2817 | - | - | - | - | 0.2817 | logic (OpenROAD flow) |
+| flow_violations | <= 0 violations | 0 | - | - | - | - | 0 | logic (OpenROAD flow) |
 
 model_sndr_typical, a stretch row, asks for 76 dB at tt. The ideal loop's quantization noise alone allows
 73.5 dB at -6 dBFS (R1), so no circuit of this loop can reach it. It is printed and gates nothing.
@@ -124,44 +204,76 @@ model_sndr_typical, a stretch row, asks for 76 dB at tt. The ideal loop's quanti
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst margin | from |
 |---|---|---|---|---|---|---|---|---|
-| mod_dc_settled | >= 1  | 1 | 1 | 1 | 1 | 1 | 0 | extracted |
-| mod_sine_err | <= 0.5 % of full scale rms | 0.031 | - | - | - | - | 0.469 | extracted |
-| mod_sine_settled | >= 1  | 1 | - | - | - | - | 0 | extracted |
-| int1_step_d1 | >= 0.95 and <= 1.05  | 0.9946 | 0.9935 | 0.9939 | 0.9951 | 0.9943 | 0.04353 | extracted |
-| int1_step_d0 | >= 0.95 and <= 1.05  | 0.9943 | 0.9933 | 0.9938 | 0.9947 | 0.9941 | 0.04332 | extracted |
-| int2_step_d1 | >= 0.95 and <= 1.05  | 1.003 | 1 | 1.001 | 1.003 | 1.002 | 0.04655 | extracted |
-| int2_step_d0 | >= 0.95 and <= 1.05  | 1.001 | 0.9997 | 1 | 1.001 | 1.001 | 0.04867 | extracted |
-| res_step | >= 0.8 and <= 1.25  | 1.005 | 1.048 | 1.055 | 0.9585 | 0.9529 | 0.1529 | extracted |
-| sw_ron | <= 500 Ohm | 110.8 | 473.2 | 249.8 | 54.53 | 70.5 | 26.83 | extracted |
-| bias_branch | <= 1 % | 0.09443 | 0.003217 | 0.03003 | 0.2095 | 0.3653 | 0.6347 | schematic |
-| comp_polarity | >= 1  | 1 | 1 | 1 | 1 | 1 | 0 | schematic |
-| comp_delay | <= 5 ns | 0.798 | 1.794 | 1.265 | 0.5469 | 0.5422 | 3.206 | schematic |
-| clk_nov_min | >= 1 ns | 1.851 | 2.635 | 2.667 | 1.296 | 1.468 | 0.2962 | schematic |
-| clk_nov_max | <= 4 ns | 2.594 | 3.735 | 3.732 | 1.814 | 2.057 | 0.2654 | schematic |
-| td_top_bottom | >= 0.2 ns | 0.5737 | 0.8278 | 0.8387 | 0.3799 | 0.4541 | 0.1799 | schematic |
-| clk_logic | >= 1  | 1 | 1 | 1 | 1 | 1 | 0 | schematic |
-| amp_op_ok | >= 1  | 1 | 1 | 1 | 1 | 1 | 0 | extracted |
-| amp_cm_negative | >= 1  | 1 | 1 | 1 | 1 | 1 | 0 | extracted |
-| cm_recovery | <= 32 clocks | 16 | 16 | 16 | 15 | 15 | 16 | extracted |
-| amp_gain_budget | >= 66 dB | 71.35 | 71.15 | 70.55 | 72.67 | 66.62 | 0.6237 | extracted |
-| amp_ugf_tt | >= 100 MHz | 107.7 | - | - | - | - | 7.662 | extracted |
-| amp_ugf_budget | >= 75 MHz | 107.7 | 81.44 | 82.01 | 152.7 | 129.1 | 6.441 | extracted |
-| amp_pm_budget | >= 60 deg | 72.52 | 65.09 | 73.04 | 71.14 | 74.1 | 5.085 | extracted |
-| amp_cm_pm_budget | >= 50 deg | 69.5 | 71.53 | 77 | 61.57 | 60.37 | 10.37 | extracted |
-| amp_iq | >= 45.3 and <= 120.9 uA | 71.89 | 38.14 | 62.74 | 81.13 | 109.6 | -7.159 | extracted |
-| amp_cm_out | <= 20 mV | 2.407 | 2.115 | 3.247 | 0.602 | 6.607 | 13.39 | extracted |
-| mod_cm_out | <= 20 mV | 1.87 | 3.13 | 0.98 | 8.92 | 9.94 | 10.06 | extracted |
-| mod_cm_in | <= 20 mV | 3.43 | 4.2 | 3.24 | 3.19 | 6.76 | 13.24 | extracted |
-| amp2_cm_negative | >= 1  | 1 | 1 | 1 | 1 | 1 | 0 | extracted |
-| amp2_op_ok | >= 1  | 1 | 1 | 1 | 1 | 1 | 0 | extracted |
-| settle_err | <= 0.1 % | 0.0007541 | 0.002871 | 0.00352 | 0.0001509 | 0.0004024 | 0.09648 | extracted |
-| overload_recovery | >= -3 and <= 2 clocks | 0 | 0 | 1 | 1 | 0 | 1 | extracted |
-| overload_cm | >= 1  | 1 | 1 | 1 | 1 | 1 | 0 | extracted |
-| model_sndr_corners | >= 70 dB | 72.49 | 72.07 | 72.11 | 72.31 | 71.68 | 1.677 | model |
-| decim_full_pos | >= 1 words | 107 | - | - | - | - | 106 | schematic |
-| decim_full_neg | >= 1 words | 109 | - | - | - | - | 108 | schematic |
+| mod_dc_settled | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted amplifier and switches, other cells schematic |
+| mod_sine_err | <= 0.5 % of full scale rms | 0.0339 | - | - | - | - | 0.4661 | extracted amplifier and switches, other cells schematic |
+| mod_sine_settled | >= 1 | 1 | - | - | - | - | 0 | extracted amplifier and switches, other cells schematic |
+| int1_step_d1 | >= 0.95 and <= 1.05 | 0.9945 | 0.9938 | 0.994 | 0.9952 | 0.9948 | 0.04378 | extracted amplifier and switches, other cells schematic |
+| int1_step_d0 | >= 0.95 and <= 1.05 | 0.9943 | 0.9935 | 0.9939 | 0.9949 | 0.9947 | 0.0435 | extracted amplifier and switches, other cells schematic |
+| int2_step_d1 | >= 0.95 and <= 1.05 | 1.001 | 1.001 | 1.001 | 1.003 | 1.001 | 0.04725 | extracted amplifier and switches, other cells schematic |
+| int2_step_d0 | >= 0.95 and <= 1.05 | 1 | 0.9998 | 1 | 1.001 | 0.9998 | 0.04881 | extracted amplifier and switches, other cells schematic |
+| res_step | >= 0.8 and <= 1.25 | 0.9993 | 1.051 | 1.055 | 0.9636 | 0.9481 | 0.1481 | extracted amplifier and switches, other cells schematic |
+| sw_ron | <= 500 Ohm | 110.8 | 473.2 | 249.8 | 54.53 | 70.5 | 26.83 | extracted amplifier and switches, other cells schematic |
+| bias_branch | <= 1 % | 0.09468 | 0.002921 | 0.0322 | 0.2099 | 0.4037 | 0.5963 | schematic |
+| bias_lp_ib1 | >= 0.45 and <= 0.55 | 0.5004 | 0.5005 | 0.5004 | 0.5003 | 0.5005 | 0.04952 | schematic |
+| bias_lp_ib2 | >= 0.45 and <= 0.55 | 0.5003 | 0.5004 | 0.5004 | 0.5003 | 0.5005 | 0.04954 | schematic |
+| bias_pd_restart | <= 5 us | 0.4885 | 1.066 | 0.6489 | 0.3929 | 0.4836 | 3.934 | schematic |
+| comp_polarity | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | schematic |
+| comp_delay | <= 5 ns | 0.798 | 1.794 | 1.265 | 0.5469 | 0.5425 | 3.206 | schematic |
+| clk_nov_min | >= 1 ns | 1.879 | 2.675 | 2.713 | 1.314 | 1.489 | 0.3136 | schematic |
+| clk_nov_max | <= 4 ns | 2.622 | 3.775 | 3.777 | 1.831 | 2.078 | 0.2226 | schematic |
+| td_top_bottom | >= 0.2 ns | 0.5738 | 0.8276 | 0.8387 | 0.38 | 0.4542 | 0.18 | schematic |
+| clk_logic | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | schematic |
+| clk_pd_nov_min | >= 1 ns | 1.881 | 2.677 | 2.715 | 1.318 | 1.496 | 0.3183 | schematic |
+| clk_pd_nov_max | <= 4 ns | 2.632 | 3.784 | 3.785 | 1.844 | 2.092 | 0.2153 | schematic |
+| clk_pd_phase | <= 100 ps | 4.272 | 8.753 | 2.891 | 4.894 | 5.494 | 91.25 | schematic |
+| clk_pd_quiet | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | schematic |
+| clk_pd_resume | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | schematic |
+| clk_run | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | schematic |
+| dout_hold_pd | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | schematic |
+| amp_op_ok | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted amplifier and switches, other cells schematic |
+| amp_cm_negative | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted amplifier and switches, other cells schematic |
+| cm_recovery | <= 32 clocks | 16 | 16 | 16 | 16 | 15 | 16 | extracted amplifier and switches, other cells schematic |
+| amp_gain_budget | >= 66 dB | 71.31 | 71.22 | 70.54 | 72.58 | 66.69 | 0.6912 | extracted amplifier and switches, other cells schematic |
+| amp_ugf_tt | >= 100 MHz | 117.4 | - | - | - | - | 17.36 | extracted amplifier and switches, other cells schematic |
+| amp_ugf_budget | >= 75 MHz | 117.4 | 87.38 | 89.2 | 167 | 140.4 | 12.38 | extracted amplifier and switches, other cells schematic |
+| amp_pm_budget | >= 60 deg | 75.16 | 68.57 | 76.1 | 70.76 | 75.73 | 8.568 | extracted amplifier and switches, other cells schematic |
+| amp_cm_pm_budget | >= 50 deg | 70.95 | 73.19 | 78.54 | 62.95 | 61.73 | 11.73 | extracted amplifier and switches, other cells schematic |
+| amp_iq | >= 45.3 uA and <= 120.9 uA | 71.89 | 38.1 | 62.7 | 81.19 | 109.6 | -7.197 | extracted amplifier and switches, other cells schematic |
+| amp_cm_out | <= 20 mV | 1.873 | 1.722 | 2.906 | 0.002 | 5.324 | 14.68 | extracted amplifier and switches, other cells schematic |
+| mod_cm_out | <= 20 mV | 1.41 | 2.63 | 0.62 | 9.82 | 10.49 | 9.51 | extracted amplifier and switches, other cells schematic |
+| mod_cm_in | <= 20 mV | 3.32 | 4.8 | 3.69 | 2.96 | 6.61 | 13.39 | extracted amplifier and switches, other cells schematic |
+| amp_sat | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted amplifier and switches, other cells schematic |
+| amp2_sat | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted amplifier and switches, other cells schematic |
+| amp_lp_gain | >= 60 dB | 71.04 | 69.98 | 70.3 | 72.2 | 67.23 | 7.228 | extracted amplifier and switches, other cells schematic |
+| amp_lp_ugf | >= 30 MHz | 61.47 | 43.85 | 46.29 | 87.19 | 78.66 | 13.85 | extracted amplifier and switches, other cells schematic |
+| amp_lp_pm | >= 55 deg | 68.18 | 57.19 | 66.99 | 68.12 | 72.27 | 2.189 | extracted amplifier and switches, other cells schematic |
+| amp_lp_cm_pm | >= 45 deg | 70.12 | 74.12 | 77.68 | 62.23 | 61.51 | 16.51 | extracted amplifier and switches, other cells schematic |
+| amp_lp_pm_mismatch | >= 50 deg | - | 50.2 to 64.67 (40) | - | - | - | 0.1953 | extracted amplifier and switches, other cells schematic |
+| amp_lp_sat | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted amplifier and switches, other cells schematic |
+| amp2_lp_pm | >= 45 deg | 73.79 | 59.36 | 71.32 | 74.62 | 79.65 | 14.36 | extracted amplifier and switches, other cells schematic |
+| amp2_lp_cm_pm | >= 45 deg | 71.4 | 76.58 | 76.95 | 64.23 | 63.29 | 18.29 | extracted amplifier and switches, other cells schematic |
+| amp2_lp_sat | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted amplifier and switches, other cells schematic |
+| amp2_cm_negative | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted amplifier and switches, other cells schematic |
+| amp2_op_ok | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted amplifier and switches, other cells schematic |
+| settle_err | <= 0.1 % | 0.0008043 | 0.002817 | 0.002967 | 0.0001508 | 0.0002011 | 0.09703 | extracted amplifier and switches, other cells schematic |
+| overload_recovery | >= -3 clocks and <= 2 clocks | 0 | 1 | 1 | 0 | 0 | 1 | extracted amplifier and switches, other cells schematic |
+| overload_cm | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted amplifier and switches, other cells schematic |
+| model_sndr_corners | >= 70 dB | 72.13 | 72.23 | 71.41 | 72.51 | 70.59 | 0.588 | model (block runs on the extracted amplifier and switches) |
+| decim_full_pos | >= 1 words | 107 | - | - | - | - | 106 | logic (Icarus) |
+| decim_full_neg | >= 1 words | 109 | - | - | - | - | 108 | logic (Icarus) |
+| pd_current | <= 1 uA | 0.6855 | - | - | - | - | 0.3145 | extracted amplifier and switches, other cells schematic |
+| pd_current_corners | <= 1 uA (stretch) | 0.6855 | 1.281 | 0.6381 | 0.6766 | 7.347 | -6.347 | extracted amplifier and switches, other cells schematic |
+| pd_quiet | >= 1 | 1 | 1 | 1 | 1 | 1 | 0 | extracted amplifier and switches, other cells schematic |
+| wake_up | <= 10 us | 6.641 | 7.812 | 7.812 | 6.016 | 5.078 | 2.188 | extracted amplifier and switches, other cells schematic |
+| wake_up_lp | <= 20 us | 9.219 | - | - | - | - | 10.78 | extracted amplifier and switches, other cells schematic |
+| mod_dc_lp | <= 1.5 % of full scale | 0.1282 | - | - | - | - | 1.372 | extracted amplifier and switches, other cells schematic |
+| mod_dc_lp_settled | >= 1 | 1 | - | - | - | - | 0 | extracted amplifier and switches, other cells schematic |
+| model_lp_sndr | >= 70 dB | - | - | 71.95 | - | - | 1.945 | model (block runs on the extracted amplifier and switches) |
+| mod_power_lp | <= 1.1 mW | 1.03 | - | - | - | - | 0.07045 | extracted amplifier and switches, other cells schematic |
 
 ### The modulator on transistors (benches mod_dc, mod_sine, overload)
+
+The figures of this subsection come from the third release's CI run of f095648, before the amplifier's revision and the modes; the tables of rows above hold this release's.
 
 | figure | row, limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -176,6 +288,8 @@ model_sndr_typical, a stretch row, asks for 76 dB at tt. The ideal loop's quanti
 | -6 dBFS 25 kHz sine, sinc3 error, % rms of full scale | mod_sine_err <= 0.5 (tt) | 0.031 | - | - | - | - |
 
 ### The amplifiers (benches amp_loop, amp2_loop, cm_step), schematic / extracted
+
+The figures of this subsection come from the third release's CI run of f095648, before the amplifier's revision and the modes; the tables of rows above hold this release's.
 
 | figure | row, limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -201,6 +315,8 @@ the same bounds in signoff/ota.toml; at the crossing of slow devices with low R 
 ![phase margin over 40 mismatch samples](pm_mismatch.png)
 
 ### The block runs
+
+The figures of this subsection come from the third release's CI run of f095648, before the amplifier's revision and the modes; the tables of rows above hold this release's.
 
 | figure | row, limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -243,6 +359,8 @@ The model's integrators were compared with the transistors on mod_dc's own windo
 model_vs_transistors, with parameters from block runs inside mod_dc's run (benches/mod_model.py).
 
 ### The model at each corner (bench model)
+
+The figures of this subsection come from the third release's CI run of f095648, before the amplifier's revision and the modes; the tables of rows above hold this release's.
 
 The model's SNDR and the parameters it took from its block runs, and the agreement of its integrators with the
 transistors on mod_dc's windows:
