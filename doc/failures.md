@@ -578,3 +578,10 @@ corner (70.6 dB at ff_hot). Between the two runs the amplifier was revised (casc
 devices), clkgen gained its PD flip-flops, and int_seq's clock now starts a clock ahead. The fit's residuals at tt
 were about twice the third release's on a schematic run of the revised cells.
 Fix: none yet; the cause was not traced in this release. The row is a stretch row and gates nothing.
+
+## int_seq: int2 drifted 0.9 V off before the fitted clocks (schematic run at tt, fourth release)
+Cause: clkgen now comes up with its phases off and gives its first P1 at CLK's second rise, so the integrators
+missed the drive's first clock. The forced bitstream runs open loop, so int1's missed DAC step was integrated by
+int2 every clock until y2 sat near -0.9 V, and the fit read g as 0.0022 against 0.0031.
+Fix: int_seq (and int1_fit) start CLK one clock ahead of t0, as comp_pol does, so the first P1 falls at t0: y2 then
+stays within 0.25 V and g reads 0.0029.
