@@ -60,13 +60,14 @@ The table comes from the CI run of a8c1895 (`bash .ci/run` on a clean clone with
 written by benches/results_table.py from that run's values). "worst figure" is the figure nearest its bound over
 the corners and samples, and "margin" its distance from the bound. The first-integrator amplifier and its switch
 cells are simulated from their extraction; the other cells are schematics with junction areas and estimated wire
-loads. The run ended with exit 0: signoff/crossing.toml and signoff/ota.toml SIGNOFF PASS (DRC 0, LVS
-matched), signoff/shamod.toml SIGNOFF OPEN. What fails is on the pending list (signoff/pending) with its figure
-and reason: amp_iq, the design budget of R6 on the output stage's quiescent current (38.1 uA at ss_cold against
-45.3 uA after four recorded attempts), and the planted fault startup_in_pd, a listed miss whose transient stops
-at PD's rise. The two stretch rows are printed and gate nothing: model_sndr_typical, out of reach by R1's
-analysis, and model_yield, which fell from 100 % in the third release to 72.5 % over the 40 samples at ss_hot
-(model_sndr there from 72.1 to 71.4 dB).
+loads. mod_dc and mod_dc_lp are simulated on nominal devices. The integrators have no offset cancellation, so a
+part's offsets add to their DC errors. The DC error has not been measured over mismatch. The run ended with exit 0:
+signoff/crossing.toml and signoff/ota.toml SIGNOFF PASS (DRC 0, LVS matched), signoff/shamod.toml SIGNOFF OPEN.
+What fails is on the pending list (signoff/pending) with its figure and reason: amp_iq, the design budget of R6 on
+the output stage's quiescent current (38.1 uA at ss_cold against 45.3 uA after four recorded attempts), and the
+planted fault startup_in_pd, a listed miss whose transient stops at PD's rise. The two stretch rows are printed and
+gate nothing: model_sndr_typical, out of reach by R1's analysis, and model_yield, which fell from 100 % in the
+third release to 72.5 % over the 40 samples at ss_hot (model_sndr there from 72.1 to 71.4 dB).
 
 CI's cost: the run took 3622 s (60 minutes) of wall time and 405 CPU-minutes of user time on eight cores, over the
 150 CPU-minutes that a two-core machine allows within CI's two hours (on the pending list). A run held to two

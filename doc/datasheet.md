@@ -197,6 +197,10 @@ the drawn cells' extraction (the other cells as schematics).
 | flow_slack | >= 0 ns | 0.2817 | - | - | - | - | 0.2817 | logic (OpenROAD flow) |
 | flow_violations | <= 0 violations | 0 | - | - | - | - | 0 | logic (OpenROAD flow) |
 
+mod_dc, mod_dc_typical and mod_dc_lp (among the project's own rows) are simulated on nominal devices. The
+integrators have no offset cancellation, so a part's offsets, the first amplifier's input offset among them, add
+to these errors. mod_dc has not been run over mismatch samples, and this datasheet gives no input offset.
+
 model_sndr_typical, a stretch row, asks for 76 dB at tt. The ideal loop's quantization noise alone allows
 73.5 dB at -6 dBFS (R1), so no circuit of this loop can reach it. It is printed and gates nothing.
 
@@ -274,6 +278,7 @@ model_sndr_typical, a stretch row, asks for 76 dB at tt. The ideal loop's quanti
 ### The modulator on transistors (benches mod_dc, mod_sine, overload)
 
 The figures of this subsection come from the third release's CI run of f095648, before the amplifier's revision and the modes; the tables of rows above hold this release's.
+The sinc2 figures are on nominal devices and leave out a part's offsets, as noted under the specification's rows.
 
 | figure | row, limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
