@@ -199,7 +199,7 @@ the drawn cells' extraction (the other cells as schematics).
 
 mod_dc, mod_dc_typical and mod_dc_lp (among the project's own rows) are simulated on nominal devices. The
 integrators have no offset cancellation, so a part's offsets, the first amplifier's input offset among them, add
-to these errors. mod_dc has not been run over mismatch samples, and this datasheet gives no input offset.
+to these errors. Neither bench has been run over mismatch samples, and this datasheet gives no input offset.
 
 model_sndr_typical, a stretch row, asks for 76 dB at tt. The ideal loop's quantization noise alone allows
 73.5 dB at -6 dBFS (R1), so no circuit of this loop can reach it. It is printed and gates nothing.
